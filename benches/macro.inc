@@ -1,0 +1,94 @@
+* puctapline under test
+* The bench defines sig and sigout (differential source voltages at the input and behind the
+* receiver load, open circuit), bias_en_src and
+* tap_en_src (1.2 V logic), and the parameters code0..code3 (signed weight codes).
+.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/filter.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies; vcc can ramp from supply_start x vdd over the first microsecond
+.param supply_start=1 reference_off=1 reference_on=2
+Vcc vcc 0 pwl(0 {vdd * supply_start} 1u {vdd})
+Vdd vddd 0 {vddd}
+
+* reference, a 100 uA Norton source of 1 Mohm, which can go away at reference_off and come
+* back at reference_on
+Iref 0 iref pwl(0 100u {reference_off} 100u {reference_off + 10n} 0 {reference_on} 0 {reference_on + 10n} 100u)
+Rref iref 0 1meg
+
+* starting guesses for the operating point, which gmin stepping alone does not always find
+.nodeset v(vti)={max(vdd * supply_start - 0.9, 0)} v(xdut.vec)={max(vdd * supply_start - 0.6, 0)}
++ v(in_p)={max(vdd * supply_start - 0.9, 0)} v(in_n)={max(vdd * supply_start - 0.9, 0)}
++ v(out_p)={max(vdd * supply_start - 0.3, 0)} v(out_n)={max(vdd * supply_start - 0.3, 0)}
+.nodeset v(xdut.xg0.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg0.fn)={max(vdd * supply_start - 1.75, 0)}
++ v(xdut.xg0.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg0.en)={max(vdd * supply_start - 2.6, 0)}
++ v(xdut.xg0.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg0.eb)={max(vdd * supply_start - 1.55, 0)}
++ v(xdut.i1_0)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_0)={max(vdd * supply_start - 0.75, 0)}
++ v(xdut.c0p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c0n)={max(vdd * supply_start - 0.3, 0)}
+.nodeset v(xdut.xg1.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg1.fn)={max(vdd * supply_start - 1.75, 0)}
++ v(xdut.xg1.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg1.en)={max(vdd * supply_start - 2.6, 0)}
++ v(xdut.xg1.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg1.eb)={max(vdd * supply_start - 1.55, 0)}
++ v(xdut.i1_1)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_1)={max(vdd * supply_start - 0.75, 0)}
++ v(xdut.c1p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c1n)={max(vdd * supply_start - 0.3, 0)}
+.nodeset v(xdut.xg2.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg2.fn)={max(vdd * supply_start - 1.75, 0)}
++ v(xdut.xg2.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg2.en)={max(vdd * supply_start - 2.6, 0)}
++ v(xdut.xg2.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg2.eb)={max(vdd * supply_start - 1.55, 0)}
++ v(xdut.i1_2)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_2)={max(vdd * supply_start - 0.75, 0)}
++ v(xdut.c2p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c2n)={max(vdd * supply_start - 0.3, 0)}
+.nodeset v(xdut.xg3.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg3.fn)={max(vdd * supply_start - 1.75, 0)}
++ v(xdut.xg3.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg3.en)={max(vdd * supply_start - 2.6, 0)}
++ v(xdut.xg3.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg3.eb)={max(vdd * supply_start - 1.55, 0)}
++ v(xdut.i1_3)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_3)={max(vdd * supply_start - 0.75, 0)}
++ v(xdut.c3p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c3n)={max(vdd * supply_start - 0.3, 0)}
+
+* weight pins, magnitude bits LSB first and a sign bit, from the signed codes
+.func codebit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
+.func signbit(code) {code < 0 ? 1 : 0}
+Vw0_0 w0_0 0 {vddd * codebit(code0, 1)}
+Vw0_1 w0_1 0 {vddd * codebit(code0, 2)}
+Vw0_2 w0_2 0 {vddd * codebit(code0, 4)}
+Vw0_3 w0_3 0 {vddd * codebit(code0, 8)}
+Vw0_4 w0_4 0 {vddd * codebit(code0, 16)}
+Vs0 s0 0 {vddd * signbit(code0)}
+Vw1_0 w1_0 0 {vddd * codebit(code1, 1)}
+Vw1_1 w1_1 0 {vddd * codebit(code1, 2)}
+Vw1_2 w1_2 0 {vddd * codebit(code1, 4)}
+Vw1_3 w1_3 0 {vddd * codebit(code1, 8)}
+Vw1_4 w1_4 0 {vddd * codebit(code1, 16)}
+Vs1 s1 0 {vddd * signbit(code1)}
+Vw2_0 w2_0 0 {vddd * codebit(code2, 1)}
+Vw2_1 w2_1 0 {vddd * codebit(code2, 2)}
+Vw2_2 w2_2 0 {vddd * codebit(code2, 4)}
+Vw2_3 w2_3 0 {vddd * codebit(code2, 8)}
+Vw2_4 w2_4 0 {vddd * codebit(code2, 16)}
+Vs2 s2 0 {vddd * signbit(code2)}
+Vw3_0 w3_0 0 {vddd * codebit(code3, 1)}
+Vw3_1 w3_1 0 {vddd * codebit(code3, 2)}
+Vw3_2 w3_2 0 {vddd * codebit(code3, 4)}
+Vw3_3 w3_3 0 {vddd * codebit(code3, 8)}
+Vw3_4 w3_4 0 {vddd * codebit(code3, 16)}
+Vs3 s3 0 {vddd * signbit(code3)}
+
+* enables through the kit's inverters on vddd
+Xbe1 bias_en_b bias_en_src vddd 0 sg13g2_inv_1
+Xbe2 bias_en bias_en_b vddd 0 sg13g2_inv_4
+Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
+Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
+
+* line driver, 50 ohm per side, common mode taken from vti
+Edrvp drv_p vti sig 0 0.5
+Edrvn drv_n vti sig 0 -0.5
+Rdrvp drv_p in_p 50
+Rdrvn drv_n in_n 50
+
+* receiver, 50 ohm per side to vcc with its pin capacitance; sigout drives it as a source
+Eloadp load_p vcc sigout 0 0.5
+Eloadn load_n vcc sigout 0 -0.5
+Rloadp out_p load_p 50
+Rloadn out_n load_n 50
+Cloadp out_p 0 50f
+Cloadn out_n 0 50f
+
+Xdut in_p in_n out_p out_n vti iref bias_en tap_en bias_ok
++ w0_0 w0_1 w0_2 w0_3 w0_4 w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4 w3_0 w3_1 w3_2 w3_3 w3_4
++ s0 s1 s2 s3 vcc vddd 0 filter

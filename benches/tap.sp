@@ -1,0 +1,56 @@
+tap bench
+* Group delay at 5 GHz and bandwidth of each tap over weight codes: every tap at +-8 and +-31
+* with the others at 0, +31 and -31, and tap 1 at +-16 and +-24. Each point records the tap
+* under test (-1 for the references, which hold that tap at code 0 with the others as they are).
+* One operating point of the macro takes about 9 s, so the sweep over every code is make tap.
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/static.inc
+.param code0=0 code1=0 code2=0 code3=0
+Vsig sig 0 dc 0 ac 1
+Vsigout sigout 0 0
+.option klu
+.save v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
++ v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
++ i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+
+* operating points
+compose under_list values (-1) (-1) (-1) (-1) (-1) (-1) (-1) (-1) (-1) 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3
+compose k0_list values 0 0 0 31 (-31) 31 (-31) 31 (-31) 0 0 0 0 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
+compose k1_list values 0 31 (-31) 0 0 31 (-31) 31 (-31) 16 (-16) 24 (-24) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
+compose k2_list values 0 31 (-31) 31 (-31) 0 0 31 (-31) 0 0 0 0 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
+compose k3_list values 0 31 (-31) 31 (-31) 31 (-31) 0 0 0 0 0 0 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31)
+
+* sweep every point
+let count = length(under_list)
+let point = 0
+while point < count
+  let value = k0_list[point]
+  alterparam code0 = $&value
+  let value = k1_list[point]
+  alterparam code1 = $&value
+  let value = k2_list[point]
+  alterparam code2 = $&value
+  let value = k3_list[point]
+  alterparam code3 = $&value
+  reset
+  ac dec 40 100meg 40g
+  let under = 0 * frequency + under_list[point]
+  let weight0 = 0 * frequency + k0_list[point]
+  let weight1 = 0 * frequency + k1_list[point]
+  let weight2 = 0 * frequency + k2_list[point]
+  let weight3 = 0 * frequency + k3_list[point]
+  let port = v(out_p) - v(out_n)
+  wrdata delay.dat under weight0 weight1 weight2 weight3 port
+  let tap0 = (i(v.xdut.vtap0p) - i(v.xdut.vtap0n)) / (v(xdut.a0p) - v(xdut.a0n))
+  let tap1 = (i(v.xdut.vtap1p) - i(v.xdut.vtap1n)) / (v(xdut.a1p) - v(xdut.a1n))
+  let tap2 = (i(v.xdut.vtap2p) - i(v.xdut.vtap2n)) / (v(xdut.a2p) - v(xdut.a2n))
+  let tap3 = (i(v.xdut.vtap3p) - i(v.xdut.vtap3n)) / (v(xdut.a3p) - v(xdut.a3n))
+  wrdata wide.dat under tap0 tap1 tap2 tap3
+  let point = point + 1
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""puctapline design scripts and measurements."""

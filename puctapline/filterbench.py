@@ -1,0 +1,165 @@
+"""Equalization of the Gaussian channel by the whole macro on transistors.
+
+Single-tap responses come from AC, the codes from a least-squares fit rounded to codes, and the
+figures from one transient: a running macro powered down at 5 ns, a wake by the sequencer at
+100 ns with the input idle, then 1.5 periods of PRBS7 through the channel.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from puctapline import channel
+from puctapline.fit import STEPS, fit_codes
+from puctapline.isi import isi_db
+from puctapline.post import check_powered_down
+from puctapline.prbs import prbs7, recover_pulse, symbols
+from puctapline.deck import run
+from puctapline.wrdata import read_blocks
+
+UI = 100e-12
+STEP = 2e-12
+SAMPLES = int(round(UI / STEP))
+SOURCE_STEP = 5e-12
+AMPLITUDE = 0.2
+RELEASE = 100e-9
+PRBS_START = 300e-9
+SETTLE_BITS = 63
+LEAD_BITS = 5
+
+
+def log(text):
+    print(f"* {text}", flush=True)
+
+
+def code_params(codes):
+    return " ".join(f"code{k}={code}" for k, code in enumerate(codes))
+
+
+AC_BODY = """.param code0=0 code1=0 code2=0 code3=0
+Vsig sig 0 dc 0 ac 1
+Vsigout sigout 0 0
+.option klu
+.save in_p in_n out_p out_n
+.control
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+compose k0_list values 0 31 0 0 0
+compose k1_list values 0 0 31 0 0
+compose k2_list values 0 0 0 31 0
+compose k3_list values 0 0 0 0 31
+let point = 0
+while point < 5
+  let value = k0_list[point]
+  alterparam code0 = $&value
+  let value = k1_list[point]
+  alterparam code1 = $&value
+  let value = k2_list[point]
+  alterparam code2 = $&value
+  let value = k3_list[point]
+  alterparam code3 = $&value
+  reset
+  ac lin 500 100meg 50g
+  let input = v(in_p) - v(in_n)
+  let output = v(out_p) - v(out_n)
+  wrdata responses.dat input output
+  let point = point + 1
+end
+.endc
+"""
+
+
+def source_waveform(sigma, bits):
+    """One period of the channel's output for the bit pattern, on the 2 ps grid."""
+    points = bits.size * SAMPLES
+    grid = np.fft.rfftfreq(points, STEP)
+    pattern = np.fft.fft(symbols(bits))[np.arange(grid.size) % bits.size]
+    spectrum = channel.bit_spectrum(grid, UI, 20e-12) * channel.gaussian(grid, sigma) * pattern
+    return np.fft.irfft(spectrum * points / (bits.size * UI), points)
+
+
+def transient_body(codes, sigma, bits, folder):
+    period = source_waveform(sigma, bits)
+    stride = int(round(SOURCE_STEP / STEP))
+    samples = int(1.5 * period.size) + 1
+    index = np.arange(0, samples, stride)
+    wave = AMPLITUDE * period[index % period.size]
+    times = PRBS_START + STEP * index
+    rows = ["0 0", f"{PRBS_START - STEP:.6e} 0"] + [f"{t:.6e} {v:.6e}" for t, v in zip(times, wave)]
+    (folder / "prbs.txt").write_text("\n".join(rows) + "\n")
+    return f""".param {code_params(codes)}
+Ven en_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {{vddd}})
+Ren en_src en 50
+* A file source sets no breakpoints, where a PWL of 3800 points would hold every step under 1 ps.
+Apattern %v([sig]) pattern
+.model pattern filesource (file="prbs.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false)
+Vsigout sigout 0 0
+.option method=gear klu
+.save en ready vcc vti i(vcc) in_p in_n out_p out_n
+.control
+set wr_singlescale
+set wr_vecnames
+tran {STEP} {times[-1]} 0 {SOURCE_STEP}
+let input = v(in_p) - v(in_n)
+let output = v(out_p) - v(out_n)
+wrdata transient.dat v(en) v(ready) v(vcc) v(vti) i(vcc) input output
+.endc
+"""
+
+
+def recovered_isi(time, signal, bits):
+    """ISI of the single-bit response recovered from the last whole period of the record.
+
+    The bits are aligned LEAD_BITS late, so that the response sits LEAD_BITS cursors into the
+    window and the precursors of a response with little delay (the input pins) do not wrap onto
+    its tail.
+    """
+    start = PRBS_START + SETTLE_BITS * UI
+    grid = start + STEP * np.arange(bits.size * SAMPLES)
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise ValueError("the record does not cover the last whole period of the pattern")
+    pulse = recover_pulse(np.interp(grid, time, signal), np.roll(bits, -SETTLE_BITS - LEAD_BITS), SAMPLES)
+    return isi_db(pulse, SAMPLES)[0]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: single-tap responses from AC")
+    run("responses", "filter bench, single-tap responses", "static.inc", AC_BODY, folder)
+    blocks = read_blocks(folder / "responses.dat")
+    if len(blocks) != 5:
+        raise RuntimeError("the AC run did not give five responses")
+    freq = blocks[0]["frequency"].real
+    sigma = channel.solve_sigma(freq, blocks[0]["input"])
+    log(f"channel sigma {sigma * 1e12:.2f} ps puts 5.00 dB on the input port")
+
+    zero = blocks[0]["output"]
+    taps = [channel.pulse(freq, (block["output"] - zero) * STEPS / 31, sigma) for block in blocks[1:]]
+    offset = channel.pulse(freq, zero, sigma)
+    codes, predicted = fit_codes(taps, SAMPLES, offset)
+    log(f"codes {codes}, predicted ISI {predicted:.2f} dB")
+
+    bits = prbs7()
+    log("transient: wake by the sequencer, then 1.5 periods of PRBS7")
+    run("transient", "filter bench, equalized PRBS7", "sequencer.inc", transient_body(codes, sigma, bits, folder), folder)
+    (record,) = read_blocks(folder / "transient.dat")
+    time = record["time"]
+    level = 0.5 * float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    check_powered_down(record, RELEASE - 1e-9)
+    ready = time[np.nonzero(record["v(ready)"] >= level)[0]]
+    if ready.size == 0 or ready[0] > PRBS_START:
+        raise RuntimeError("ready did not rise before the pattern started")
+    log(f"ready {(ready[0] - RELEASE) * 1e9:.1f} ns after release")
+    print(f"isi_in_db = {recovered_isi(time, record['input'], bits):.4f}")
+    print(f"isi_db = {recovered_isi(time, record['output'], bits):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        sys.exit(f"filter bench failed: {error}")

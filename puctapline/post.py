@@ -1,0 +1,238 @@
+"""Figures of the deck benches, from the files that each deck wrote in its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from puctapline import ac
+from puctapline.wrdata import read_blocks
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def worst_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    return max(values, key=abs)
+
+
+def first_crossing(time, signal, level):
+    """Time at which the signal first rises through the level, or None."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal >= level
+    if above[0]:
+        return float(time[0])
+    index = np.nonzero(above)[0]
+    if index.size == 0:
+        return None
+    last = index[0]
+    share = (level - signal[last - 1]) / (signal[last] - signal[last - 1])
+    return float(time[last - 1] + share * (time[last] - time[last - 1]))
+
+
+def value_at(time, signal, when):
+    return float(np.interp(when, time, np.real(signal)))
+
+
+def settling_error_pct(time, signal, when):
+    """Distance of a signal at a given time from its final value, in % of the final value."""
+    final = float(np.real(signal[-1]))
+    if final == 0:
+        raise ValueError("the final value is zero")
+    return 100 * abs(value_at(time, signal, when) - final) / abs(final)
+
+
+def check_start(log_path):
+    """Fail when the operating point fell back to a transient one."""
+    text = Path(log_path).read_text()
+    if "Transient op" in text or "transient op" in text:
+        raise RuntimeError("the operating point did not converge; ngspice fell back to a transient one")
+
+
+def tap():
+    points = read_blocks(folder() / "delay.dat")
+    sweeps = read_blocks(folder() / "wide.dat")
+    if len(points) != len(sweeps):
+        raise ValueError("delay and bandwidth sweeps hold different numbers of points")
+    codes = lambda block: tuple(int(round(block[f"weight{k}"][0].real)) for k in range(4))
+    references = {codes(block): block["port"] for block in points if block["under"][0].real < 0}
+    delays = {k: [] for k in range(4)}
+    widths = []
+    for block, sweep in zip(points, sweeps):
+        under = int(round(block["under"][0].real))
+        if under < 0:
+            continue
+        reference = list(codes(block))
+        reference[under] = 0
+        if tuple(reference) not in references:
+            raise ValueError(f"no reference for point {codes(block)}")
+        transfer = block["port"] - references[tuple(reference)]
+        delays[under].append(ac.group_delay(block["frequency"].real, transfer, 5e9))
+        # The probes also carry the current that the other taps' signals drive into this tap's
+        # output capacitance, so the tap's own transfer is read with the others at code 0.
+        if not any(code for index, code in enumerate(codes(block)) if index != under):
+            widths.append(ac.bandwidth(sweep["frequency"].real, sweep[f"tap{under}"], 100e6))
+    spreads = [np.ptp(values) for values in delays.values() if values]
+    if len(spreads) != 4 or not widths:
+        raise ValueError("a tap has no delay points, or no tap was swept alone")
+    for tap_index, values in delays.items():
+        print(f"* tap {tap_index}: delay {min(values) * 1e12:.2f} to {max(values) * 1e12:.2f} ps over {len(values)} points")
+    report("delay_spread_ps", max(spreads) * 1e12)
+    report("bandwidth_ghz", min(widths) / 1e9)
+
+
+def compress():
+    gains = {}
+    for block in read_blocks(folder() / "compress.dat"):
+        time = block["time"]
+        grid = np.arange(2e-9, 4e-9 + 1e-15, 5e-12)
+        size_in = ac.fourier_amplitude(grid, np.interp(grid, time, block["input"]), 1e9)
+        size_out = ac.fourier_amplitude(grid, np.interp(grid, time, block["output"]), 1e9)
+        gains.setdefault(int(round(block["weight"][0])), []).append((size_in, size_out))
+    changes = []
+    for weight, runs in sorted(gains.items()):
+        if len(runs) != 2:
+            raise ValueError(f"code {weight} needs one large and one small run")
+        small, large = sorted(runs)
+        change = ac.gain_change_db(large[0], large[1], small[0], small[1])
+        print(f"* code {weight:+d}: {large[0] * 2e3:.0f} mVppd in, gain change {change:+.3f} dB")
+        changes.append(change)
+    report("gain_change_db", worst_magnitude(changes))
+
+
+def feedthrough():
+    blocks = {int(round(block["full"][0].real)): block for block in read_blocks(folder() / "feedthrough.dat")}
+    if sorted(blocks) != [-1, 0, 1, 2, 3]:
+        raise ValueError("feedthrough needs the zero point and one full point per tap")
+    levels = []
+    for tap_index in range(4):
+        zero = np.abs(blocks[-1][f"tap{tap_index}"])
+        full = np.abs(blocks[tap_index][f"tap{tap_index}"])
+        levels.append(float(np.max(20 * np.log10(zero / full))))
+        print(f"* tap {tap_index}: {levels[-1]:.1f} dB")
+    report("feedthrough_db", max(levels))
+
+
+HBT_NETS = [
+    ("xdut.vec", "xdut.xg{k}.fp"), ("xdut.vec", "xdut.xg{k}.fn"),
+    ("xdut.xg{k}.ea", "xdut.xg{k}.ep"), ("xdut.xg{k}.eb", "xdut.xg{k}.en"),
+    ("xdut.c{k}p", "xdut.xg{k}.ea"), ("xdut.c{k}n", "xdut.xg{k}.ea"),
+    ("xdut.c{k}p", "xdut.xg{k}.eb"), ("xdut.c{k}n", "xdut.xg{k}.eb"),
+    ("vcc", "xdut.i1_{k}"), ("vcc", "xdut.i2_{k}"),
+]
+
+
+def largest_vce(block):
+    """Largest collector-emitter voltage over every npn13G2 group of the four taps."""
+    largest = -np.inf
+    for k in range(4):
+        for collector, emitter in HBT_NETS:
+            vce = block[f"v({collector.format(k=k)})"] - block[f"v({emitter.format(k=k)})"]
+            largest = max(largest, float(np.max(vce)))
+    return largest
+
+
+def vce():
+    runs = {int(round(block["trial"][0])): largest_vce(block) for block in read_blocks(folder() / "vce.dat")}
+    if sorted(runs) != [0, 1, 5]:
+        raise ValueError("vce needs the 1 GHz, 5 GHz and power-down runs")
+    print(f"* 1 GHz {runs[1]:.3f} V, 5 GHz {runs[5]:.3f} V, power-down and release {runs[0]:.3f} V")
+    report("max_vce_v", max(runs.values()))
+
+
+def stability():
+    inputs = read_blocks(folder() / "input.dat")
+    outputs = read_blocks(folder() / "output.dat")
+    reflection = max(float(np.max(20 * np.log10(np.abs(block["reflection"])))) for block in inputs + outputs)
+    peaking = []
+    for block in inputs:
+        for k in range(4):
+            node = np.abs(block[f"node{k}"])
+            peaking.append(float(20 * np.log10(node.max() / node[0])))
+    report("reflection_db", reflection)
+    report("node_peaking_db", max(peaking))
+
+
+def check_powered_down(block, when, limit=200e-6):
+    """Fail unless the macro sat in power-down just before its release: low supply current, vti at vcc."""
+    time = block["time"]
+    current = abs(value_at(time, block["i(vcc)"], when))
+    headroom = value_at(time, block["v(vcc)"], when) - value_at(time, block["v(vti)"], when)
+    print(f"* before release: supply current {current * 1e6:.1f} uA, vcc - vti {headroom * 1e3:.1f} mV")
+    if current > limit or headroom > 0.05:
+        raise RuntimeError("the macro was not in power-down before its release")
+
+
+def ready_and_errors(block, level, keys):
+    """Ready time after en and each signal's error at ready against its final value."""
+    time = block["time"]
+    start = first_crossing(time, block["v(en)"], level)
+    ready = first_crossing(time, block["v(ready)"], level)
+    if start is None or ready is None:
+        raise RuntimeError("en or ready never rose")
+    return ready - start, [settling_error_pct(time, block[key], ready) for key in keys]
+
+
+def logic_level():
+    return 0.5 * float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+
+
+def wake():
+    check_start(folder() / "run.log")
+    (block,) = read_blocks(folder() / "wake.dat")
+    release = first_crossing(block["time"], block["v(en)"], logic_level())
+    if release is None:
+        raise RuntimeError("en never rose")
+    check_powered_down(block, release - 1e-9)
+    ready, errors = ready_and_errors(block, logic_level(), [f"tap{k}" for k in range(4)])
+    report("ready_ns", ready * 1e9)
+    report("gain_error_pct", max(errors))
+
+
+def startup():
+    names = {0: "ramp", 1: "release", 3: "late reference"}
+    bias, gain = [], []
+    check_start(folder() / "run.log")
+    for block in read_blocks(folder() / "startup.dat"):
+        case = int(round(block["case"][0]))
+        if case:
+            check_powered_down(block, first_crossing(block["time"], block["v(en)"], logic_level()) - 1e-9)
+        ready, errors = ready_and_errors(block, logic_level(), [f"common{k}" for k in range(4)] + [f"tap{k}" for k in range(4)])
+        print(f"* {names[case]}: ready {ready * 1e9:.1f} ns after en, bias error {max(errors[:4]):.3f} %, gain error {max(errors[4:]):.3f} %")
+        bias.append(max(errors[:4]))
+        gain.append(max(errors[4:]))
+    if len(bias) != 3:
+        raise ValueError("startup needs the ramp, release and late reference cases")
+    (absent,) = read_blocks(folder() / "absent.dat")
+    rose = first_crossing(absent["time"], absent["v(ready)"], logic_level()) is not None
+    report("bias_error_pct", max(bias))
+    report("gain_error_pct", max(gain))
+    report("ready_without_reference", int(rose))
+
+
+def powerdown():
+    check_start(folder() / "run.log")
+
+
+def power():
+    return
+
+
+BENCHES = {"tap": tap, "compress": compress, "feedthrough": feedthrough, "vce": vce, "stability": stability,
+           "wake": wake, "startup": startup, "power": power, "powerdown": powerdown}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: python -m puctapline.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

@@ -1,0 +1,120 @@
+"""Sizes of every block; make size prints them with their reasons."""
+
+import math
+
+import numpy as np
+
+from puctapline import sizing_bias, sizing_dac, sizing_gilbert
+from puctapline.corners import corners, header
+from puctapline.deck import ROOT
+from puctapline.tables import run_deck
+
+Z0 = 50.0
+SECTION = 12.5e-12
+Q_INDUCTOR = 15.0
+MIM_AREA = 1.5e-15
+MIM_EDGE = 0.04e-15
+MIM_SMALLEST = 2.0
+RSIL_SHEET = 6.965
+RSIL_CONTACT = 8.95
+RSIL_WIDENING = 0.01
+TERMINATION_WIDTH = 8.0
+LOAD_CORNER = "slow"
+
+
+def mim_side(capacitance):
+    """Side in um of a square cap_cmim of the given capacitance."""
+    area, edge = MIM_AREA * 1e15, 4 * MIM_EDGE * 1e15
+    return (-edge + math.sqrt(edge**2 + 4 * area * capacitance * 1e15)) / (2 * area)
+
+
+def mim_of(side):
+    return MIM_AREA * side**2 + 4 * MIM_EDGE * side
+
+
+def tap_loads(corner=LOAD_CORNER):
+    """Capacitance per side of the gilbert's input and output pins at 5 GHz, code +31."""
+    vdd = corners()[corner]["vdd"]
+    unit = 500e-6 / 64
+    cell = (ROOT / "spice" / "gilbert.sp").read_text()
+    deck = f"""tap loads
+{header(corner)}
+.option num_threads=1
+{cell}
+* stand-ins for the ladders, the DAC and the bias block in this sizing deck only
+Vcc vcc 0 {vdd}
+Vec vec 0 {vdd - 0.6}
+Vinp inp 0 dc {vdd - 0.9} ac {{drive_in}}
+Vinn inn 0 {vdd - 0.9}
+Voutp outp 0 dc {vdd - 0.3} ac {{drive_out}}
+Voutn outn 0 {vdd - 0.3}
+I1 i1 0 {63 * unit}
+I2 i2 0 {unit}
+Vnz nz 0 {vdd}
+Iref vcc ibt 100u
+Vten ten 0 {vdd}
+Vtenb tenb 0 0
+.param drive_in=1 drive_out=0
+XT vcc vec 0 inp inn outp outn i1 i2 nz ibt ten tenb gilbert
+.control
+ac lin 1 5g 5g
+let c_in = imag(-i(vinp)) / (2 * pi * 5e9)
+alterparam drive_in = 0
+alterparam drive_out = 1
+reset
+ac lin 1 5g 5g
+let c_out = imag(-i(voutp)) / (2 * pi * 5e9)
+wrdata @DATA@ ac1.c_in c_out
+.endc
+.end
+"""
+    row = run_deck(deck, "loads")[0]
+    return float(row[1]), float(row[3])
+
+
+def ladder():
+    """Series L and R and the MIM of each ladder node, with the tap loads taken out."""
+    inductance = Z0 * SECTION
+    capacitance = SECTION / Z0
+    resistance = 2 * math.pi * 5e9 * inductance / Q_INDUCTOR
+    load_in, load_out = tap_loads()
+    sizes = {
+        "inductance": (inductance * 1e12, "pH", "Z0 x 12.5 ps a section"),
+        "series_r": (resistance, "ohm", "Q = 15 at 5 GHz"),
+        "cutoff": (1 / (math.pi * math.sqrt(inductance * capacitance)) / 1e9, "GHz", "1/(pi sqrt(LC))"),
+        "load_in": (load_in * 1e15, "fF", f"gilbert inp at 5 GHz, {LOAD_CORNER}"),
+        "load_out": (load_out * 1e15, "fF", f"gilbert outp at 5 GHz, {LOAD_CORNER}, wiring estimate included"),
+        "termination_l": ((Z0 - RSIL_CONTACT / (TERMINATION_WIDTH + RSIL_WIDENING))
+                          * (TERMINATION_WIDTH + RSIL_WIDENING) / RSIL_SHEET, "um",
+                          "50 ohm of rsil, 8 um wide"),
+    }
+    sizes["in_port"] = (mim_side(capacitance / 2), "um", "half section")
+    sizes["in_mid"] = (mim_side(capacitance), "um", "full section")
+    sizes["in_tap"] = (mim_side(capacitance - load_in), "um", "full section less the follower load")
+    sizes["in_end"] = (mim_side(capacitance / 2 - load_in), "um", "half section less the follower load")
+    excess = load_out + mim_of(MIM_SMALLEST) - capacitance
+    end_excess = load_out + mim_of(MIM_SMALLEST) - capacitance / 2
+    sizes["out_port"] = (mim_side(capacitance / 2), "um", "half section")
+    sizes["out_tap"] = (MIM_SMALLEST, "um", "smallest MIM: the quad collectors exceed the node's share")
+    sizes["out_mid_first"] = (mim_side(capacitance - excess / 2), "um", "half of tap 0's excess")
+    sizes["out_mid"] = (mim_side(capacitance - excess), "um", "half the excess of each neighbouring tap")
+    sizes["out_mid_last"] = (mim_side(capacitance - excess / 2 - end_excess), "um", "tap 2's half and the end tap's excess")
+    sizes["out_end"] = (MIM_SMALLEST, "um", "smallest MIM at the far end")
+    return sizes
+
+
+def show(block, sizes):
+    print(f"{block}:")
+    for name, (value, unit, reason) in sizes.items():
+        print(f"  {name:<16} {value:10.4g} {unit:<4} {reason}")
+
+
+def main():
+    show("ladder", ladder())
+    show("gilbert", sizing_gilbert.sizes())
+    show("dac", sizing_dac.sizes())
+    show("bias", sizing_bias.sizes())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,140 @@
+* puctapline bias
+.subckt bias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3
+
+* reference diodes, always on
+XMNREF nref nref gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 uA at gm/ID 10
+XMNREFC iref iref nref gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode level for the sinks
+Cnref nref gnd 30f $ wire load, mirror gate bus
+
+* pmos reference branch
+XMNS1 ns1 nref gnd gnd sg13_hv_nmos w=10u l=1u m=12 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 200 uA, twice the reference
+XMNC1 nc1 iref ns1 gnd sg13_hv_nmos w=10u l=1u m=12 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ holds the sink at the diode's drain voltage
+XMNE1 pg ben nc1 gnd sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ enable switch, 0.1 V drop
+XMPR pr pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=16 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 16 units of 12.5 uA
+XMPRC pg pcas pr vcc sg13_hv_pmos w=7.9u l=0.5u m=16 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ wide-swing cascode
+XMPOFF1 pg ben vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the mirror off in power-down
+Cpg pg gnd 60f $ wire load, gate bus to eight outputs
+
+* cascode bias
+XMNS2 ns2 nref gnd gnd sg13_hv_nmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 50 uA
+XMNC2 nc2 iref ns2 gnd sg13_hv_nmos w=10u l=1u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches the reference sink
+XMNE2 pcas ben nc2 gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ enable switch
+XMPCB pcas pcas vcc vcc sg13_hv_pmos w=6.1u l=1u as=2.074p ad=2.074p ps=12.88u pd=12.88u $ Vsg one overdrive above the mirror
+Cpcas pcas gnd 60f $ wire load, cascode gate bus
+
+* 100 uA tap references
+XMPIBT0 ibts0 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 8 units
+XMPIBTC0 ibt0 pcas ibts0 vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibt0 ibt0 gnd 100f $ wire load, route to tap 0
+XMPIBT1 ibts1 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 8 units
+XMPIBTC1 ibt1 pcas ibts1 vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibt1 ibt1 gnd 100f $ wire load, route to tap 1
+XMPIBT2 ibts2 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 8 units
+XMPIBTC2 ibt2 pcas ibts2 vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibt2 ibt2 gnd 100f $ wire load, route to tap 2
+XMPIBT3 ibts3 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 8 units
+XMPIBTC3 ibt3 pcas ibts3 vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibt3 ibt3 gnd 100f $ wire load, route to tap 3
+
+* 62.5 uA DAC references
+XMPIBD0 ibds0 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=5 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 5 units
+XMPIBDC0 ibd0 pcas ibds0 vcc sg13_hv_pmos w=7.9u l=0.5u m=5 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibd0 ibd0 gnd 100f $ wire load, route to tap 0
+XMPIBD1 ibds1 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=5 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 5 units
+XMPIBDC1 ibd1 pcas ibds1 vcc sg13_hv_pmos w=7.9u l=0.5u m=5 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibd1 ibd1 gnd 100f $ wire load, route to tap 1
+XMPIBD2 ibds2 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=5 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 5 units
+XMPIBDC2 ibd2 pcas ibds2 vcc sg13_hv_pmos w=7.9u l=0.5u m=5 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibd2 ibd2 gnd 100f $ wire load, route to tap 2
+XMPIBD3 ibds3 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=5 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 5 units
+XMPIBDC3 ibd3 pcas ibds3 vcc sg13_hv_pmos w=7.9u l=0.5u m=5 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+Cibd3 ibd3 gnd 100f $ wire load, route to tap 3
+
+* vti, 0.3 V under vec, pulled down with tap enable
+* Hang vti from vec rather than vcc: the follower V_CE is then vec - vti plus one V_BE at any
+* moment, also while vec and vti move at release and at power-down entry.
+XMPV nvs pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 100 uA copy
+XMPVC nvc pcas nvs vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
+XMNV nv nv gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own diodes keep the enable kick off nref
+XMNVC nvc nvc nv gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode level
+XMNS3 ns3 nv gnd gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 500 uA into the vti resistor
+XMNC3 nc3 nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
+XMNE3 vti ten nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch
+XRVTI vec vti gnd rppd w=4u l=9u sw_et=1 $ 600 ohm, 0.3 V with 500 uA plus base current
+XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
+XMPTIE vti ten vec vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ ties vti to vec while the taps are off
+
+* vec, vcc - 0.6 V with the follower current
+XRVEC vcc vec gnd rppd w=40u l=11.3u sw_et=1 $ 75 ohm, 8 mA
+XCVEC vcc vec cap_cmim w=82u l=82u $ follower collector decoupling
+
+* level shifter bias_en
+XMLIbP lbn bias_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.24p ad=0.24p ps=2.48u pd=2.48u $ complement on vddd
+XMLIbN lbn bias_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.12p ps=1.48u pd=1.48u $ complement on vddd
+XMLNb1 lba bias_en gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overrides the latch at 1.08 V
+XMLNb2 lbb lbn gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overrides the latch at 1.08 V
+XMLPb1 lba lbb vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak latch
+XMLPb2 lbb lba vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak latch
+XMDbP1 ben lba vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
+XMDbN1 ben lba gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
+XMDbP2 benb lbb vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
+XMDbN2 benb lbb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
+Cben ben gnd 200f $ wire load, enable bus to four taps
+Cbenb benb gnd 200f $ wire load, enable bus to four taps
+
+* level shifter tap_en
+XMLItP ltn tap_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.24p ad=0.24p ps=2.48u pd=2.48u $ complement on vddd
+XMLItN ltn tap_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.12p ps=1.48u pd=1.48u $ complement on vddd
+XMLNt1 lta tap_en gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overrides the latch at 1.08 V
+XMLNt2 ltb ltn gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ overrides the latch at 1.08 V
+XMLPt1 lta ltb vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak latch
+XMLPt2 ltb lta vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak latch
+XMDtP1 ten lta vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
+XMDtN1 ten lta gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
+XMDtP2 tenb ltb vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
+XMDtN2 tenb ltb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
+Cten ten gnd 200f $ wire load, enable bus to four taps
+Ctenb tenb gnd 200f $ wire load, enable bus to four taps
+
+* supply detector divider
+* The upper resistors sit in wells tied to vcc and dc, so that no body is more than 1.5 V from its bulk.
+XRDH vcc dh vcc rhigh w=0.5u l=6.3u sw_et=1 $ hysteresis step
+XRDA dh dc vcc rhigh w=0.5u l=88.5u sw_et=1 $ sets the threshold with RDM and RDB
+XRDM dc db dc rhigh w=0.5u l=184u sw_et=1 $ cascode gate level
+XRDB db gnd gnd rhigh w=0.5u l=184u sw_et=1 $ comparator input at the bandgap voltage
+XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
+
+* bandgap comparator, 8:1 emitters
+XQ1 k1 db qe1 gnd npn13G2 Nx=8 $ one instance, so it runs at the full branch current
+XQ2 k2 db qe gnd npn13G2 Nx=1 $ unit device
+XRQ1 qe1 qe gnd rhigh w=0.5u l=16.5u sw_et=1 $ PTAT current at the trip point
+XRQ2 qe gnd gnd rhigh w=0.5u l=64.6u sw_et=1 $ PTAT voltage to cancel the Vbe slope
+XMKC1 d1 dc k1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
+XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
+XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load for I1
+XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load for I2
+XMKZP z d2 vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I2
+XMKNP kn d1 vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I1
+XMKND kn kn gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode for half of I1
+XMKZN z kn gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I1, z high once I2 exceeds I1
+* Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
+* the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
+XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 3600, 28 nA
+
+* reference current detector
+XMWP w d1 vcc vcc sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
+XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=1.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ iref / 156
+XMWK z w gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ forces z low without iref
+
+* bias_ok to vddd
+XMO1P zb z vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, the threshold sits near vcc - Vtp
+XMO1N zb z gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, the threshold sits near vcc - Vtp
+XMO2P okh zb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO2N okh zb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO3P okb okh vddd vddd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, takes vcc on its gate
+XMO3N okb okh gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so okh must clear the PMOS threshold
+XMO4P bias_ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.24p ad=0.24p ps=2.48u pd=2.48u
+XMO4N bias_ok okb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.12p ps=1.48u pd=1.48u
+Cbias_ok bias_ok gnd 50f $ wire load, route to the sequencer
+
+.ends bias

@@ -1,0 +1,41 @@
+* puctapline macro
+* Input ladder taps feed the followers; the output ladder runs the other way, so tap k reaches
+* out_p/out_n k x 50 ps after tap 0. MIM sides come from make size with the tap loads of the
+* gilbert schematic (estimated wiring included).
+.subckt filter in_p in_n out_p out_n vti iref bias_en tap_en bias_ok
++ w0_0 w0_1 w0_2 w0_3 w0_4 w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4 w3_0 w3_1 w3_2 w3_3 w3_4
++ s0 s1 s2 s3 vcc vddd gnd
+
+* ladders
+Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n vti gnd ladder
++ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.47 send=8.52
+* the quad collectors (275 fF a side at slow) overfill each output tap node, so its excess
+* comes off the neighbouring mid nodes
+Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n vcc gnd ladder
++ sport=9.08 sfirst=12.44 smid=12.02 slast=7.15 stap=2.0 send=2.0
+
+* bias
+Xbias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
+
+* taps, with 0 V probes between each tap output and its ladder node
+Xg0 vcc vec gnd a0p a0n c0p c0n i1_0 i2_0 nz0 ibt0 ten tenb gilbert
+Xd0 vcc vddd gnd w0_0 w0_1 w0_2 w0_3 w0_4 s0 ibd0 ben benb i1_0 i2_0 nz0 dac
+Vtap0p b0p c0p 0
+Vtap0n b0n c0n 0
+
+Xg1 vcc vec gnd a1p a1n c1p c1n i1_1 i2_1 nz1 ibt1 ten tenb gilbert
+Xd1 vcc vddd gnd w1_0 w1_1 w1_2 w1_3 w1_4 s1 ibd1 ben benb i1_1 i2_1 nz1 dac
+Vtap1p b1p c1p 0
+Vtap1n b1n c1n 0
+
+Xg2 vcc vec gnd a2p a2n c2p c2n i1_2 i2_2 nz2 ibt2 ten tenb gilbert
+Xd2 vcc vddd gnd w2_0 w2_1 w2_2 w2_3 w2_4 s2 ibd2 ben benb i1_2 i2_2 nz2 dac
+Vtap2p b2p c2p 0
+Vtap2n b2n c2n 0
+
+Xg3 vcc vec gnd a3p a3n c3p c3n i1_3 i2_3 nz3 ibt3 ten tenb gilbert
+Xd3 vcc vddd gnd w3_0 w3_1 w3_2 w3_3 w3_4 s3 ibd3 ben benb i1_3 i2_3 nz3 dac
+Vtap3p b3p c3p 0
+Vtap3n b3n c3n 0
+.ends filter

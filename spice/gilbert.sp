@@ -1,0 +1,127 @@
+* gilbert tap cell
+.subckt gilbert vcc vec gnd inp inn outp outn i1 i2 nz ibt ten tenb
+
+* input followers
+* Nx = 2 keeps V_BE 0.1 V under Nx = 1 at 1 mA, so the follower V_CE stays under 1.5 V at 0 C
+XQFP vec inp fp gnd npn13G2 Nx=2
+XQFN vec inn fn gnd npn13G2 Nx=2
+
+* degenerated pair
+* Nx = 2 carries the 4.7 mA crest at 400 mVppd inside the kit's 6 mA limit
+XQPP ea fp ep gnd npn13G2 Nx=2
+XQPN eb fn en gnd npn13G2 Nx=2
+* 120 ohm holds the signal crest under half of the 3 mA tail; sw_et=1 gives the resistor's
+* thermal node a path, without which the macro's operating point came out singular
+XRE ep en gnd rppd w=4u l=1.58u sw_et=1
+
+* steering quad, 32 separate units so their area errors average
+XQ01 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ02 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ03 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ04 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ05 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ06 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ07 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ08 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ09 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ10 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ11 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ12 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ13 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ14 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ15 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ16 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ17 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ18 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ19 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ20 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ21 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ22 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ23 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ24 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ25 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ26 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ27 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ28 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ29 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ30 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ31 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+XQ32 outp outn i1 i2 ea eb gnd gilbert_quad_unit
+
+* predistortion diodes, 16 separate units a side
+XD01 vcc d1 d2 gnd gilbert_diode_unit
+XD02 vcc d1 d2 gnd gilbert_diode_unit
+XD03 vcc d1 d2 gnd gilbert_diode_unit
+XD04 vcc d1 d2 gnd gilbert_diode_unit
+XD05 vcc d1 d2 gnd gilbert_diode_unit
+XD06 vcc d1 d2 gnd gilbert_diode_unit
+XD07 vcc d1 d2 gnd gilbert_diode_unit
+XD08 vcc d1 d2 gnd gilbert_diode_unit
+XD09 vcc d1 d2 gnd gilbert_diode_unit
+XD10 vcc d1 d2 gnd gilbert_diode_unit
+XD11 vcc d1 d2 gnd gilbert_diode_unit
+XD12 vcc d1 d2 gnd gilbert_diode_unit
+XD13 vcc d1 d2 gnd gilbert_diode_unit
+XD14 vcc d1 d2 gnd gilbert_diode_unit
+XD15 vcc d1 d2 gnd gilbert_diode_unit
+XD16 vcc d1 d2 gnd gilbert_diode_unit
+* 10 ohm in series offsets the quad's own ohmic resistance, which would make small weights 9% low
+XRD1 d1 i1 gnd rppd w=20u l=0.5u sw_et=1 $ 10 ohm; a 2 um rsil ran past its jmax at 0.5 mA
+XRD2 d2 i2 gnd rppd w=20u l=0.5u sw_et=1 $ 10 ohm
+
+* zero switch and base capacitor
+* PMOS because the bases sit 0.75 V under vcc; 200 um gives about 38 ohm against 228 ohm of diodes
+XMZ i1 nz i2 vcc sg13_hv_pmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
+* 258 fF across the bases settles the weight to 1% in 4 ns at code 31
+XCB i1 i2 cap_cmim w=13.2u l=13.2u
+
+* tap enable
+* The reference diode keeps its 100 uA whatever ten is, so the bias block never sees the switch.
+XMR ibt ibt gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMON ibt ten gate gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOFF gate tenb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail and follower sinks
+* 100 uA units at gm/ID 8 (slow) stay saturated at the 0.33 V trough of the pair emitters
+XMTP ep gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=30 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMTN en gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=30 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMFP fp gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=10 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMFN fn gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=10 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+
+* power-down bleed
+* Keep under 1 uA on every HBT branch in power-down, because a self-heating npn13G2 at zero
+* current stalls the simulator. Long NMOS switched by tenb: rhigh bleeds near vcc left the
+* macro's operating point without convergence, and these are off in operation.
+XMBFP fp tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
+XMBFN fn tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
+XMBEP ep tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
+XMBEN en tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
+
+* estimated wire loads, each an estimate until the layout exists
+CWOP outp gnd 90f
+CWON outn gnd 90f
+CWEA ea gnd 30f
+CWEB eb gnd 30f
+CWI1 i1 gnd 30f
+CWI2 i2 gnd 30f
+CWIP inp gnd 10f
+CWIN inn gnd 10f
+CWFP fp gnd 10f
+CWFN fn gnd 10f
+CWEP ep gnd 15f
+CWEN en gnd 15f
+CWG gate gnd 30f
+
+.ends gilbert
+
+.subckt gilbert_quad_unit outp outn i1 i2 ea eb gnd
+XQA1 outp i1 ea gnd npn13G2 Nx=1
+XQA2 outn i2 ea gnd npn13G2 Nx=1
+XQB1 outn i1 eb gnd npn13G2 Nx=1
+XQB2 outp i2 eb gnd npn13G2 Nx=1
+.ends gilbert_quad_unit
+
+.subckt gilbert_diode_unit vcc i1 i2 gnd
+XD1 vcc vcc i1 gnd npn13G2 Nx=1
+XD2 vcc vcc i2 gnd npn13G2 Nx=1
+.ends gilbert_diode_unit

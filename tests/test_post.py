@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from puctapline import post
+
+
+def test_worst_magnitude_keeps_the_sign_in_both_orders():
+    assert post.worst_magnitude([0.2, -0.7]) == -0.7
+    assert post.worst_magnitude([-0.7, 0.2]) == -0.7
+    assert post.worst_magnitude([0.9, -0.1]) == 0.9
+
+
+def test_first_crossing_on_a_rising_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert post.first_crossing(time, np.array([0.0, 0.0, 1.0, 1.0]), 0.25) == pytest.approx(1.25)
+    assert post.first_crossing(time, np.array([1.0, 0.0, 0.0, 0.0]), 0.5) == 0.0
+    assert post.first_crossing(time, np.zeros(4), 0.5) is None
+
+
+def test_settling_error_against_the_final_value():
+    time = np.array([0.0, 1.0, 2.0])
+    assert post.settling_error_pct(time, np.array([0.0, 0.98, 1.0]), 1.0) == pytest.approx(2.0)
+    assert post.settling_error_pct(time, np.array([0.0, -1.03, -1.0]), 1.0) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        post.settling_error_pct(time, np.zeros(3), 1.0)
+
+
+def test_transient_operating_point_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Transient op started\n")
+    with pytest.raises(RuntimeError):
+        post.check_start(log)
+    log.write_text("Doing analysis at TEMP = 27\n")
+    post.check_start(log)
+
+
+def nets_block(vce_quad):
+    block = {}
+    for k in range(4):
+        for collector, emitter in post.HBT_NETS:
+            block[f"v({collector.format(k=k)})"] = np.array([3.0, 3.0])
+            block[f"v({emitter.format(k=k)})"] = np.array([2.0, 2.0])
+    block["v(xdut.xg2.eb)"] = np.array([2.0, 3.0 - vce_quad])
+    return block
+
+
+def test_largest_vce_finds_the_one_high_group():
+    assert post.largest_vce(nets_block(1.45)) == pytest.approx(1.45)
+
+
+def write_blocks(path, blocks):
+    lines = []
+    for block in blocks:
+        names = []
+        for name, values in block.items():
+            names += [name, name] if np.iscomplexobj(values) else [name]
+        lines.append(" ".join(names))
+        rows = len(next(iter(block.values())))
+        for row in range(rows):
+            fields = []
+            for values in block.values():
+                value = values[row]
+                fields += [f"{value.real:.12e}", f"{value.imag:.12e}"] if np.iscomplexobj(values) else [f"{value:.12e}"]
+            lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
+    freq = np.linspace(4.9e9, 5.1e9, 5)
+    wide = np.geomspace(0.1e9, 40e9, 27)
+    delays, sweeps = [], []
+
+    def point(under, codes, delay, corner):
+        block = {"frequency": freq.astype(complex), "under": np.full(5, under + 0j)}
+        for k, code in enumerate(codes):
+            block[f"weight{k}"] = np.full(5, code + 0j)
+        block["port"] = 0.01 * np.exp(-2j * np.pi * freq * 50e-12)
+        if under >= 0:
+            block["port"] = block["port"] + 0.5 * np.exp(-2j * np.pi * freq * delay)
+        delays.append(block)
+        sweep = {"frequency": wide.astype(complex), "under": np.full(27, under + 0j)}
+        for k in range(4):
+            sweep[f"tap{k}"] = 1 / (1 + 1j * wide / corner)
+        sweeps.append(sweep)
+
+    point(-1, (0, 0, 0, 0), 0, 20e9)
+    for k in range(4):
+        for state in (31, -31):
+            codes = [state] * 4
+            codes[k] = 0
+            point(-1, tuple(codes), 0, 20e9)
+    for k in range(4):
+        codes = [0] * 4
+        codes[k] = 31
+        point(k, tuple(codes), 300e-12 + 1e-12 * k, 12e9 - k * 1e9)
+        codes[k] = -8
+        point(k, tuple(codes), 300e-12, 12e9)
+    write_blocks(tmp_path / "delay.dat", delays)
+    write_blocks(tmp_path / "wide.dat", sweeps)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.tap()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["delay_spread_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(figures["bandwidth_ghz"]) == pytest.approx(9.0, rel=0.03)
+
+
+def test_tap_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        post.tap()
