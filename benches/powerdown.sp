@@ -1,22 +1,27 @@
 powerdown bench
-* Supply current in power-down. The enables fall at 10 ns: the macro's operating point in
-* power-down does not converge in ngspice, so it enters power-down from a running state.
+* Supply current in power-down. vcc ramps from zero over the first microsecond with the enables
+* held low, so the macro powers up into power-down without an operating point in that state,
+* which ngspice does not find.
 .include $ROOT/benches/macro.inc
-.param code0=31 code1=-31 code2=31 code3=-31
-Vbias_en bias_en_src 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)
-Vtap_en tap_en_src 0 pwl(0 {vddd} 10n {vddd} 10.1n 0)
+.param code0=31 code1=-31 code2=31 code3=-31 supply_start=0
+Vbias_en bias_en_src 0 0
+Vtap_en tap_en_src 0 0
 Vsig sig 0 0
 Vsigout sigout 0 0
 .option method=gear klu
-.save i(vcc) i(vdd)
+.save i(vcc) i(vdd) vcc vti
 .control
-tran 0.5n 500n 0 5n
-meas tran icc avg i(vcc) from=400n to=500n
-meas tran iddd avg i(vdd) from=400n to=500n
-meas tran icc_early avg i(vcc) from=300n to=400n
+tran 1n 1600n 0 10n
+meas tran icc avg i(vcc) from=1500n to=1600n
+meas tran iddd avg i(vdd) from=1500n to=1600n
+meas tran icc_early avg i(vcc) from=1400n to=1500n
+let drop = v(vcc) - v(vti)
+meas tran headroom avg drop from=1500n to=1600n
 let current_ua = -(icc + iddd) * 1e6
 let early_ua = -icc_early * 1e6
+let vti_drop_mv = headroom * 1e3
 echo "current_ua = $&current_ua"
-echo "current_300ns_ua = $&early_ua"
+echo "current_before_ua = $&early_ua"
+echo "vti_drop_mv = $&vti_drop_mv"
 .endc
 .end

@@ -34,19 +34,47 @@ Logic bridge counted two clock edges
 
 Operating point of the whole macro
    Dynamic gmin stepping, source stepping and the transient operating point all failed for the
-   macro at typical and 85 C, and in power-down at every corner. Three causes were found. The
-   rhigh bleed resistors (r3_cmc) near vcc and the 2 um rsil diode resistors carrying 500 uA
-   above the model's jmax left singular nodes; the bleeds are now long hv NMOS devices switched
-   by the tap enable (which also takes them off the tails in operation), and the diode resistors
-   are rppd. The supply detector's comparator at tens of nA was where every fallback failed. The
-   benches that need power-down enter it from a running state and check it before the release.
+   macro at typical and 85 C, and in power-down at every corner. The kit resistors were run
+   without their self-heating network (sw_et = 0), and ngspice then reported singular matrices
+   and NaN on their thermal nodes; with sw_et = 1 on every kit resistor, and starting guesses
+   for the main nets in the bench fixture, the running state converges at typical, slow,
+   slow_hot and fast. The rhigh bleeds were also replaced by long hv NMOS devices switched by the
+   tap enable (off in operation), the 2 um rsil diode resistors, which ran past their jmax, by
+   wide rppd, and the supply detector's comparator, whose nA branches were where every fallback
+   failed, now runs at 1 uA. Two states still do not converge: power-down at typical, and the
+   running state with the typical models at exactly 85 C (it converges at 75 C, and at 85 C with
+   any one of the HBT, MOS or resistor libraries at another corner). Benches therefore reach
+   power-down from a running state, or by powering up into it, and check it before a release.
+
+Follower V_CE at release
+   In the first vce run (3.465 V, typical) a follower reached 1.56 V collector-emitter 14 ns after
+   tap enable. vti, pulled down by its own fast sink, fell before vec, which only drops once the
+   follower sinks have come up. vti now hangs 0.3 V under vec (600 ohm from vec, its MIM to vec
+   as well), so the follower sees vec - vti plus one V_BE at every moment; the same run gives
+   1.47 V, at the pair.
+
+Supply detector slow and fragile
+   The first bandgap comparator ran at about 100 nA, so bias_ok rose 0.5 to 2.4 us after a 1 us
+   vcc ramp, and its HBT bank at tens of nA was where the operating point failed. It now runs at
+   1 uA a branch with a single Nx = 8 device, and bias_ok follows within 100 ns. A hold sink on
+   its output removed a 10 to 35 ns glitch of bias_ok near vcc = 2 V during the ramp.
+
+Co-simulation across a reset
+   After an ngspice reset the d_cosim instance came back with no inputs or outputs, so the
+   startup bench's cases could not share one deck through alterparam. They are one transient
+   now (ramp, then a power-down and a release), and the late and absent reference cases are the
+   reference bench.
 
 Bench run time
-   One operating point of the macro takes about 9 s (some 760 Newton iterations through dynamic
-   gmin stepping), and a transient at 2 ps steps about 35 s per ns with klu and twice that with
-   reltol = 1e-4. The tap bench therefore solves one operating point per point (one AC sweep
-   each, 61 points), the filter bench samples its pattern every 5 ps and reads it on the 2 ps
-   grid, and klu is used in every bench.
+   One operating point of the macro takes about 9 s (some 600 to 800 Newton iterations through
+   dynamic gmin stepping), and each transient step about 70 ms. The tap bench therefore solves
+   one operating point per point (one AC sweep each, 61 points), and klu is used in every bench.
+   In the filter bench a PWL source with a point every 5 ps cut every step to under 1 ps (each
+   point is a breakpoint) and the transient took 16 minutes. A file source with no breakpoints
+   let the steps grow to 4 to 10 ps, which moved the input ISI by 0.1 to 0.5 dB against a run
+   at fine steps. The pattern now has a point every 10 ps: the steps stay near 1.3 ps and the
+   transient takes about 9 minutes at typical (5.02 dB at the input, 0.48 dB at the output, in
+   a dev run of the bench's own deck).
 
 Negative ngspice vector literals
    `compose name values 0 31 -31` makes a two-element vector, because ngspice reads "31 -31" as

@@ -26,9 +26,9 @@ names the bench or test that keeps the case covered.
      - In power-down every HBT sat at zero current, which stalls the self-heating model.
      - high
      - A power-down bleed on every HBT branch (hv NMOS switched by the tap enable, under 1 uA)
-       and a trickle in each DAC output. The benches enter power-down from a running state,
-       because the operating point in power-down does not converge, and check the power-down
-       state (supply current, vti at vcc) before each release.
+       and a trickle in each DAC output. The operating point in power-down still does not
+       converge in ngspice, so the benches enter power-down from a running state or by powering
+       up into it, and check the power-down state (supply current, vti at vcc) before a release.
      - wake, startup, filter and vce benches; powerdown at 85 C
    * - R3
      - The weak quad base at code 31 slews on Isum/64 alone; decoupled to a rail it misses the
@@ -79,8 +79,9 @@ names the bench or test that keeps the case covered.
      - In power-down vti and vec had no defined level; with vti held at vcc - 0.9 V and vec at
        vcc a follower sees 1.55 V.
      - high
-     - Both vti and vec rise to vcc in power-down and a PMOS ties vti to vec while the tap
-       enable is low, so they move together at release and at power-down entry.
+     - Both vti and vec rise to vcc in power-down. The first vce run showed the case (a follower
+       at 1.56 V just after tap enable, because vti fell before vec); vti now hangs 0.3 V under
+       vec, so a follower sees vec - vti plus one V_BE at every moment.
      - vce bench: power-down entry, release and entry again at 3.465 V
    * - C3
      - A reference that arrives after en got no bias settling time before tap_en.

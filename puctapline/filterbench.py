@@ -22,7 +22,7 @@ from puctapline.wrdata import read_blocks
 UI = 100e-12
 STEP = 2e-12
 SAMPLES = int(round(UI / STEP))
-SOURCE_STEP = 5e-12
+SOURCE_STEP = 10e-12
 AMPLITUDE = 0.2
 RELEASE = 100e-9
 PRBS_START = 300e-9
@@ -81,29 +81,27 @@ def source_waveform(sigma, bits):
     return np.fft.irfft(spectrum * points / (bits.size * UI), points)
 
 
-def transient_body(codes, sigma, bits, folder):
+def transient_body(codes, sigma, bits):
     period = source_waveform(sigma, bits)
     stride = int(round(SOURCE_STEP / STEP))
     samples = int(1.5 * period.size) + 1
     index = np.arange(0, samples, stride)
     wave = AMPLITUDE * period[index % period.size]
     times = PRBS_START + STEP * index
-    rows = ["0 0", f"{PRBS_START - STEP:.6e} 0"] + [f"{t:.6e} {v:.6e}" for t, v in zip(times, wave)]
-    (folder / "prbs.txt").write_text("\n".join(rows) + "\n")
+    rows = ["+ 0 0", f"+ {PRBS_START - STEP:.6e} 0"] + [f"+ {t:.6e} {v:.6e}" for t, v in zip(times, wave)]
+    source = "Vsig sig 0 pwl(\n" + "\n".join(rows) + "\n+ )"
     return f""".param {code_params(codes)}
 Ven en_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {{vddd}})
 Ren en_src en 50
-* A file source sets no breakpoints, where a PWL of 3800 points would hold every step under 1 ps.
-Apattern %v([sig]) pattern
-.model pattern filesource (file="prbs.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
-+ timerelative=false amplstep=false)
+* Every point of the pattern is a breakpoint, which holds the steps near 1 ps while it runs.
+{source}
 Vsigout sigout 0 0
 .option method=gear klu
 .save en ready vcc vti i(vcc) in_p in_n out_p out_n
 .control
 set wr_singlescale
 set wr_vecnames
-tran {STEP} {times[-1]} 0 {SOURCE_STEP}
+tran {STEP} {times[-1]} 0 1n
 let input = v(in_p) - v(in_n)
 let output = v(out_p) - v(out_n)
 wrdata transient.dat v(en) v(ready) v(vcc) v(vti) i(vcc) input output
@@ -145,7 +143,7 @@ def main():
 
     bits = prbs7()
     log("transient: wake by the sequencer, then 1.5 periods of PRBS7")
-    run("transient", "filter bench, equalized PRBS7", "sequencer.inc", transient_body(codes, sigma, bits, folder), folder)
+    run("transient", "filter bench, equalized PRBS7", "sequencer.inc", transient_body(codes, sigma, bits), folder)
     (record,) = read_blocks(folder / "transient.dat")
     time = record["time"]
     level = 0.5 * float(os.environ.get("SIGNOFF_VDDD", "1.2"))

@@ -45,14 +45,6 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, np.real(signal)))
 
 
-def settling_error_pct(time, signal, when):
-    """Distance of a signal at a given time from its final value, in % of the final value."""
-    final = float(np.real(signal[-1]))
-    if final == 0:
-        raise ValueError("the final value is zero")
-    return 100 * abs(value_at(time, signal, when) - final) / abs(final)
-
-
 def check_start(log_path):
     """Fail when the operating point fell back to a transient one."""
     text = Path(log_path).read_text()
@@ -174,14 +166,30 @@ def check_powered_down(block, when, limit=200e-6):
         raise RuntimeError("the macro was not in power-down before its release")
 
 
-def ready_and_errors(block, level, keys):
-    """Ready time after en and each signal's error at ready against its final value."""
+def rising_after(time, signal, level, after):
+    """First rise through the level after a given time, or None."""
+    keep = time >= after
+    return first_crossing(time[keep], signal[keep], level) if keep.any() else None
+
+
+def ready_and_errors(block, level, keys, after=0.0, final=None):
+    """Time from en to ready after a given moment, and each signal's error at ready in % of its value at final."""
     time = block["time"]
-    start = first_crossing(time, block["v(en)"], level)
-    ready = first_crossing(time, block["v(ready)"], level)
+    start = rising_after(time, block["v(en)"], level, after)
+    ready = rising_after(time, block["v(ready)"], level, after)
     if start is None or ready is None:
         raise RuntimeError("en or ready never rose")
-    return ready - start, [settling_error_pct(time, block[key], ready) for key in keys]
+    final = time[-1] if final is None else final
+    errors = []
+    for key in keys:
+        settled = value_at(time, block[key], final)
+        if settled == 0:
+            raise ValueError(f"{key} is zero at the end")
+        errors.append(100 * abs(value_at(time, block[key], ready) - settled) / abs(settled))
+    return ready - start, errors
+
+
+RELEASE_AGAIN = 1.4e-6
 
 
 def logic_level():
@@ -200,25 +208,41 @@ def wake():
     report("gain_error_pct", max(errors))
 
 
+TAPS = [f"tap{k}" for k in range(4)]
+COMMONS = [f"common{k}" for k in range(4)]
+
+
 def startup():
-    names = {0: "ramp", 1: "release", 3: "late reference"}
-    bias, gain = [], []
     check_start(folder() / "run.log")
-    for block in read_blocks(folder() / "startup.dat"):
-        case = int(round(block["case"][0]))
-        if case:
-            check_powered_down(block, first_crossing(block["time"], block["v(en)"], logic_level()) - 1e-9)
-        ready, errors = ready_and_errors(block, logic_level(), [f"common{k}" for k in range(4)] + [f"tap{k}" for k in range(4)])
-        print(f"* {names[case]}: ready {ready * 1e9:.1f} ns after en, bias error {max(errors[:4]):.3f} %, gain error {max(errors[4:]):.3f} %")
-        bias.append(max(errors[:4]))
-        gain.append(max(errors[4:]))
-    if len(bias) != 3:
-        raise ValueError("startup needs the ramp, release and late reference cases")
-    (absent,) = read_blocks(folder() / "absent.dat")
-    rose = first_crossing(absent["time"], absent["v(ready)"], logic_level()) is not None
-    report("bias_error_pct", max(bias))
-    report("gain_error_pct", max(gain))
-    report("ready_without_reference", int(rose))
+    (block,) = read_blocks(folder() / "startup.dat")
+    level = logic_level()
+    ramp, ramp_errors = ready_and_errors(block, level, COMMONS + TAPS, 0.0, RELEASE_AGAIN - 100e-9 - 1e-9)
+    check_powered_down(block, RELEASE_AGAIN - 1e-9)
+    release, release_errors = ready_and_errors(block, level, COMMONS + TAPS, RELEASE_AGAIN - 50e-9)
+    ramp_ready = ramp + first_crossing(block["time"], block["v(en)"], level)
+    print(f"* ramp: ready at {ramp_ready * 1e9:.1f} ns, vcc {value_at(block['time'], block['v(vcc)'], ramp_ready):.3f} V then")
+    for name, ready, errors in (("ramp", ramp, ramp_errors), ("release", release, release_errors)):
+        print(f"* {name}: ready {ready * 1e9:.1f} ns after en, bias error {max(errors[:4]):.3f} %, gain error {max(errors[4:]):.3f} %")
+    report("bias_error_pct", max(ramp_errors[:4] + release_errors[:4]))
+    report("gain_error_pct", max(ramp_errors[4:] + release_errors[4:]))
+
+
+def reference():
+    check_start(folder() / "run.log")
+    (block,) = read_blocks(folder() / "reference.dat")
+    level = logic_level()
+    time = block["time"]
+    start = first_crossing(time, block["v(en)"], level)
+    check_powered_down(block, start - 1e-9)
+    lowest = time[np.argmin(block["v(iref)"])]
+    present = rising_after(time, block["v(iref)"], 0.8, lowest)
+    ready = rising_after(time, block["v(ready)"], level, start)
+    if present is None or ready is None:
+        raise RuntimeError("the reference or ready never came back")
+    _, errors = ready_and_errors(block, level, TAPS, start)
+    print(f"* reference back at {present * 1e9:.1f} ns, ready at {ready * 1e9:.1f} ns")
+    report("ready_without_reference", int(ready < present))
+    report("gain_error_pct", max(errors))
 
 
 def powerdown():
@@ -230,7 +254,7 @@ def power():
 
 
 BENCHES = {"tap": tap, "compress": compress, "feedthrough": feedthrough, "vce": vce, "stability": stability,
-           "wake": wake, "startup": startup, "power": power, "powerdown": powerdown}
+           "wake": wake, "startup": startup, "reference": reference, "power": power, "powerdown": powerdown}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -17,12 +17,22 @@ def test_first_crossing_on_a_rising_edge():
     assert post.first_crossing(time, np.zeros(4), 0.5) is None
 
 
-def test_settling_error_against_the_final_value():
+def test_ready_and_errors_against_the_final_value():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    block = {"time": time, "v(en)": np.array([0, 1, 1, 1, 1.0]), "v(ready)": np.array([0, 0, 0, 1, 1.0]),
+             "a": np.array([0, 0.5, 0.9, 0.98, 1.0]), "b": np.array([0, -1.5, -1.1, -1.03, -1.0])}
+    ready, errors = post.ready_and_errors(block, 0.5, ["a", "b"])
+    assert ready == pytest.approx(2.0)
+    assert errors == pytest.approx([6.0, 6.5])
+    ready, errors = post.ready_and_errors(block, 0.5, ["a"], final=3.0)
+    assert errors == pytest.approx([100 * abs(0.94 - 0.98) / 0.98])
+
+
+def test_ready_that_never_rises_fails():
     time = np.array([0.0, 1.0, 2.0])
-    assert post.settling_error_pct(time, np.array([0.0, 0.98, 1.0]), 1.0) == pytest.approx(2.0)
-    assert post.settling_error_pct(time, np.array([0.0, -1.03, -1.0]), 1.0) == pytest.approx(3.0)
-    with pytest.raises(ValueError):
-        post.settling_error_pct(time, np.zeros(3), 1.0)
+    block = {"time": time, "v(en)": np.array([0, 1, 1.0]), "v(ready)": np.zeros(3), "a": np.ones(3)}
+    with pytest.raises(RuntimeError):
+        post.ready_and_errors(block, 0.5, ["a"])
 
 
 def test_transient_operating_point_fails(tmp_path):

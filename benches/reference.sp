@@ -1,0 +1,29 @@
+reference bench
+* The running macro loses its reference current and powers down at 5 ns, en rises at 100 ns and
+* the reference comes back at 600 ns: ready must wait for it, and every tap gain must be within
+* 1% of final when ready rises. +20 mV at the input, taps at +31, -31, +31, -31.
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/sequencer.inc
+.param code0=31 code1=-31 code2=31 code3=-31 reference_off=5n reference_on=600n
+Ven en_src 0 pwl(0 0 100n 0 100.05n {vddd})
+Ren en_src en 50
+Vsig sig 0 0.04
+Vsigout sigout 0 0
+.option method=gear klu
+.save en ready vcc vti iref i(vcc) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
++ i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 1000n 0 2n
+let common0 = i(v.xdut.vtap0p) + i(v.xdut.vtap0n)
+let common1 = i(v.xdut.vtap1p) + i(v.xdut.vtap1n)
+let common2 = i(v.xdut.vtap2p) + i(v.xdut.vtap2n)
+let common3 = i(v.xdut.vtap3p) + i(v.xdut.vtap3n)
+let tap0 = i(v.xdut.vtap0p) - i(v.xdut.vtap0n)
+let tap1 = i(v.xdut.vtap1p) - i(v.xdut.vtap1n)
+let tap2 = i(v.xdut.vtap2p) - i(v.xdut.vtap2n)
+let tap3 = i(v.xdut.vtap3p) - i(v.xdut.vtap3n)
+wrdata reference.dat v(vcc) v(en) v(ready) v(vti) v(iref) i(vcc) common0 common1 common2 common3 tap0 tap1 tap2 tap3
+.endc
+.end
