@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter test pytest signoff rtl clean
+.PHONY: all size tap wake filter test pytest signoff rtl plots clean
 
 all: filter
 
@@ -42,3 +42,6 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+plots: $(PYTHON)
+	$(PYTHON) -m puctapline.plots typical

@@ -8,6 +8,8 @@ Vsigout sigout 0 0
 .option method=gear klu
 .save in_p in_n out_p out_n
 .control
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite

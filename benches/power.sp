@@ -8,6 +8,8 @@ Vsigout sigout 0 0
 .option method=gear klu
 .save i(vcc) i(vdd) vcc vddd
 .control
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+optran 1 1 1 10n 300n 0
 tran 0.5n 200n 0 1n
 meas tran icc avg i(vcc) from=100n to=200n
 meas tran iddd avg i(vdd) from=100n to=200n

@@ -11,6 +11,8 @@ Vsigout sigout 0 0
 .option method=gear klu
 .save i(vcc) i(vdd) vcc vti
 .control
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+optran 1 1 1 10n 300n 0
 tran 1n 1600n 0 10n
 meas tran icc avg i(vcc) from=1500n to=1600n
 meas tran iddd avg i(vdd) from=1500n to=1600n

@@ -9,6 +9,8 @@ Vsigout sigout 0 dc 0 ac {drive_out}
 .option klu
 .save in_p in_n out_p out_n xdut.a0p xdut.a0n xdut.a1p xdut.a1n xdut.a2p xdut.a2n xdut.a3p xdut.a3n
 .control
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite

@@ -18,6 +18,8 @@ Vsigout sigout 0 0
 + xdut.xg3.fp xdut.xg3.fn xdut.xg3.ea xdut.xg3.eb xdut.xg3.ep xdut.xg3.en xdut.c3p xdut.c3n
 + xdut.i1_3 xdut.i2_3
 .control
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite

@@ -44,6 +44,7 @@ Vsigout sigout 0 0
 .option klu
 .save in_p in_n out_p out_n
 .control
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -99,6 +100,7 @@ Vsigout sigout 0 0
 .option method=gear klu
 .save en ready vcc vti i(vcc) in_p in_n out_p out_n
 .control
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 tran {STEP} {times[-1]} 0 1n

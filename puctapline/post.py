@@ -105,12 +105,12 @@ def compress():
 
 def feedthrough():
     blocks = {int(round(block["full"][0].real)): block for block in read_blocks(folder() / "feedthrough.dat")}
-    if sorted(blocks) != [-1, 0, 1, 2, 3]:
-        raise ValueError("feedthrough needs the zero point and one full point per tap")
+    if sorted(blocks) != [0, 1]:
+        raise ValueError("feedthrough needs the zero point and the full-scale point")
+    full = np.abs(blocks[1]["tap1"])
     levels = []
     for tap_index in range(4):
-        zero = np.abs(blocks[-1][f"tap{tap_index}"])
-        full = np.abs(blocks[tap_index][f"tap{tap_index}"])
+        zero = np.abs(blocks[0][f"tap{tap_index}"])
         levels.append(float(np.max(20 * np.log10(zero / full))))
         print(f"* tap {tap_index}: {levels[-1]:.1f} dB")
     report("feedthrough_db", max(levels))

@@ -118,3 +118,19 @@ def test_tap_fails_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         post.tap()
+
+
+@pytest.mark.parametrize("loud", [0, 3])
+def test_feedthrough_takes_the_loudest_tap(tmp_path, monkeypatch, capsys, loud):
+    freq = np.linspace(1e9, 5e9, 9)
+    zero = {"frequency": freq.astype(complex), "full": np.zeros(9, complex)}
+    full = {"frequency": freq.astype(complex), "full": np.ones(9, complex)}
+    for k in range(4):
+        zero[f"tap{k}"] = np.full(9, 0.005 + 0j)
+        full[f"tap{k}"] = np.full(9, 2.0 + 0j) if k == 1 else np.zeros(9, complex)
+    zero[f"tap{loud}"] = 0.02 * (1 + freq / 5e9) + 0j
+    write_blocks(tmp_path / "feedthrough.dat", [zero, full])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.feedthrough()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["feedthrough_db"]) == pytest.approx(20 * np.log10(0.04 / 2.0), abs=1e-6)
