@@ -12,8 +12,9 @@ Vsigout sigout 0 0
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 + v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.a3p) v(xdut.a3n)
 .control
-* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
-optran 1 1 1 10n 300n 0
+* Find the operating point by a 300 ns transient at 10 ns steps alone: with mismatch, and at
+* typical and 85 C, gmin and source stepping fail after minutes.
+optran 0 0 0 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite

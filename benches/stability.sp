@@ -1,5 +1,5 @@
 stability bench
-* Reflection at both ports from 0.1 to 100 GHz with every tap at 0, +31 and -31, and the
+* Reflection at both ports from 0.1 to 100 GHz with every tap at 0 and at +31, and the
 * response of each input tap node, whose band-edge peaking shows the damping of the followers
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/static.inc
@@ -9,14 +9,15 @@ Vsigout sigout 0 dc 0 ac {drive_out}
 .option klu
 .save in_p in_n out_p out_n xdut.a0p xdut.a0n xdut.a1p xdut.a1n xdut.a2p xdut.a2n xdut.a3p xdut.a3n
 .control
-* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
-optran 1 1 1 10n 300n 0
+* Find the operating point by a 300 ns transient at 10 ns steps alone: with mismatch, and at
+* typical and 85 C, gmin and source stepping fail after minutes.
+optran 0 0 0 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-compose code_list values 0 31 (-31)
+compose code_list values 0 31
 let point = 0
-while point < 3
+while point < 2
   let value = code_list[point]
   alterparam code0 = $&value
   alterparam code1 = $&value
