@@ -25,6 +25,7 @@ while trial < 4
   let value = amplitude_list[trial]
   alterparam amplitude = $&value
   reset
+  optran 1 1 1 10n 300n 0
   tran 5p 4n 0 5p
   let weight = 0 * time + code_list[trial]
   let input = v(in_p) - v(in_n)

@@ -23,6 +23,7 @@ while point < 2
   let code = point * 31
   alterparam code1 = $&code
   reset
+  optran 0 0 0 10n 300n 0
   ac lin 9 1g 5g
   let full = 0 * frequency + point
   let tap0 = (i(v.xdut.vtap0p) - i(v.xdut.vtap0n)) / (v(xdut.a0p) - v(xdut.a0n))

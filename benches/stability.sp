@@ -26,6 +26,7 @@ while point < 2
   alterparam drive_in = 1
   alterparam drive_out = 0
   reset
+  optran 0 0 0 10n 300n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(in_p) - v(in_n)) - 1
   let node0 = v(xdut.a0p) - v(xdut.a0n)
@@ -36,6 +37,7 @@ while point < 2
   alterparam drive_in = 0
   alterparam drive_out = 1
   reset
+  optran 0 0 0 10n 300n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(out_p) - v(out_n)) - 1
   wrdata output.dat reflection

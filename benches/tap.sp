@@ -13,7 +13,8 @@ Vsigout sigout 0 0
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 .control
-* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
+* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail; reset
+* restores the deck's options, so the setting is repeated after each reset
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
@@ -39,6 +40,7 @@ while point < count
   let value = k3_list[point]
   alterparam code3 = $&value
   reset
+  optran 1 1 1 10n 300n 0
   ac dec 40 100meg 40g
   let under = 0 * frequency + under_list[point]
   let weight0 = 0 * frequency + k0_list[point]

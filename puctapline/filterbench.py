@@ -63,6 +63,7 @@ while point < 5
   let value = k3_list[point]
   alterparam code3 = $&value
   reset
+  optran 1 1 1 10n 300n 0
   ac lin 500 100meg 50g
   let input = v(in_p) - v(in_n)
   let output = v(out_p) - v(out_n)

@@ -28,6 +28,7 @@ Vsigout sigout 0 0
 .option method=gear reltol=1e-4
 .save in_p in_n out_p out_n
 .control
+optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -39,6 +40,7 @@ while point < length(code_list)
   alterparam code{TAP} = $&value
   alterparam amplitude = 0.4
   reset
+  optran 1 1 1 10n 300n 0
   ac lin 5 4.9g 5.1g
   let weight = 0 * frequency + code_list[point]
   let port = v(out_p) - v(out_n)
@@ -52,6 +54,7 @@ while point < length(code_list)
     let value = amplitude_list[run]
     alterparam amplitude = $&value
     reset
+    optran 1 1 1 10n 300n 0
     tran 5p 4n 0 5p
     let weight = 0 * time + code_list[point]
     let input = v(in_p) - v(in_n)

@@ -1,0 +1,81 @@
+puctapline datasheet
+====================
+
+puctapline is a four-tap travelling-wave transversal equalizer in IHP SG13G2. The received signal
+runs down a 100 ohm differential LC ladder and is sampled every 25 ps by four Gilbert gain cells.
+Each cell's weight is (I1 - I2)/(I1 + I2), set by a constant-sum current DAC of 5 bits plus sign,
+and the cells add their currents into a second ladder that runs the other way, so tap k reaches
+the output k x 50 ps after tap 0. With the weights from a least-squares fit, the macro removes
+the intersymbol interference of a multimode-fiber channel at 10 Gb/s.
+
+Every figure on this page comes from the schematic (with estimated wire loads and junction
+areas) in the run named beside it. No part of the macro is drawn yet, and the model figures of
+the specification are not built yet; signoff/pending lists them.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vcc
+     - 3.135
+     - 3.3
+     - 3.465
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     -
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 100
+     -
+     - uA
+   * - Sequencer clock
+     -
+     - 156.25
+     -
+     - MHz
+
+Corners: typical (tt, 3.3 V, 27 C), slow (ss and wcs, 3.135 V, 0 C), slow_hot (ss and wcs,
+3.135 V, 85 C) and fast (ff and bcs, 3.465 V, 85 C).
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+.. image:: pulse-typical.png
+
+The plot shows the single-bit responses at the input and output pins recovered from the filter
+bench's PRBS7 record at the typical corner (make plots, from the last sign-off run).
+
+Using the macro
+---------------
+
+You release power-down by raising en. The sequencer synchronises en and bias_ok, raises bias_en,
+counts 12 cycles with the reference present, raises tap_en, counts 12 more and raises ready,
+about 173 ns after en at 156.25 MHz. ready falls at once when en or bias_ok falls. bias_ok is
+high when the reference current is present and vcc is above the supply detector's threshold
+(2.88 to 2.95 V rising, schematic, bias block alone at each corner).
+
+The weights are static pins. You set tap k to code c with w_k[4:0] = |c| and s_k = 1 for a
+negative c. To equalize a channel, take the tap responses from an AC of the macro, fit the four
+weights to a single clean cursor by least squares and round them to codes, as the filter bench
+does (puctapline/filterbench.py).
+
+vti sits 0.9 V under vcc in operation and rises to vcc in power-down; it is meant as the driver's
+common mode. The output ladder's far end is terminated in 50 ohm per side to vcc, and you load
+out_p and out_n with 50 ohm per side to vcc.
