@@ -1,7 +1,9 @@
 startup bench
 * One record with +20 mV at the input and the taps at +31, -31, +31, -31: vcc ramps from zero to
 * vdd over 1 us with en high, en falls at 1.3 us and rises again at 1.4 us. The co-simulated
-* sequencer does not survive an ngspice reset, so the cases share one transient.
+* sequencer does not survive an ngspice reset, so the cases share one transient. The run starts
+* from zero (uic), as a power-up does: with vcc at zero every HBT sits at zero current, where the
+* operating point fails at the slow corner.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/sequencer.inc
 .param code0=31 code1=-31 code2=31 code3=-31 supply_start=0
@@ -17,7 +19,7 @@ Vsigout sigout 0 0
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1750n 0 2n
+tran 0.5n 1750n 0 2n uic
 let common0 = i(v.xdut.vtap0p) + i(v.xdut.vtap0n)
 let common1 = i(v.xdut.vtap1p) + i(v.xdut.vtap1n)
 let common2 = i(v.xdut.vtap2p) + i(v.xdut.vtap2n)

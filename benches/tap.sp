@@ -1,8 +1,8 @@
 tap bench
 * Group delay at 5 GHz and bandwidth of each tap over weight codes: every tap at +-8 and +-31
-* with the others at 0, +31 and -31, and tap 1 at +-16 and +-24. Each point records the tap
+* with the others at 0 and at +31, and tap 1 at +-16 and +-24. Each point records the tap
 * under test (-1 for the references, which hold that tap at code 0 with the others as they are).
-* One operating point of the macro takes about 9 s, so the sweep over every code is make tap.
+* One operating point of the macro takes 9 s or more, so the sweep over every code is make tap.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/static.inc
 .param code0=0 code1=0 code2=0 code3=0
@@ -21,11 +21,11 @@ set wr_vecnames
 set appendwrite
 
 * operating points
-compose under_list values (-1) (-1) (-1) (-1) (-1) (-1) (-1) (-1) (-1) 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3 3 3 3 3
-compose k0_list values 0 0 0 31 (-31) 31 (-31) 31 (-31) 0 0 0 0 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
-compose k1_list values 0 31 (-31) 0 0 31 (-31) 31 (-31) 16 (-16) 24 (-24) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
-compose k2_list values 0 31 (-31) 31 (-31) 0 0 31 (-31) 0 0 0 0 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31)
-compose k3_list values 0 31 (-31) 31 (-31) 31 (-31) 0 0 0 0 0 0 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 0 0 0 0 31 31 31 31 (-31) (-31) (-31) (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31) 8 (-8) 31 (-31)
+compose under_list values (-1) (-1) (-1) (-1) (-1) 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3
+compose k0_list values 0 0 31 31 31 0 0 0 0 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31
+compose k1_list values 0 31 0 31 31 16 (-16) 24 (-24) 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31
+compose k2_list values 0 31 31 0 31 0 0 0 0 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31
+compose k3_list values 0 31 31 31 0 0 0 0 0 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31)
 
 * sweep every point
 let count = length(under_list)

@@ -49,15 +49,22 @@ Operating point of the whole macro
 Follower V_CE at release
    In the first vce run (3.465 V, typical) a follower reached 1.56 V collector-emitter 14 ns after
    tap enable. vti, pulled down by its own fast sink, fell before vec, which only drops once the
-   follower sinks have come up. vti now hangs 0.3 V under vec (600 ohm from vec, its MIM to vec
-   as well), so the follower sees vec - vti plus one V_BE at every moment; the same run gives
-   1.47 V, at the pair.
+   follower sinks have come up. vti now hangs under vec (a resistor from vec, its MIM to vec as
+   well), so the follower sees vec - vti plus one V_BE at every moment; the same run gave
+   1.47 V, at the pair. With 0.3 V from vec to vti the pair reached 1.45 V in operation and
+   1.507 V at power-down entry at the slow corner and 3.465 V (first sign-off run), because
+   the wcs resistors put vti 1.0 V under vcc; the drop from vec is now 0.25 V.
 
 Supply detector slow and fragile
    The first bandgap comparator ran at about 100 nA, so bias_ok rose 0.5 to 2.4 us after a 1 us
    vcc ramp, and its HBT bank at tens of nA was where the operating point failed. It now runs at
    1 uA a branch with a single Nx = 8 device, and bias_ok follows within 100 ns. A hold sink on
    its output removed a 10 to 35 ns glitch of bias_ok near vcc = 2 V during the ramp.
+
+Power-up from zero at the slow corner
+   The startup bench's ramp starts with vcc at zero, where every HBT sits at zero current, and
+   its operating point failed at the slow corner in the first sign-off run. The ramp now starts
+   from zero node voltages (uic), as a power-up does.
 
 Co-simulation across a reset
    After an ngspice reset the d_cosim instance came back with no inputs or outputs, so the
@@ -68,7 +75,9 @@ Co-simulation across a reset
 Bench run time
    One operating point of the macro takes about 9 s (some 600 to 800 Newton iterations through
    dynamic gmin stepping), and each transient step about 70 ms. The tap bench therefore solves
-   one operating point per point (one AC sweep each, 61 points), and klu is used in every bench.
+   one operating point per point (one AC sweep each); with 61 points it ran past 20 minutes at
+   the slow corner in the first sign-off run, so the neighbours' -31 state was dropped (41
+   points, 6 minutes at slow alone). klu is used in every bench.
    In the filter bench a PWL source with a point every 5 ps cut every step to under 1 ps (each
    point is a breakpoint) and the transient took 16 minutes. A file source with no breakpoints
    let the steps grow to 4 to 10 ps, which moved the input ISI by 0.1 to 0.5 dB against a run

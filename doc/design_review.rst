@@ -80,7 +80,7 @@ names the bench or test that keeps the case covered.
        vcc a follower sees 1.55 V.
      - high
      - Both vti and vec rise to vcc in power-down. The first vce run showed the case (a follower
-       at 1.56 V just after tap enable, because vti fell before vec); vti now hangs 0.3 V under
+       at 1.56 V just after tap enable, because vti fell before vec); vti now hangs 0.25 V under
        vec, so a follower sees vec - vti plus one V_BE at every moment.
      - vce bench: power-down entry, release and entry again at 3.465 V
    * - C3

@@ -4,6 +4,7 @@ Usage: python -m puctapline.tapsweep CORNER. Results, failures included, go to d
 """
 
 import csv
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +17,7 @@ from puctapline.deck import ROOT, run
 from puctapline.wrdata import read_blocks
 
 TAP = 1
-WORKERS = 4
+WORKERS = os.cpu_count() or 1
 LIMITS = {"delay_spread_ps": 2.0, "gain_change_db": 1.0}
 
 
