@@ -88,3 +88,9 @@ Bench run time
 Negative ngspice vector literals
    `compose name values 0 31 -31` makes a two-element vector, because ngspice reads "31 -31" as
    a subtraction. Negative values are written in parentheses.
+
+Sweep of one tap over every code
+   make tap CORNER=typical was run once (eight workers). Its first operating points, tap 1 at
+   code -31 and its neighbours in the sweep, did not converge (gmin stepping, source stepping
+   and the transient fallback failed), so no sweep over every code is recorded yet. The tap
+   bench's own 41 points converge at every corner.
