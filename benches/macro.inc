@@ -16,29 +16,38 @@ Vdd vddd 0 {vddd}
 Iref 0 iref pwl(0 100u {reference_off} 100u {reference_off + 10n} 0 {reference_on} 0 {reference_on + 10n} 100u)
 Rref iref 0 1meg
 
-* starting guesses for the operating point, which gmin stepping alone does not always find
-.nodeset v(vti)={max(vdd * supply_start - 0.9, 0)} v(xdut.vec)={max(vdd * supply_start - 0.6, 0)}
-+ v(in_p)={max(vdd * supply_start - 0.9, 0)} v(in_n)={max(vdd * supply_start - 0.9, 0)}
+* starting guesses for the operating point, which gmin stepping alone does not always find.
+* The quad bases sit one diode drop under vcc, at the current that the code sends to their side
+* (32 + |code| and 32 - |code| units of 7.8 uA, plus about 8 uA of quad base current on the weak
+* side), and the quad emitters one V_BE under the higher base. With one guess for every code
+* the operating point of all taps at +31 failed at fast.
+.func vside(current) {0.752 + 0.0257 * log(current / 250e-6) + 12.6 * current}
+.func iplus(code) {500e-6 * (32 + abs(code)) / 64}
+.func iminus(code) {500e-6 * (32 - abs(code)) / 64 + 8e-6}
+.func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
+.func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
+.nodeset v(vti)={max(vdd * supply_start - 0.75, 0)} v(xdut.vec)={max(vdd * supply_start - 0.6, 0)}
++ v(in_p)={max(vdd * supply_start - 0.8, 0)} v(in_n)={max(vdd * supply_start - 0.8, 0)}
 + v(out_p)={max(vdd * supply_start - 0.3, 0)} v(out_n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg0.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg0.fn)={max(vdd * supply_start - 1.75, 0)}
-+ v(xdut.xg0.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg0.en)={max(vdd * supply_start - 2.6, 0)}
-+ v(xdut.xg0.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg0.eb)={max(vdd * supply_start - 1.55, 0)}
-+ v(xdut.i1_0)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_0)={max(vdd * supply_start - 0.75, 0)}
+.nodeset v(xdut.xg0.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg0.fn)={max(vdd * supply_start - 1.65, 0)}
++ v(xdut.xg0.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg0.en)={max(vdd * supply_start - 2.5, 0)}
++ v(xdut.xg0.ea)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - 0.8, 0)} v(xdut.xg0.eb)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - 0.8, 0)}
++ v(xdut.i1_0)={max(vdd * supply_start - vbase1(code0), 0)} v(xdut.i2_0)={max(vdd * supply_start - vbase2(code0), 0)}
 + v(xdut.c0p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c0n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg1.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg1.fn)={max(vdd * supply_start - 1.75, 0)}
-+ v(xdut.xg1.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg1.en)={max(vdd * supply_start - 2.6, 0)}
-+ v(xdut.xg1.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg1.eb)={max(vdd * supply_start - 1.55, 0)}
-+ v(xdut.i1_1)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_1)={max(vdd * supply_start - 0.75, 0)}
+.nodeset v(xdut.xg1.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg1.fn)={max(vdd * supply_start - 1.65, 0)}
++ v(xdut.xg1.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg1.en)={max(vdd * supply_start - 2.5, 0)}
++ v(xdut.xg1.ea)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - 0.8, 0)} v(xdut.xg1.eb)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - 0.8, 0)}
++ v(xdut.i1_1)={max(vdd * supply_start - vbase1(code1), 0)} v(xdut.i2_1)={max(vdd * supply_start - vbase2(code1), 0)}
 + v(xdut.c1p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c1n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg2.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg2.fn)={max(vdd * supply_start - 1.75, 0)}
-+ v(xdut.xg2.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg2.en)={max(vdd * supply_start - 2.6, 0)}
-+ v(xdut.xg2.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg2.eb)={max(vdd * supply_start - 1.55, 0)}
-+ v(xdut.i1_2)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_2)={max(vdd * supply_start - 0.75, 0)}
+.nodeset v(xdut.xg2.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg2.fn)={max(vdd * supply_start - 1.65, 0)}
++ v(xdut.xg2.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg2.en)={max(vdd * supply_start - 2.5, 0)}
++ v(xdut.xg2.ea)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - 0.8, 0)} v(xdut.xg2.eb)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - 0.8, 0)}
++ v(xdut.i1_2)={max(vdd * supply_start - vbase1(code2), 0)} v(xdut.i2_2)={max(vdd * supply_start - vbase2(code2), 0)}
 + v(xdut.c2p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c2n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg3.fp)={max(vdd * supply_start - 1.75, 0)} v(xdut.xg3.fn)={max(vdd * supply_start - 1.75, 0)}
-+ v(xdut.xg3.ep)={max(vdd * supply_start - 2.6, 0)} v(xdut.xg3.en)={max(vdd * supply_start - 2.6, 0)}
-+ v(xdut.xg3.ea)={max(vdd * supply_start - 1.55, 0)} v(xdut.xg3.eb)={max(vdd * supply_start - 1.55, 0)}
-+ v(xdut.i1_3)={max(vdd * supply_start - 0.75, 0)} v(xdut.i2_3)={max(vdd * supply_start - 0.75, 0)}
+.nodeset v(xdut.xg3.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg3.fn)={max(vdd * supply_start - 1.65, 0)}
++ v(xdut.xg3.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg3.en)={max(vdd * supply_start - 2.5, 0)}
++ v(xdut.xg3.ea)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - 0.8, 0)} v(xdut.xg3.eb)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - 0.8, 0)}
++ v(xdut.i1_3)={max(vdd * supply_start - vbase1(code3), 0)} v(xdut.i2_3)={max(vdd * supply_start - vbase2(code3), 0)}
 + v(xdut.c3p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c3n)={max(vdd * supply_start - 0.3, 0)}
 
 * weight pins, magnitude bits LSB first and a sign bit, from the signed codes

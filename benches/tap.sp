@@ -8,14 +8,18 @@ tap bench
 .param code0=0 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu
+* gmin 1e-11 (10 pA per volt across each junction): with the default 1e-12, tap 3 at -31 with
+* the others at +31 failed its operating point at fast even from the code-aware starting guesses
+.option klu gmin=1e-11
 .save v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 .control
-* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail; reset
-* restores the deck's options, so the setting is repeated after each reset
-optran 1 1 1 10n 300n 0
+* A failed operating point leaves the previous plot current, so each point's plot name is
+* checked against the last one written, and a point that fails writes nothing (the post then
+* misses it). The transient fallback is off (a step size of 0): from the failed state it crawled
+* for many minutes. reset restores the deck's options, so it is set again after each reset.
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -30,6 +34,7 @@ compose k3_list values 0 31 31 31 0 0 0 0 0 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31
 * sweep every point
 let count = length(under_list)
 let point = 0
+set previous = "$curplot"
 while point < count
   let value = k0_list[point]
   alterparam code0 = $&value
@@ -40,8 +45,15 @@ while point < count
   let value = k3_list[point]
   alterparam code3 = $&value
   reset
-  optran 1 1 1 10n 300n 0
+  optran 1 1 1 0 1n 0
   ac dec 40 100meg 40g
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "tap bench: point $&point gave no operating point; nothing written"
+    let point = point + 1
+    continue
+  end
+  set previous = "$curplot"
   let under = 0 * frequency + under_list[point]
   let weight0 = 0 * frequency + k0_list[point]
   let weight1 = 0 * frequency + k1_list[point]

@@ -18,30 +18,44 @@ Vsigout sigout 0 0
 + xdut.xg3.fp xdut.xg3.fn xdut.xg3.ea xdut.xg3.eb xdut.xg3.ep xdut.xg3.en xdut.c3p xdut.c3n
 + xdut.i1_3 xdut.i2_3
 .control
-* fall back to a 300 ns transient at 10 ns steps when gmin and source stepping fail
-optran 1 1 1 10n 300n 0
+* Three runs, each on its own operating point: 1 GHz, 5 GHz, and 100 MHz through power-down and
+* release. A transient whose operating point fails leaves an empty plot and writes nothing (the
+* post then misses its run); an empty time vector makes the length test invalid, which ngspice
+* takes as false. The transient fallback is off (a step size of 0). reset restores the deck's
+* options, so it is set again after each reset.
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-
-* steady operation at 1 and 5 GHz
-tran 1p 2n 0 2p
-let trial = 0 * time + 1
-wrdata vce.dat trial v(vcc) v(xdut.vec) v(xdut.xg0.fp) v(xdut.xg0.fn) v(xdut.xg0.ea) v(xdut.xg0.eb) v(xdut.xg0.ep) v(xdut.xg0.en) v(xdut.c0p) v(xdut.c0n) v(xdut.i1_0) v(xdut.i2_0) v(xdut.xg1.fp) v(xdut.xg1.fn) v(xdut.xg1.ea) v(xdut.xg1.eb) v(xdut.xg1.ep) v(xdut.xg1.en) v(xdut.c1p) v(xdut.c1n) v(xdut.i1_1) v(xdut.i2_1) v(xdut.xg2.fp) v(xdut.xg2.fn) v(xdut.xg2.ea) v(xdut.xg2.eb) v(xdut.xg2.ep) v(xdut.xg2.en) v(xdut.c2p) v(xdut.c2n) v(xdut.i1_2) v(xdut.i2_2) v(xdut.xg3.fp) v(xdut.xg3.fn) v(xdut.xg3.ea) v(xdut.xg3.eb) v(xdut.xg3.ep) v(xdut.xg3.en) v(xdut.c3p) v(xdut.c3n) v(xdut.i1_3) v(xdut.i2_3)
-alterparam frequency = 5g
-reset
-optran 1 1 1 10n 300n 0
-tran 1p 2n 0 1p
-let trial = 0 * time + 5
-wrdata vce.dat trial v(vcc) v(xdut.vec) v(xdut.xg0.fp) v(xdut.xg0.fn) v(xdut.xg0.ea) v(xdut.xg0.eb) v(xdut.xg0.ep) v(xdut.xg0.en) v(xdut.c0p) v(xdut.c0n) v(xdut.i1_0) v(xdut.i2_0) v(xdut.xg1.fp) v(xdut.xg1.fn) v(xdut.xg1.ea) v(xdut.xg1.eb) v(xdut.xg1.ep) v(xdut.xg1.en) v(xdut.c1p) v(xdut.c1n) v(xdut.i1_1) v(xdut.i2_1) v(xdut.xg2.fp) v(xdut.xg2.fn) v(xdut.xg2.ea) v(xdut.xg2.eb) v(xdut.xg2.ep) v(xdut.xg2.en) v(xdut.c2p) v(xdut.c2n) v(xdut.i1_2) v(xdut.i2_2) v(xdut.xg3.fp) v(xdut.xg3.fn) v(xdut.xg3.ea) v(xdut.xg3.eb) v(xdut.xg3.ep) v(xdut.xg3.en) v(xdut.c3p) v(xdut.c3n) v(xdut.i1_3) v(xdut.i2_3)
-
-* power-down entry, release and power-down entry again
-alterparam frequency = 100meg
-alterparam steady = 0
-reset
-optran 1 1 1 10n 300n 0
-tran 0.1n 450n 0 0.25n
-let trial = 0 * time + 0
-wrdata vce.dat trial v(vcc) v(xdut.vec) v(xdut.xg0.fp) v(xdut.xg0.fn) v(xdut.xg0.ea) v(xdut.xg0.eb) v(xdut.xg0.ep) v(xdut.xg0.en) v(xdut.c0p) v(xdut.c0n) v(xdut.i1_0) v(xdut.i2_0) v(xdut.xg1.fp) v(xdut.xg1.fn) v(xdut.xg1.ea) v(xdut.xg1.eb) v(xdut.xg1.ep) v(xdut.xg1.en) v(xdut.c1p) v(xdut.c1n) v(xdut.i1_1) v(xdut.i2_1) v(xdut.xg2.fp) v(xdut.xg2.fn) v(xdut.xg2.ea) v(xdut.xg2.eb) v(xdut.xg2.ep) v(xdut.xg2.en) v(xdut.c2p) v(xdut.c2n) v(xdut.i1_2) v(xdut.i2_2) v(xdut.xg3.fp) v(xdut.xg3.fn) v(xdut.xg3.ea) v(xdut.xg3.eb) v(xdut.xg3.ep) v(xdut.xg3.en) v(xdut.c3p) v(xdut.c3n) v(xdut.i1_3) v(xdut.i2_3)
+compose trial_list values 1 5 0
+compose frequency_list values 1e9 5e9 1e8
+compose steady_list values 1 1 0
+compose step_list values 1e-12 1e-12 1e-10
+compose stop_list values 2e-9 2e-9 450e-9
+compose largest_list values 2e-12 1e-12 0.25e-9
+let run = 0
+let value = 0
+let step = 0
+let stop = 0
+let largest = 0
+while run < 3
+  let value = frequency_list[run]
+  alterparam frequency = $&value
+  let value = steady_list[run]
+  alterparam steady = $&value
+  let step = step_list[run]
+  let stop = stop_list[run]
+  let largest = largest_list[run]
+  reset
+  optran 1 1 1 0 1n 0
+  tran $&step $&stop 0 $&largest
+  if length(time) > 1
+    let trial = 0 * time + trial_list[run]
+    wrdata vce.dat trial v(vcc) v(xdut.vec) v(xdut.xg0.fp) v(xdut.xg0.fn) v(xdut.xg0.ea) v(xdut.xg0.eb) v(xdut.xg0.ep) v(xdut.xg0.en) v(xdut.c0p) v(xdut.c0n) v(xdut.i1_0) v(xdut.i2_0) v(xdut.xg1.fp) v(xdut.xg1.fn) v(xdut.xg1.ea) v(xdut.xg1.eb) v(xdut.xg1.ep) v(xdut.xg1.en) v(xdut.c1p) v(xdut.c1n) v(xdut.i1_1) v(xdut.i2_1) v(xdut.xg2.fp) v(xdut.xg2.fn) v(xdut.xg2.ea) v(xdut.xg2.eb) v(xdut.xg2.ep) v(xdut.xg2.en) v(xdut.c2p) v(xdut.c2n) v(xdut.i1_2) v(xdut.i2_2) v(xdut.xg3.fp) v(xdut.xg3.fn) v(xdut.xg3.ea) v(xdut.xg3.eb) v(xdut.xg3.ep) v(xdut.xg3.en) v(xdut.c3p) v(xdut.c3n) v(xdut.i1_3) v(xdut.i2_3)
+  else
+    echo "vce bench: run $&run gave no operating point; nothing written"
+  end
+  let run = run + 1
+end
 .endc
 .end

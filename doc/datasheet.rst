@@ -76,7 +76,7 @@ negative c. To equalize a channel, take the tap responses from an AC of the macr
 weights to a single clean cursor by least squares and round them to codes, as the filter bench
 does (puctapline/filterbench.py).
 
-vti sits about 0.85 V under vcc in operation (0.6 V across vec's resistor and 0.25 V from vec)
+vti sits about 0.75 V under vcc in operation (0.6 V across vec's resistor and 0.15 V from vec)
 and rises to vcc in power-down; it is meant as the driver's
 common mode. The output ladder's far end is terminated in 50 ohm per side to vcc, and you load
 out_p and out_n with 50 ohm per side to vcc.

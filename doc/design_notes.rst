@@ -13,7 +13,11 @@ DAC sum 6.6% high
 Small weights 7 to 9% low
    The quad's own ohmic and high-injection resistance lowered the small-signal weight at small
    codes. A 10 ohm resistor in series with each diode bank, chosen by a sweep from 0 to 35 ohm,
-   keeps the gain per code within 1.3% of the code-31 value at every corner.
+   kept the gain per code within 1.3% of the code-31 value at every corner with 16 diode units a
+   side. With 32 units (see the quad's V_CE at release) the resistor was scaled to 12.6 ohm for
+   the halved current density, and the sweep was not repeated. The tap bench's tap 1 points
+   (codes +-8, +-16, +-24 and +-31, others at 0) then give a gain per code within 1.2% of the
+   code-31 value at typical and 0.4% at slow_hot, at 100 MHz (signoff sim tap, schematic).
 
 Zero switch too weak
    A 40 um hv PMOS across the quad bases measured about 190 ohm, so 45% of the diode mismatch
@@ -53,7 +57,13 @@ Follower V_CE at release
    well), so the follower sees vec - vti plus one V_BE at every moment; the same run gave
    1.47 V, at the pair. With 0.3 V from vec to vti the pair reached 1.45 V in operation and
    1.507 V at power-down entry at the slow corner and 3.465 V (first sign-off run), because
-   the wcs resistors put vti 1.0 V under vcc; the drop from vec is now 0.25 V.
+   the wcs resistors put vti 1.0 V under vcc, and the drop from vec became 0.25 V. Once the
+   operating point at slow_hot and 3.465 V converged (500 Newton iterations), the pair showed
+   1.513 V in operation and 1.543 V at power-down entry there: the pair and the followers run
+   at a higher current density than the quad and the diodes, so their V_BE falls less with
+   temperature and the pair takes the difference. The drop is now 0.15 V, which gave 1.440 V
+   at slow_hot and 1.489 V (the quad at release) at slow, both at 3.465 V, and leaves the
+   followers about 0.95 V (signoff sim vce, schematic).
 
 Supply detector slow and fragile
    The first bandgap comparator ran at about 100 nA, so bias_ok rose 0.5 to 2.4 us after a 1 us
@@ -94,3 +104,37 @@ Sweep of one tap over every code
    code -31 and its neighbours in the sweep, did not converge (gmin stepping, source stepping
    and the transient fallback failed), so no sweep over every code is recorded yet. The tap
    bench's own 41 points converge at every corner.
+
+Quad V_CE at release
+   With every tap at +31 and 400 mVppd at 100 MHz, the vce bench at slow and 3.465 V gave
+   1.505 V across a quad device 16 ns after tap enable. While the tails ramp up, the pair
+   switches fully at each signal crest, so one output side gets no current and stays at vcc,
+   while the quad emitters already sit near their final level (they follow the logarithm of the
+   current). A 40 ohm resistor above both diode banks, which lowers the quad bases, made it
+   worse (1.527 V): it widens the quad and relieves the pair. The fix goes the other way: 32
+   diode units a side instead of 16 lift the quad bases by 18 mV, and the pair, which took the
+   difference, gets its own relief at power-down entry, where its 1.458 V came from the quad
+   emitters rising with the DAC cut while the tail gates still discharged through a 1 um
+   switch; a 10 um switch empties them in about 2 ns. The same run then gave 1.488 V, at the
+   quad at release (signoff sim vce, slow, vdd = 3.465 V, schematic).
+
+Stale points in the tap bench, and operating points at fast and slow_hot
+   In the first full sign-off run of the 41-point tap bench, two operating points at slow_hot
+   failed (gmin stepping, source stepping and the transient fallback, which crawled for about
+   15 minutes), and the deck wrote the previous point's response under the new codes: a failed
+   AC leaves the previous plot current. The bench then ran past its 20 minute limit. The deck
+   now compares each plot's name with the last one written and writes nothing for a failed
+   point, the transient fallback is off (a step size of 0), and the post refuses two different
+   code sets with the same response and a missing point of any tap at +-8 or +-31.
+   Trying a failed point again in the deck (500 Newton iterations, a 1 Gohm shunt, fixed gmin
+   and source ladders, a power-up with ramped sources) recovered the data, but signoff fails a
+   run on any ngspice error, so only a setting that converges at the first try serves. The
+   failures are fixed per point and corner: every tap at +31 failed at fast with ngspice's
+   defaults, with 1000 Newton iterations, with a shunt to ground on every node (gshunt) and with
+   fixed gmin ladders, while the self-heating HBTs report NaN in the first Newton steps (a first
+   look suggested that points converge when run alone, but those one-point decks indexed a
+   scalar and never set the codes). The starting guesses of the quad bases and emitters were one
+   value for every code; they now follow the code (the diode drop at the current each side
+   gets), and with them the vce bench converged at every corner with the defaults, the tap
+   bench at 163 of 164 points. The last, tap 3 at -31 with the others at +31 at fast, converged
+   with gmin at 1e-11, which the tap bench now uses.

@@ -80,7 +80,7 @@ names the bench or test that keeps the case covered.
        vcc a follower sees 1.55 V.
      - high
      - Both vti and vec rise to vcc in power-down. The first vce run showed the case (a follower
-       at 1.56 V just after tap enable, because vti fell before vec); vti now hangs 0.25 V under
+       at 1.56 V just after tap enable, because vti fell before vec); vti now hangs 0.15 V under
        vec, so a follower sees vec - vti plus one V_BE at every moment.
      - vce bench: power-down entry, release and entry again at 3.465 V
    * - C3
@@ -88,4 +88,4 @@ names the bench or test that keeps the case covered.
      - medium
      - The sequencer leaves OFF only when the synchronised bias_ok is high, so N_BIAS cycles
        always run with the reference present; the wake stays under 200 ns.
-     - startup bench, late-reference case
+     - reference bench (own rows late_reference_gain and no_reference_ready)

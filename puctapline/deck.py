@@ -25,8 +25,13 @@ def models_and_cells(corner=None):
     return header(corner), cells
 
 
-def run(name, title, extra, body, folder, corner=None):
-    """Write and run one deck; fail on any ngspice error or a fallen-back operating point."""
+def run(name, title, extra, body, folder, corner=None, retried=False):
+    """Write and run one deck; fail on any ngspice error or a fallen-back operating point.
+
+    A deck that tries failed operating points again (retried) prints ngspice's errors for the
+    failed tries; then only the exit status and the transient fallback fail the run here, and the
+    caller must find every point it asked for in the data.
+    """
     models, cells = models_and_cells(corner)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -35,5 +40,5 @@ def run(name, title, extra, body, folder, corner=None):
     with open(folder / f"{name}.log", "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or "Error" in text or "Transient op" in text:
+    if result.returncode != 0 or (not retried and "Error" in text) or "Transient op" in text:
         raise RuntimeError(f"ngspice run {name} failed; see {folder / (name + '.log')}")

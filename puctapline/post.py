@@ -58,6 +58,18 @@ def tap():
     if len(points) != len(sweeps):
         raise ValueError("delay and bandwidth sweeps hold different numbers of points")
     codes = lambda block: tuple(int(round(block[f"weight{k}"][0].real)) for k in range(4))
+    for first in range(len(points)):
+        for second in range(first):
+            if codes(points[first]) != codes(points[second]) and np.array_equal(points[first]["port"], points[second]["port"]):
+                raise ValueError(f"points {codes(points[second])} and {codes(points[first])} hold the same "
+                                 "response: a failed operating point left an earlier plot behind")
+    alone = {(int(round(block["under"][0].real)), codes(block)) for block in points}
+    for k in range(4):
+        for code in (8, -8, 31, -31):
+            weights = [0] * 4
+            weights[k] = code
+            if (k, tuple(weights)) not in alone:
+                raise ValueError(f"tap {k} at code {code} with the others at 0 is missing")
     references = {codes(block): block["port"] for block in points if block["under"][0].real < 0}
     delays = {k: [] for k in range(4)}
     widths = []

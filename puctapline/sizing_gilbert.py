@@ -13,7 +13,7 @@ I_SIDE = 3e-3
 I_REF = 100e-6
 V_PEAK = 0.2
 QUAD_UNITS = 32
-DIODE_UNITS = 16
+DIODE_UNITS = 32
 LENGTH = 0.45e-6
 TAIL_GM_ID = 8.0
 SETTLE_1PCT = 4e-9
@@ -22,7 +22,7 @@ BLEED_LENGTH = 130e-6
 MIM_DENSITY = 1.5e-3
 RPPD_SHEET = 260.0
 RPPD_END = 35e-6
-DIODE_SERIES = 10.0
+DIODE_SERIES = 12.5
 FINGER_OUTER = 0.34e-6
 FINGER_SHARED = 0.38e-6
 
@@ -79,13 +79,14 @@ def sizes(corner="typical"):
     ft = at_current(unit, I_SIDE / 2 / QUAD_UNITS, "ft")
     sizes["quad_units"] = (QUAD_UNITS, "", f"Nx = 1 units average 10% area mismatch to 1.8%, V_BE {vbe:.3f} V, fT {ft / 1e9:.0f} GHz at zero weight")
     vbe = at_current(unit, ISUM / 2 / DIODE_UNITS, "vbe")
-    sizes["diode_units"] = (DIODE_UNITS, "", f"V_BE {vbe:.3f} V at zero weight, 2.5% area sigma, cut to 0.4% at code 0 by the zero switch")
+    sigma = 10 / math.sqrt(DIODE_UNITS)
+    sizes["diode_units"] = (DIODE_UNITS, "", f"V_BE {vbe:.3f} V at zero weight, {sigma:.1f}% area sigma; 32 rather than 16 units lift the quad bases 18 mV, which keeps the quad under 1.5 V V_CE at release (slow, 3.465 V)")
     sizes["rppd_diode_w"] = (20e-6, "m", "wide and short rppd, 25 uA/um at 0.5 mA; a 2 um rsil ran past the model's jmax")
-    sizes["rppd_diode_l"] = (0.5e-6, "m", f"{DIODE_SERIES:.0f} ohm (10.0 ohm simulated at typical) offsets the quad's ohmic resistance, which compresses small weights by 9% (sweep of 0 to 35 ohm)")
+    sizes["rppd_diode_l"] = (0.7e-6, "m", f"{DIODE_SERIES:.1f} ohm (12.6 ohm simulated at typical) offsets the quad's ohmic resistance; 10 ohm was the optimum of a sweep of 0 to 35 ohm with 16 units, scaled here for the halved diode current density, not swept again")
     sizes["zero_switch_w"] = (200e-6, "m", "hv PMOS at 7.6 kohm um (V_SG 2.5 V, 0.75 V body bias), 38 ohm passes 14% of the diode error")
     sizes["zero_switch_ng"] = (10, "", "20 um fingers")
     sizes["enable_switch_w"] = (2e-6, "m", "passes the mirror gate, charges the tail gates in under 10 ns")
-    sizes["disable_switch_w"] = (1e-6, "m", "holds the mirror gate at gnd in power-down")
+    sizes["disable_switch_w"] = (10e-6, "m", "empties the mirror gates in about 2 ns at power-down entry, before the quad emitters rise; 1 um let the pair reach 1.458 V V_CE")
 
     # mirrors
     slow = tables.hv_nmos("slow", LENGTH)
@@ -111,7 +112,7 @@ def sizes(corner="typical"):
     sizes["bleed_l"] = (BLEED_LENGTH, "m", "about 0.75 uA with vcc on the gate (tenb) in power-down, off in operation")
     sizes["wire_outp"] = (90e-15, "F", "estimate, wiring of 64 quad collector units a side")
     sizes["wire_quad_emitter"] = (30e-15, "F", "estimate, 64 quad emitters and the pair collector")
-    sizes["wire_quad_base"] = (30e-15, "F", "estimate, 64 quad bases and 16 diodes")
+    sizes["wire_quad_base"] = (40e-15, "F", "estimate, 64 quad bases and 32 diodes")
     return sizes
 
 

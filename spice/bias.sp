@@ -50,7 +50,7 @@ XMPIBD3 ibds3 pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=5 as=2.89p ad=2.89p ps=17.68
 XMPIBDC3 ibd3 pcas ibds3 vcc sg13_hv_pmos w=7.9u l=0.5u m=5 as=2.686p ad=2.686p ps=16.48u pd=16.48u $ output cascode
 Cibd3 ibd3 gnd 100f $ wire load, route to tap 3
 
-* vti, 0.25 V under vec, pulled down with tap enable
+* vti, 0.15 V under vec, pulled down with tap enable
 * Hang vti from vec rather than vcc: the follower V_CE is then vec - vti plus one V_BE at any
 * moment, also while vec and vti move at release and at power-down entry.
 XMPV nvs pg vcc vcc sg13_hv_pmos w=8.5u l=1u m=8 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ 100 uA copy
@@ -60,7 +60,7 @@ XMNVC nvc nvc nv gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20
 XMNS3 ns3 nv gnd gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 500 uA into the vti resistor
 XMNC3 nc3 nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
 XMNE3 vti ten nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch
-XRVTI vec vti gnd rppd w=4u l=7.45u sw_et=1 $ 500 ohm, 0.25 V with 500 uA plus base current
+XRVTI vec vti gnd rppd w=4u l=4.2u sw_et=1 $ 293 ohm, 0.15 V with 500 uA plus base current
 XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
 XMPTIE vti ten vec vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ ties vti to vec while the taps are off
 

@@ -48,7 +48,9 @@ XQ30 outp outn i1 i2 ea eb gnd gilbert_quad_unit
 XQ31 outp outn i1 i2 ea eb gnd gilbert_quad_unit
 XQ32 outp outn i1 i2 ea eb gnd gilbert_quad_unit
 
-* predistortion diodes, 16 separate units a side
+* predistortion diodes, 32 separate units a side
+* 32 rather than 16 units lift the quad bases by 18 mV: the quad's widest V_CE comes at release,
+* before the output line has dropped, and was 1.505 V at slow and 3.465 V with 16 units
 XD01 vcc d1 d2 gnd gilbert_diode_unit
 XD02 vcc d1 d2 gnd gilbert_diode_unit
 XD03 vcc d1 d2 gnd gilbert_diode_unit
@@ -65,9 +67,25 @@ XD13 vcc d1 d2 gnd gilbert_diode_unit
 XD14 vcc d1 d2 gnd gilbert_diode_unit
 XD15 vcc d1 d2 gnd gilbert_diode_unit
 XD16 vcc d1 d2 gnd gilbert_diode_unit
-* 10 ohm in series offsets the quad's own ohmic resistance, which would make small weights 9% low
-XRD1 d1 i1 gnd rppd w=20u l=0.5u sw_et=1 $ 10 ohm; a 2 um rsil ran past its jmax at 0.5 mA
-XRD2 d2 i2 gnd rppd w=20u l=0.5u sw_et=1 $ 10 ohm
+XD17 vcc d1 d2 gnd gilbert_diode_unit
+XD18 vcc d1 d2 gnd gilbert_diode_unit
+XD19 vcc d1 d2 gnd gilbert_diode_unit
+XD20 vcc d1 d2 gnd gilbert_diode_unit
+XD21 vcc d1 d2 gnd gilbert_diode_unit
+XD22 vcc d1 d2 gnd gilbert_diode_unit
+XD23 vcc d1 d2 gnd gilbert_diode_unit
+XD24 vcc d1 d2 gnd gilbert_diode_unit
+XD25 vcc d1 d2 gnd gilbert_diode_unit
+XD26 vcc d1 d2 gnd gilbert_diode_unit
+XD27 vcc d1 d2 gnd gilbert_diode_unit
+XD28 vcc d1 d2 gnd gilbert_diode_unit
+XD29 vcc d1 d2 gnd gilbert_diode_unit
+XD30 vcc d1 d2 gnd gilbert_diode_unit
+XD31 vcc d1 d2 gnd gilbert_diode_unit
+XD32 vcc d1 d2 gnd gilbert_diode_unit
+* 12.6 ohm in series offsets the quad's own ohmic resistance, which would make small weights low
+XRD1 d1 i1 gnd rppd w=20u l=0.7u sw_et=1 $ 12.6 ohm; a 2 um rsil ran past its jmax at 0.5 mA
+XRD2 d2 i2 gnd rppd w=20u l=0.7u sw_et=1 $ 12.6 ohm
 
 * zero switch and base capacitor
 * PMOS because the bases sit 0.75 V under vcc; 200 um gives about 38 ohm against 228 ohm of diodes
@@ -79,7 +97,9 @@ XCB i1 i2 cap_cmim w=13.2u l=13.2u
 * The reference diode keeps its 100 uA whatever ten is, so the bias block never sees the switch.
 XMR ibt ibt gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
 XMON ibt ten gate gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOFF gate tenb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 10 um empties the tail gates in about 2 ns at power-down entry, before the quad emitters
+* rise with the DAC off; with 1 um the pair reached 1.458 V there at slow and 3.465 V
+XMOFF gate tenb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * tail and follower sinks
 * 100 uA units at gm/ID 8 (slow) stay saturated at the 0.33 V trough of the pair emitters
@@ -102,8 +122,8 @@ CWOP outp gnd 90f
 CWON outn gnd 90f
 CWEA ea gnd 30f
 CWEB eb gnd 30f
-CWI1 i1 gnd 30f
-CWI2 i2 gnd 30f
+CWI1 i1 gnd 40f
+CWI2 i2 gnd 40f
 CWIP inp gnd 10f
 CWIN inn gnd 10f
 CWFP fp gnd 10f

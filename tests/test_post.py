@@ -75,7 +75,7 @@ def write_blocks(path, blocks):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
+def tap_points():
     freq = np.linspace(4.9e9, 5.1e9, 5)
     wide = np.geomspace(0.1e9, 40e9, 27)
     delays, sweeps = [], []
@@ -84,7 +84,8 @@ def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
         block = {"frequency": freq.astype(complex), "under": np.full(5, under + 0j)}
         for k, code in enumerate(codes):
             block[f"weight{k}"] = np.full(5, code + 0j)
-        block["port"] = 0.01 * np.exp(-2j * np.pi * freq * 50e-12)
+        unique = 1e-4 * len(delays) if under < 0 else 0.0
+        block["port"] = (0.01 + unique) * np.exp(-2j * np.pi * freq * 50e-12)
         if under >= 0:
             block["port"] = block["port"] + 0.5 * np.exp(-2j * np.pi * freq * delay)
         delays.append(block)
@@ -100,18 +101,41 @@ def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
             codes[k] = 0
             point(-1, tuple(codes), 0, 20e9)
     for k in range(4):
-        codes = [0] * 4
-        codes[k] = 31
-        point(k, tuple(codes), 300e-12 + 1e-12 * k, 12e9 - k * 1e9)
-        codes[k] = -8
-        point(k, tuple(codes), 300e-12, 12e9)
+        for code, offset in ((31, 1e-12 * k + 0.05e-12), (-31, 0.1e-12 + 0.01e-12 * k), (8, 0.2e-12 + 0.01e-12 * k), (-8, 0.01e-12 * k)):
+            codes = [0] * 4
+            codes[k] = code
+            point(k, tuple(codes), 300e-12 + offset, 12e9 - k * 1e9 if code == 31 else 12e9)
+    return delays, sweeps
+
+
+def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
+    delays, sweeps = tap_points()
     write_blocks(tmp_path / "delay.dat", delays)
     write_blocks(tmp_path / "wide.dat", sweeps)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.tap()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["delay_spread_ps"]) == pytest.approx(3.0, abs=0.05)
+    assert float(figures["delay_spread_ps"]) == pytest.approx(3.02, abs=0.01)
     assert float(figures["bandwidth_ghz"]) == pytest.approx(9.0, rel=0.03)
+
+
+def test_tap_fails_on_a_missing_point(tmp_path, monkeypatch):
+    delays, sweeps = tap_points()
+    write_blocks(tmp_path / "delay.dat", delays[:-1])
+    write_blocks(tmp_path / "wide.dat", sweeps[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="missing"):
+        post.tap()
+
+
+def test_tap_fails_on_a_repeated_response(tmp_path, monkeypatch):
+    delays, sweeps = tap_points()
+    delays[-1]["port"] = delays[-2]["port"].copy()
+    write_blocks(tmp_path / "delay.dat", delays)
+    write_blocks(tmp_path / "wide.dat", sweeps)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="same response"):
+        post.tap()
 
 
 def test_tap_fails_on_a_missing_file(tmp_path, monkeypatch):

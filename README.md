@@ -31,7 +31,7 @@ RESULTS_TABLE
 |---|---|---|---|
 | in_p, in_n | in | line | Input ladder, 100 ohm differential, common mode vti |
 | out_p, out_n | out | line | Output ladder, 100 ohm differential into 50 ohm per side to vcc |
-| vti | out | 3.3 V | Input termination voltage, about vcc - 0.85 V in operation and vcc in power-down |
+| vti | out | 3.3 V | Input termination voltage, about vcc - 0.75 V in operation and vcc in power-down |
 | iref | in | 3.3 V | Reference current, 100 uA into the macro |
 | en | in | 1.2 V | 1 releases power-down, 0 powers down |
 | clk | in | 1.2 V | Sequencer clock, 156.25 MHz |
