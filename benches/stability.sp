@@ -6,12 +6,13 @@ stability bench
 .param code0=0 code1=0 code2=0 code3=0 drive_in=1 drive_out=0
 Vsig sig 0 dc 0 ac {drive_in}
 Vsigout sigout 0 dc 0 ac {drive_out}
-.option klu
+.option klu gmin=1e-11
 .save in_p in_n out_p out_n xdut.a0p xdut.a0n xdut.a1p xdut.a1n xdut.a2p xdut.a2n xdut.a3p xdut.a3n
 .control
-* Find the operating point by a 300 ns transient at 10 ns steps alone: with mismatch, and at
-* typical and 85 C, gmin and source stepping fail after minutes.
-optran 0 0 0 10n 300n 0
+* Newton, gmin and source stepping from the fixture's code-aware starting guesses, with the
+* transient fallback off (a step size of 0) and gmin at 1e-11. A 300 ns transient alone, used
+* before those guesses existed, failed at typical and at fast with 85 C.
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -26,7 +27,7 @@ while point < 2
   alterparam drive_in = 1
   alterparam drive_out = 0
   reset
-  optran 0 0 0 10n 300n 0
+  optran 1 1 1 0 1n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(in_p) - v(in_n)) - 1
   let node0 = v(xdut.a0p) - v(xdut.a0n)
@@ -37,7 +38,7 @@ while point < 2
   alterparam drive_in = 0
   alterparam drive_out = 1
   reset
-  optran 0 0 0 10n 300n 0
+  optran 1 1 1 0 1n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(out_p) - v(out_n)) - 1
   wrdata output.dat reflection

@@ -138,3 +138,11 @@ Stale points in the tap bench, and operating points at fast and slow_hot
    gets), and with them the vce bench converged at every corner with the defaults, the tap
    bench at 163 of 164 points. The last, tap 3 at -31 with the others at +31 at fast, converged
    with gmin at 1e-11, which the tap bench now uses.
+
+Stability bench at 85 C
+   The stability bench found its operating point by a 300 ns transient alone, because gmin and
+   source stepping used to fail at typical and 85 C. With the code-aware starting guesses that
+   transient failed at typical and at fast with 85 C (a singular thermal node of a weak-side
+   diode, then a step too small), in the CI run after the diode change. Newton, gmin and source
+   stepping with gmin at 1e-11 and the transient fallback off, as in the tap bench, converged in
+   all eight runs (four corners at 0 and 85 C, signoff sim stability, schematic).
