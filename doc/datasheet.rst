@@ -55,12 +55,92 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss and wcs, 3.135 V, 0 C), slow_hot (s
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapline.toml``, schematic with estimated wire loads); worst over the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - Residual ISI, 5 dB Gaussian channel, whole macro, typical
+     - at most 2 dB
+     - 0.40 dB
+     - typical
+     - met
+   * - Residual ISI, whole macro, every corner
+     - at most 2 dB
+     - 0.48 dB
+     - slow_hot (0.33 to 0.48)
+     - met
+   * - Channel ISI at the filter input
+     - 4.95 to 5.05 dB
+     - 4.84 dB
+     - slow_hot (4.84 to 5.01)
+     - missed at slow and slow_hot, pending
+   * - Group delay spread at 5 GHz, weights of a quarter scale and more
+     - at most 2 ps
+     - 1.28 ps
+     - slow_hot
+     - met
+   * - Tap bandwidth into its ladder load
+     - at least 7 GHz
+     - 17.3 GHz
+     - slow_hot
+     - met
+   * - Full-weight gain change at 400 mVppd, 1 GHz
+     - within 1 dB
+     - -0.054 dB
+     - fast
+     - met
+   * - Zero-weight feedthrough, 20 mismatch samples
+     - at most -30 dB
+     - -33.8 dB
+     - typical, sample 12
+     - met
+   * - Largest npn13G2 V_CE at 3.465 V
+     - at most 1.5 V
+     - 1.489 V
+     - slow (quad at release)
+     - met
+   * - Largest port reflection, 0.1 to 100 GHz
+     - at most 0 dB
+     - -0.0096 dB
+     - fast, 0 C
+     - met
+   * - Ready after release
+     - at most 200 ns
+     - 173 ns
+     - every corner
+     - met
+   * - Tap gain error at ready
+     - at most 1%
+     - 0.057%
+     - slow_hot
+     - met
+   * - Bias error after a supply ramp and after release
+     - at most 1%
+     - 0.17%
+     - slow_hot
+     - met
+   * - Power, all taps at full weight
+     - at most 150 mW
+     - 116 mW
+     - typical
+     - met
+   * - Power-down current at 85 C (stretch)
+     - at most 10 uA
+     - 31.0 uA
+     - fast
+     - missed (stretch row, gates nothing)
 
 .. image:: pulse-typical.png
 
 The plot shows the single-bit responses at the input and output pins recovered from the filter
-bench's PRBS7 record at the typical corner (make plots, from the last sign-off run).
+bench's PRBS7 record at the typical corner (make plots, from the CI sign-off run of commit
+adbf2ec, schematic). The output is sampled at the best phase, where its neighbours cross zero.
 
 Using the macro
 ---------------

@@ -100,10 +100,15 @@ Negative ngspice vector literals
    a subtraction. Negative values are written in parentheses.
 
 Sweep of one tap over every code
-   make tap CORNER=typical was run once (eight workers). Its first operating points, tap 1 at
-   code -31 and its neighbours in the sweep, did not converge (gmin stepping, source stepping
-   and the transient fallback failed), so no sweep over every code is recorded yet. The tap
-   bench's own 41 points converge at every corner.
+   The first make tap CORNER=typical (eight workers) failed its first operating points, tap 1
+   at code -31 and its neighbours (gmin stepping, source stepping and the transient fallback),
+   and recorded nothing. The sweep now runs one AC (1 to 5.1 GHz) and one 400 mVppd transient per
+   code, takes the small-signal gain from the AC, starts from the fixture's code-aware guesses,
+   tries a failed operating point three ways and records a code that still fails as a row
+   without figures. At typical every code converged at the first try: the gain per code follows
+   20 log(code) within 0.1 dB, the delay spread over codes of a quarter scale and more is
+   0.12 ps and the largest gain change at 400 mVppd is 0.04 dB (doc/tap-typical.csv, 5 minutes
+   on eight workers, schematic).
 
 Quad V_CE at release
    With every tap at +31 and 400 mVppd at 100 MHz, the vce bench at slow and 3.465 V gave

@@ -143,8 +143,8 @@ def table(folders, codes):
         freq = sweeps[code]["frequency"].real
         transfer = sweeps[code]["output"] / sweeps[code]["input"]
         low = int(np.argmin(abs(freq - 1e9)))
-        row["gain_db"] = 20 * np.log10(abs(transfer[low] - zero[low]) or 1e-30)
         if code:
+            row["gain_db"] = 20 * np.log10(abs(transfer[low] - zero[low]))
             row["delay_ps"] = 1e12 * ac.group_delay(freq, transfer - zero, 5e9)
             large_in, large_out = compress[code]
             row["gain_change_db"] = ac.gain_change_db(large_in, large_out, abs(sweeps[code]["input"][low]),

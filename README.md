@@ -23,7 +23,29 @@ out_p/n ◄── ─────────┴──────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the CI run of commit adbf2ec (`signoff run signoff/puctapline.toml`, schematic with estimated wire loads). "Worst" is the worst value over the corners the specification names for the row. The model, the eye bench, the sequencer's own bench and flow, and the layout are not built yet; their rows stand in signoff/pending, which `signoff run` prints, and the verdict is SIGNOFF OPEN.
+
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Residual ISI, 5 dB Gaussian channel, whole macro, typical | at most 2 dB | 0.40 dB | typical | met |
+| Residual ISI, whole macro, every corner | at most 2 dB | 0.48 dB | slow_hot (0.33 to 0.48) | met |
+| Channel ISI at the filter input | 4.95 to 5.05 dB | 4.84 dB | slow_hot (4.84 to 5.01) | missed at slow and slow_hot, pending |
+| Group delay spread at 5 GHz, weights of a quarter scale and more | at most 2 ps | 1.28 ps | slow_hot | met |
+| Tap bandwidth into its ladder load | at least 7 GHz | 17.3 GHz | slow_hot | met |
+| Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.054 dB | fast | met |
+| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -33.8 dB | typical, sample 12 | met |
+| Largest npn13G2 V_CE at 3.465 V | at most 1.5 V | 1.489 V | slow (quad at release) | met |
+| Largest port reflection, 0.1 to 100 GHz | at most 0 dB | -0.0096 dB | fast, 0 C | met |
+| Ready after release | at most 200 ns | 173 ns | every corner | met |
+| Tap gain error at ready | at most 1% | 0.057% | slow_hot | met |
+| Bias error after a supply ramp and after release | at most 1% | 0.17% | slow_hot | met |
+| Power, all taps at full weight | at most 150 mW | 116 mW | typical | met |
+| Power-down current at 85 C (stretch) | at most 10 uA | 31.0 uA | fast | missed (stretch row, gates nothing) |
+
+The sweep of tap 1 over every code and both signs at typical (`make tap CORNER=typical`, schematic,
+recorded in doc/tap-typical.csv) gives a gain per code within 0.1 dB of 20 log(code), 0.12 ps of
+delay spread over codes of a quarter scale and more, and at most 0.04 dB of gain change at
+400 mVppd.
 
 ## Ports
 
