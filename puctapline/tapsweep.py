@@ -57,6 +57,22 @@ def body(codes):
     # an empty time vector makes the test invalid, which ngspice takes as false
     tran_check = ("    if length(time) > 1\n" + passed + "    else\n" + failed.format(what="transient")
                   + "    end\n")
+
+    def tried(command, check, scale, data):
+        """One analysis with its tries, and its port voltages written against the code."""
+        return f"""  let attempt = 0
+  let settled = 0
+  while settled = 0
+{tries}    {command}
+{check}  end
+  if settled = 1
+    let weight = 0 * {scale} + value
+    let input = v(in_p) - v(in_n)
+    let output = v(out_p) - v(out_n)
+    wrdata {data} weight input output
+  end
+"""
+
     return f""".param code0=0 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1 sin(0 0.4 1g)
 Vsigout sigout 0 0
@@ -76,29 +92,7 @@ set previous = "$curplot"
 while point < length(code_list)
   let value = code_list[point]
   alterparam code{TAP} = $&value
-  let attempt = 0
-  let settled = 0
-  while settled = 0
-{tries}    ac lin 83 1g 5.1g
-{ac_check}  end
-  if settled = 1
-    let weight = 0 * frequency + value
-    let input = v(in_p) - v(in_n)
-    let output = v(out_p) - v(out_n)
-    wrdata ac.dat weight input output
-  end
-  let attempt = 0
-  let settled = 0
-  while settled = 0
-{tries}    tran 5p 4n 0 5p
-{tran_check}  end
-  if settled = 1
-    let weight = 0 * time + value
-    let input = v(in_p) - v(in_n)
-    let output = v(out_p) - v(out_n)
-    wrdata compress.dat weight input output
-  end
-  let point = point + 1
+{tried("ac lin 83 1g 5.1g", ac_check, "frequency", "ac.dat")}{tried("tran 5p 4n 0 5p", tran_check, "time", "compress.dat")}  let point = point + 1
 end
 .endc
 """
