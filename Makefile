@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter test pytest signoff rtl plots clean
+.PHONY: all size tap wake filter test pytest signoff rtl plots clean gds layout
 
 all: filter
 
@@ -19,6 +19,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/sequencer.vvp
+
+# drawn cells
+DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/pcell.py,$(wildcard layout/*.py))))
+
+build/gds/%.gds: layout/%.py layout/kit.py layout/pcell.py $(PYTHON)
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
+gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+layout: gds
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
 
 size: $(PYTHON)
 	$(PYTHON) -m puctapline.sizing
@@ -35,7 +47,7 @@ filter: $(PYTHON) rtl
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) rtl
+signoff: $(PYTHON) rtl gds
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
