@@ -98,31 +98,46 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 
 * supply detector divider
 * The upper resistors sit in wells tied to vcc and dc, so that no body is more than 1.5 V from its bulk.
-XRDH vcc dh vcc rhigh w=0.5u l=6.3u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=0.5u l=88.5u sw_et=1 $ sets the threshold with RDM and RDB
-XRDM dc db dc rhigh w=0.5u l=184u sw_et=1 $ cascode gate level
-XRDB db gnd gnd rhigh w=0.5u l=184u sw_et=1 $ comparator input at the bandgap voltage
+* RDA puts the rising trip near 3.07 V at the slow corner, inside the supply range the taps
+* need (their gains reach 1% of final near 3.02 V there) and under the 3.135 V minimum supply.
+* rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
+XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
+XRDA dh dc vcc rhigh w=1u l=332.5u sw_et=1 $ sets the threshold with RDM and RDB
+XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
+XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
 
-* bandgap comparator, 8:1 emitters
-XQ1 k1 db qe1 gnd npn13G2 Nx=8 $ one instance, so it runs at the full branch current
-XQ2 k2 db qe gnd npn13G2 Nx=1 $ unit device
-XRQ1 qe1 qe gnd rhigh w=0.5u l=16.5u sw_et=1 $ PTAT current at the trip point
-XRQ2 qe gnd gnd rhigh w=0.5u l=64.6u sw_et=1 $ PTAT voltage to cancel the Vbe slope
+* comparator, 32 and 4 separate units in a common centroid
+* Each npn13G2 instance draws its own 10% area error, so only separate units average it; one
+* Nx = 8 device gave about 83 mV of trip spread at vcc. Each quarter holds eight Q1 units
+* around one Q2 unit, and the four quarters sit about the array's centre.
+Xcq1 k1 k2 db qe1 qe gnd bias_comparator_quarter
+Xcq2 k1 k2 db qe1 qe gnd bias_comparator_quarter
+Xcq3 k1 k2 db qe1 qe gnd bias_comparator_quarter
+Xcq4 k1 k2 db qe1 qe gnd bias_comparator_quarter
+* I2 runs at eight times I1 at the trip, so the 32:4 units work at a 64:1 current density and
+* give twice the PTAT voltage of an 8:1 pair: each unit's area error then reaches the trip
+* with half the gain.
+XRQ1 qe1 qe gnd rhigh w=2u l=318u sw_et=1 $ I1 = 0.5 uA at the trip, wide for matching
+XRQ2 qe gnd gnd rhigh w=2u l=108u sw_et=1 $ PTAT voltage, a little under full compensation
 XMKC1 d1 dc k1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
 XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
-XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load for I1
-XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load for I2
-XMKZP z d2 vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I2
-XMKNP kn d1 vcc vcc sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I1
-XMKND kn kn gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode for half of I1
-XMKZN z kn gnd gnd sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of I1, z high once I2 exceeds I1
+
+* current comparison
+* Long devices at about 0.4 V overdrive keep the copies within 0.5% of each other; the
+* 1 x 2 um loads matched to 5%, which moved the trip by 25 mV.
+XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ load for I1
+XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=32u l=16u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ load for I2, eight times its copy
+XMKZP z d2 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ I2 / 8
+XMKNP kn d1 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of I1
+XMKND kn kn gnd gnd sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode for the I1 copy
+XMKZN z kn gnd gnd sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of I1, z high once I2 exceeds 8 I1
 * Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
 * the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
 XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 3600, 28 nA
 
 * reference current detector
-XMWP w d1 vcc vcc sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
+XMWP w d1 vcc vcc sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
 XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=1.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ iref / 156
 XMWK z w gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ forces z low without iref
 
@@ -138,3 +153,15 @@ XMO4N bias_ok okb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.12p ad=0.12p ps=1.48u
 Cbias_ok bias_ok gnd 50f $ wire load, route to the sequencer
 
 .ends bias
+
+.subckt bias_comparator_quarter k1 k2 db qe1 qe gnd
+XQ1a k1 db qe1 gnd npn13G2 Nx=1
+XQ1b k1 db qe1 gnd npn13G2 Nx=1
+XQ1c k1 db qe1 gnd npn13G2 Nx=1
+XQ1d k1 db qe1 gnd npn13G2 Nx=1
+XQ1e k1 db qe1 gnd npn13G2 Nx=1
+XQ1f k1 db qe1 gnd npn13G2 Nx=1
+XQ1g k1 db qe1 gnd npn13G2 Nx=1
+XQ1h k1 db qe1 gnd npn13G2 Nx=1
+XQ2 k2 db qe gnd npn13G2 Nx=1
+.ends bias_comparator_quarter
