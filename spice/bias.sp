@@ -102,7 +102,7 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 * need (their gains reach 1% of final near 3.02 V there) and under the 3.135 V minimum supply.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
 XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=332.5u sw_et=1 $ sets the threshold with RDM and RDB
+XRDA dh dc vcc rhigh w=1u l=369.2u sw_et=1 $ sets the threshold with RDM and RDB
 XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
 XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
@@ -124,20 +124,22 @@ XMKC1 d1 dc k1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
 
 * current comparison
-* Long devices at about 0.4 V overdrive keep the copies within 0.5% of each other; the
-* 1 x 2 um loads matched to 5%, which moved the trip by 25 mV.
-XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ load for I1
-XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=32u l=16u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ load for I2, eight times its copy
-XMKZP z d2 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ I2 / 8
-XMKNP kn d1 vcc vcc sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of I1
-XMKND kn kn gnd gnd sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode for the I1 copy
-XMKZN z kn gnd gnd sg13_hv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of I1, z high once I2 exceeds 8 I1
+* Devices at about 0.35 V overdrive keep the copies within 1% of each other; the 1 x 2 um loads
+* matched to 5%, which moved the trip by 25 mV. z compares I2 / 2 with 4 I1, because near the
+* trip only the difference of these currents slews z: with 0.5 uA copies and 4 x 16 um devices
+* bias_ok came 240 to 540 ns after a 1 us supply ramp at the slow corner.
+XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load for I1
+XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ load for I2, twice its copy
+XMKZP z d2 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ I2 / 2
+XMKNP kn d1 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1
+XMKND kn kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for 4 I1, at 2 uA so that it follows a fast ramp
+XMKZN z kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1, z high once I2 exceeds 8 I1
 * Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
 * the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
 XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 3600, 28 nA
 
 * reference current detector
-XMWP w d1 vcc vcc sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
+XMWP w d1 vcc vcc sg13_hv_pmos w=0.5u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
 XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=1.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ iref / 156
 XMWK z w gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ forces z low without iref
 
