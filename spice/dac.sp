@@ -48,9 +48,11 @@ XGP2 i2 xs plus gnd sg13_hv_nmos w=15.5u l=0.45u as=5.27p ad=5.27p ps=31.68u pd=
 XGM1 i1 xs minus gnd sg13_hv_nmos w=15.5u l=0.45u as=5.27p ad=5.27p ps=31.68u pd=31.68u
 
 * power-down trickle
-* 130 um long at minimum width gives about 0.75 uA with vcc on the gate
-XTR1 i1 benb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTR2 i2 benb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 130 um long at minimum width gives about 0.75 uA with vcc on the gate, drawn as two 65 um halves
+XTR1A i1 benb t1 gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTR1B t1 benb gnd gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTR2A i2 benb t2 gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTR2B t2 benb gnd gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * level shifters
 * minimum lv inverter. The 0.3/2 um keepers lose to 1.8 um pull-downs at vddd 1.08 V, slow, 0 C.
@@ -109,15 +111,4 @@ XZN2 z2 xb2 z3 gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XZN3 z3 xb3 z4 gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XZN4 z4 xb4 gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads, estimated until the layout exists
-* outputs run about 60 um to the gilbert diode nodes
-CW1 i1 gnd 15f
-CW2 i2 gnd 15f
-* gate nets span the source array
-CWR ref gnd 10f
-CWC ibd gnd 10f
-* buses collect seven source columns
-CWP plus gnd 5f
-CWM minus gnd 5f
-CWZ nz gnd 5f
 .ends dac
