@@ -13,13 +13,15 @@ VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, THICK_OXIDE = (31, 0), (44, 0)
 PIN3, TEXT3 = (30, 2), (30, 25)
 PITCH = 0.41
+TAP = 0.78
 
 PORTS = "vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz".split()
 PROBES = ["ref", "plus", "minus"]
+BITS = {"0": "w0", "1": "w1", "2": "w2", "3": "w3", "4": "w4", "s": "s"}
 
-# Source array, 6 rows of 12 mirror units, bottom row first. R reference, P fixed to plus,
-# M fixed to minus, 0 to 4 the binary bits. Every group but the centre pair 0/M is mirrored
-# about both axes; 0 and M, and the two 1 units, sit diagonally about the centre.
+# Source array, 6 rows of 12 mirror units, bottom row first: R reference, P fixed to plus,
+# M fixed to minus, 0 to 4 the binary bits. Every group but 0 and M is mirrored about both
+# axes. 0 and M, and the two units of 1, sit diagonally about the centre.
 ARRAY = """
 P4P3PRRP3P4P
 4PRP4PP4PRP4
@@ -32,6 +34,7 @@ SOURCE = {"R": "ref", "P": "sp", "M": "sm"}
 OUTPUT = {"R": "ibd", "P": "bp", "M": "minus"}
 
 top = gdstk.Cell("dac")
+_devices = {}
 
 
 def box(layer, x0, y0, x1, y1):
@@ -46,43 +49,32 @@ def tap(net):
     return dict(kind="ntap1" if net in ("vcc", "vddd") else "ptap1", net=net)
 
 
-_shapes = {}
-
-
-def shapes(item):
-    """Drawn geometry of one device and its terminals, in its own frame."""
-    if item["kind"] in ("ptap1", "ntap1"):
-        key = (item["kind"],)
-        size = "0.78u" if item["kind"] == "ptap1" else "1u"
-        params = dict(w=size, l=size)
+def device(item):
+    """Shapes, terminals, width and height of a kit PCell, with a gate contact under the channel."""
+    if "net" in item:
+        size = f"{TAP}u" if item["kind"] == "ptap1" else "1u"
+        key, params = (item["kind"],), dict(w=size, l=size)
     else:
-        key = (item["kind"], item["w"], item["l"])
-        params = dict(w=item["w"], l=item["l"])
-    if key not in _shapes:
-        cell = pcell(item["kind"], **params)
-        polygons = [p for p in cell.polygons if p.datatype == 0]
-        metal = sorted((p.bounding_box() for p in polygons if (p.layer, p.datatype) == METAL1),
-                       key=lambda b: b[0][0])
-        active = gdstk.Cell("a")
-        active.add(*[p for p in polygons if (p.layer, p.datatype) == ACTIV])
-        (x0, y0), (x1, y1) = active.bounding_box()
+        key, params = (item["kind"], item["w"], item["l"]), dict(w=item["w"], l=item["l"])
+    if key not in _devices:
+        polygons = [p for p in pcell(item["kind"], **params).polygons if p.datatype == 0]
+        bounds = lambda layer: sorted((p.bounding_box() for p in polygons if (p.layer, p.datatype) == layer),
+                                      key=lambda b: b[0][0])
+        active = bounds(ACTIV)
+        metal = bounds(METAL1)
         terminals = [("s", metal[0]), ("d", metal[-1])]
         extra = []
-        gates = [p.bounding_box() for p in polygons if (p.layer, p.datatype) == POLY]
-        if gates:
-            # gate contact under the channel
-            (gx0, _), (gx1, _) = gates[0]
-            centre, half = (gx0 + gx1) / 2, max((gx1 - gx0) / 2, 0.15)
+        if bounds(POLY):
+            (left, _), (right, _) = bounds(POLY)[0]
+            centre, half = (left + right) / 2, max((right - left) / 2, 0.15)
             extra = [(POLY, centre - half, -0.47, centre + half, -0.12),
                      (CONT, centre - 0.08, -0.40, centre + 0.08, -0.24),
                      (METAL1, centre - 0.08, -0.45, centre + 0.08, -0.19)]
             terminals.append(("g", ((centre - 0.08, -0.45), (centre + 0.08, -0.19))))
-        _shapes[key] = (polygons, extra, terminals, x1 - x0, y1 - y0)
-    return _shapes[key]
-
-
-def width(item):
-    return shapes(item)[3]
+        width = max(b[1][0] for b in active) - min(b[0][0] for b in active)
+        height = max(b[1][1] for b in active) - min(b[0][1] for b in active)
+        _devices[key] = (polygons, extra, terminals, width, height)
+    return _devices[key]
 
 
 def pack(items, gap=0.35, tap_gap=0.6):
@@ -92,18 +84,15 @@ def pack(items, gap=0.35, tap_gap=0.6):
         if index:
             x += tap_gap if "net" in item or "net" in items[index - 1] else gap
         placed.append((x, item))
-        x += width(item)
+        x += device(item)[3]
     return placed
 
 
 # level shifters and nonzero flag
-bits = ["0", "1", "2", "3", "4", "s"]
-lv_n = [mos("nmos", "0.3u", "0.13u", f"wl{b}", f"w{b}" if b != "s" else "s", "gnd") for b in bits]
-lv_p = [mos("pmos", "0.6u", "0.13u", f"wl{b}", f"w{b}" if b != "s" else "s", "vddd") for b in bits]
-pulldowns = []
-keepers = []
-for b in bits:
-    pin = f"w{b}" if b != "s" else "s"
+lv_n = [mos("nmos", "0.3u", "0.13u", f"wl{b}", pin, "gnd") for b, pin in BITS.items()]
+lv_p = [mos("pmos", "0.6u", "0.13u", f"wl{b}", pin, "vddd") for b, pin in BITS.items()]
+pulldowns, keepers = [], []
+for b, pin in BITS.items():
     pulldowns += [mos("nmosHV", "1.8u", "0.45u", f"xb{b}", pin, "gnd"),
                   mos("nmosHV", "1.8u", "0.45u", f"x{b}", f"wl{b}", "gnd")]
     keepers += [mos("pmosHV", "0.3u", "2u", f"x{b}", f"xb{b}", "vcc"),
@@ -111,84 +100,74 @@ for b in bits:
 chain = ["nz", "z1", "z2", "z3", "z4", "gnd"]
 nand_n = [mos("nmosHV", "0.5u", "0.45u", chain[k], f"xb{k}", chain[k + 1]) for k in range(5)]
 nand_p = [mos("pmosHV", "0.3u", "0.45u", "nz", f"xb{k}", "vcc") for k in range(5)]
+cutoff = mos("nmosHV", "0.5u", "0.45u", "ibd", "benb", "gnd")
 
 # steering switches
-switch_widths = ["0.5u", "0.5u", "1u", "1.95u", "3.85u"]
 bit_switches = []
-for k, w in enumerate(switch_widths):
+for k, w in enumerate(["0.5u", "0.5u", "1u", "1.95u", "3.85u"]):
     bit_switches += [mos("nmosHV", w, "0.45u", "plus", f"x{k}", f"b{k}"),
                      mos("nmosHV", w, "0.45u", "minus", f"xb{k}", f"b{k}")]
+balance = mos("nmosHV", "7.8u", "0.45u", "plus", "vcc", "bp")
 sign_switches = [mos("nmosHV", "15.5u", "0.45u", "i1", "xbs", "plus"),
                  mos("nmosHV", "15.5u", "0.45u", "i2", "xbs", "minus"),
                  mos("nmosHV", "15.5u", "0.45u", "i2", "xs", "plus"),
                  mos("nmosHV", "15.5u", "0.45u", "i1", "xs", "minus")]
 
-rows = [
-    dict(items=pack([tap("gnd")] + lv_n + [tap("gnd")])),
-    dict(items=pack([tap("vddd")] + lv_p + [tap("vddd")]), well=0.31),
-]
-
-# power-down trickle, each 130 um drawn as two series halves
+# rows from the bottom; only the first two are thin oxide
+ground, supply = tap("gnd"), tap("vcc")
+rows = [dict(items=pack([ground] + lv_n + [ground])),
+        dict(items=pack([tap("vddd")] + lv_p + [tap("vddd")]), well=0.31)]
 for side in ("1", "2"):
-    rows.append(dict(items=pack([tap("gnd"), mos("nmosHV", "0.3u", "65u", f"i{side}", "benb", f"t{side}"),
-                                 tap("gnd")]), thick=True))
-    rows.append(dict(items=pack([tap("gnd"), mos("nmosHV", "0.3u", "65u", f"t{side}", "benb", "gnd"),
-                                 tap("gnd")]), thick=True))
+    # each 130 um trickle is drawn as two halves in series
+    rows.append(dict(items=pack([ground, mos("nmosHV", "0.3u", "65u", f"i{side}", "benb", f"t{side}"), ground])))
+    rows.append(dict(items=pack([ground, mos("nmosHV", "0.3u", "65u", f"t{side}", "benb", "gnd"), ground])))
+rows += [dict(items=pack([ground] + pulldowns[:6] + [ground] + pulldowns[6:] + [ground] + nand_n
+                         + [cutoff, ground])),
+         dict(items=pack([supply] + keepers[:6] + [supply] + keepers[6:] + [supply] + nand_p + [supply]),
+              well=0.62),
+         dict(items=pack([ground] + bit_switches + [balance, ground] + sign_switches + [ground]))]
 
-rows += [
-    dict(items=pack([tap("gnd")] + pulldowns[:6] + [tap("gnd")] + pulldowns[6:] + [tap("gnd")]
-                    + nand_n + [mos("nmosHV", "0.5u", "0.45u", "ibd", "benb", "gnd"), tap("gnd")]),
-         thick=True),
-    dict(items=pack([tap("vcc")] + keepers[:6] + [tap("vcc")] + keepers[6:] + [tap("vcc")] + nand_p
-                    + [tap("vcc")]), well=0.62, thick=True),
-    dict(items=pack([tap("gnd")] + bit_switches + [mos("nmosHV", "7.8u", "0.45u", "plus", "vcc", "bp"),
-                                                   tap("gnd")] + sign_switches + [tap("gnd")]),
-         thick=True),
-]
-
-# source array with a ring of dummies, a tap column at each side and in the middle
+# source array: each mirror unit has its cascode in the row above, dummies ring the units, and
+# taps stand at both ends and in the middle of every unit row
 unit = mos("nmosHV", "1.35u", "1u", None, "ref", "gnd")
 cascode = mos("nmosHV", "0.9u", "0.45u", None, "ibd", None)
 dummy = mos("nmosHV", "1.35u", "1u", "gnd", "gnd", "gnd")
-spacing = width(unit) + 0.6
-columns = [1.38 + (c + 1) * spacing + (1.38 if c >= 6 else 0) for c in range(-1, 13)]
-taps = [(0.0, tap("gnd")), (columns[6] + spacing, tap("gnd")), (columns[-1] + spacing, tap("gnd"))]
-offset = (width(unit) - width(cascode)) / 2
-
-rows.append(dict(items=taps + [(x, dummy) for x in columns], thick=True))
+spacing = device(unit)[3] + 0.6
+columns = [TAP + 0.6 + (c + 1) * spacing + (TAP + 0.6 if c >= 6 else 0) for c in range(-1, 13)]
+taps = [(0.0, ground), (columns[6] + spacing, ground), (columns[-1] + spacing, ground)]
+offset = (device(unit)[3] - device(cascode)[3]) / 2
+rows.append(dict(items=taps + [(x, dummy) for x in columns]))
 for line in ARRAY.split():
-    sources, cascodes = [(x, dummy) for x in (columns[0], columns[-1])], []
+    sources, cascodes = [(columns[0], dummy), (columns[-1], dummy)], []
     for x, group in zip(columns[1:-1], line):
         source = SOURCE.get(group, f"s{group}")
         sources.append((x, dict(unit, d=source)))
         cascodes.append((x + offset, dict(cascode, s=source, d=OUTPUT.get(group, f"b{group}"))))
-    rows.append(dict(items=taps + sources, thick=True))
-    rows.append(dict(items=cascodes, thick=True))
-rows.append(dict(items=taps + [(x, dummy) for x in columns], thick=True))
-
+    rows += [dict(items=taps + sources), dict(items=cascodes)]
+rows.append(dict(items=taps + [(x, dummy) for x in columns]))
 
 # stack the rows, each with its gate channel below and its source and drain channel above
-tracks = defaultdict(list)   # net -> [(y, [x, ...])]
-y = 0.0
+tracks = defaultdict(list)
 thick = []
-for row in rows:
+y = 0.0
+for number, row in enumerate(rows):
     gate_nets, drain_nets = [], []
     for x, item in row["items"]:
-        for name, _ in shapes(item)[2]:
+        for name, _ in device(item)[2]:
             net = item.get(name, item.get("net"))
             channel = gate_nets if name == "g" else drain_nets
             if net not in channel:
                 channel.append(net)
     gate_y = {net: y + PITCH * i for i, net in enumerate(reversed(gate_nets))}
     base = y + PITCH * max(len(gate_nets) - 1, 0) + 0.95
-    height = max(shapes(item)[4] for _, item in row["items"])
+    height = max(device(item)[4] for _, item in row["items"])
     drain_y = {net: base + height + 0.6 + PITCH * i for i, net in enumerate(drain_nets)}
-    # the extra 0.2 um keeps via pads of facing channels apart
+    # 0.2 um more between channels keeps the via pads of facing stubs apart
     y = base + height + 0.6 + PITCH * len(drain_nets) + 0.2
-    vias = defaultdict(list)
 
+    vias = defaultdict(list)
     for x, item in row["items"]:
-        polygons, extra, terminals, _, _ = shapes(item)
+        polygons, extra, terminals, _, _ = device(item)
         for polygon in polygons:
             top.add(polygon.copy().translate(x, base))
         for layer, x0, y0, x1, y1 in extra:
@@ -209,29 +188,25 @@ for row in rows:
         tracks[net].append((track, xs))
 
     left = min(x for x, _ in row["items"])
-    right = max(x + width(item) for x, item in row["items"])
+    right = max(x + device(item)[3] for x, item in row["items"])
     if row.get("well"):
         margin = row["well"]
         box(NWELL, left - margin, base - margin, right + margin, base + height + margin)
-    if row.get("thick"):
-        thick.append((left, base, right, base + height))
+    if number >= 2:
+        thick.append((left - 0.6, base - 0.8, right + 0.6))
 
 # one thick-oxide region over every high-voltage row
-x0 = min(b[0] for b in thick) - 0.6
-x1 = max(b[2] for b in thick) + 0.6
-box(THICK_OXIDE, x0, min(b[1] for b in thick) - 0.8, x1, max(b[3] for b in thick) + 0.8)
+box(THICK_OXIDE, min(b[0] for b in thick), thick[0][1], max(b[2] for b in thick), y)
 
-# metal3 spines right of the array join each net's tracks and carry the ports. They may pass
-# over the wider rows below, which use only metal1 and metal2.
-edge = max(x + width(item) for x, item in rows[-1]["items"]) + 1.0
+# Metal3 spines right of the array join each net's tracks and carry the ports. They pass over
+# the wider rows below, which use only Metal1 and Metal2.
+edge = max(x + device(item)[3] for x, item in rows[-1]["items"]) + 1.0
 spines = [net for net in tracks if net in PORTS or len(tracks[net]) > 1]
 spines = sorted(spines, key=lambda net: -max(track for track, _ in tracks[net])) + ["ben"]
 for index, net in enumerate(spines):
     spine = edge + PITCH * index
     levels = [track for track, _ in tracks[net]] or [y]
-    low, high = min(levels), max(levels)
-    if high - low < 1.0:
-        high = low + 1.0
+    low, high = min(levels), max(max(levels), min(levels) + 1.0)
     box(METAL3, spine - 0.1, low - 0.145, spine + 0.1, high + 0.145)
     for track, xs in tracks[net]:
         box(METAL2, min(xs + [spine]) - 0.145, track - 0.1, max(xs + [spine]) + 0.145, track + 0.1)
@@ -248,4 +223,5 @@ for net, levels in tracks.items():
 library = gdstk.Library()
 library.add(top)
 library.write_gds(sys.argv[1])
-print(f"dac: {len(rows)} rows, {len(spines)} spines, {top.bounding_box()}")
+(x0, y0), (x1, y1) = top.bounding_box()
+print(f"dac: {len(rows)} rows, {len(spines)} spines, {x1 - x0:.1f} x {y1 - y0:.1f} um")
