@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter test pytest signoff rtl plots clean gds layout
+.PHONY: all size tap wake filter test pytest signoff rtl plots clean gds extracted layout
 
 all: filter
 
@@ -21,13 +21,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 rtl: build/rtl/sequencer.vvp
 
 # drawn cells
-DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/pcell.py,$(wildcard layout/*.py))))
+DRAWN := $(filter gilbert dac,$(basename $(notdir $(wildcard layout/*.py))))
 
 build/gds/%.gds: layout/%.py layout/kit.py layout/pcell.py $(PYTHON)
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 
 gds: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+# extracted netlists with parallel MOS units folded, which the macro benches simulate
+build/folded/%.spice: build/gds/%.gds layout/fold.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/fold.py build/extracted/$*.spice $@
+
+extracted: $(foreach cell,$(DRAWN),build/folded/$(cell).spice)
 
 layout: gds
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
@@ -47,7 +54,7 @@ filter: $(PYTHON) rtl
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) rtl gds
+signoff: $(PYTHON) rtl extracted
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
