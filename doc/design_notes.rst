@@ -151,3 +151,34 @@ Stability bench at 85 C
    diode, then a step too small), in the CI run after the diode change. Newton, gmin and source
    stepping with gmin at 1e-11 and the transient fallback off, as in the tap bench, converged in
    all eight runs (four corners at 0 and 85 C, signoff sim stability, schematic).
+
+Supply detector outside its window
+   The detector's rising trip has to sit between the lowest vcc at which every tap gain is
+   within 1% of its value at 3.135 V and 3.135 V. The headroom bench put that lower edge at
+   2.887 V (typical), 3.016 V (slow), 2.964 V (slow_hot) and 2.683 V (fast), and the first
+   detector tripped at 2.860, 2.865, 2.926 and 2.882 V (detector bench, schematic), under the
+   edge at three corners, so during a slow ramp ready could rise with the taps short of
+   headroom. Its trip also rose 0.7 mV/K, while the edge falls about 0.6 mV/K. The bandgap now
+   carries a little less PTAT voltage (its trip falls 0.1 to 0.3 mV/K) and the divider puts
+   the trip at 3.03 to 3.07 V.
+
+Supply detector spread
+   The comparator's single Nx = 8 device and its Nx = 1 partner each draw one 10% area error,
+   and rhigh matches to 5% over the square root of its area in um2, so a 0.5 x 16.5 um PTAT
+   resistor alone moved the trip by about 25 mV (1 sigma). With 32 and 4 separate units, wide
+   resistors and 4 x 16 um mirrors the spread over 20 samples at slow was still 37 mV (1 sigma)
+   in a first cut at an 8:1 current density. The comparison now runs at I2 = 8 I1, so the units
+   see a 64:1 current density and the PTAT voltage needs half the gain, the PTAT resistors are
+   2 um wide and the divider 1 um wide. The spread is 18 to 21 mV (1 sigma, 20 samples at each
+   corner, detector bench, schematic).
+
+Supply detector behind a fast ramp
+   With 4 x 16 um mirrors on 0.5 uA, bias_ok rose 240 ns after a 1 us vcc ramp had reached
+   3.135 V at the slow corner, where the trip sits only 70 mV under the final supply, so ready
+   came after the startup bench's en fell, and the bench measured the next release instead
+   (bias_error_pct 391643%). Near the trip only the difference of the compared currents slews
+   the output node. The copies are 2 x 8 um and larger now, and z compares I2 / 2 with 4 I1
+   at about 2 uA each; ready then rose at 1137 ns in the same run and both rows were met
+   (startup bench, slow, schematic). On this 1 us ramp bias_ok rises about 110 mV early,
+   because the I2 side settles before the two mirrors of the I1 side; ready follows 27 cycles
+   later, when the supply has settled, and the static trip is the one the window rows hold.
