@@ -1,15 +1,19 @@
 * gilbert tap cell
 .subckt gilbert vcc vec gnd inp inn outp outn i1 i2 nz ibt ten tenb
 
-* input followers
-* Nx = 2 keeps V_BE 0.1 V under Nx = 1 at 1 mA, so the follower V_CE stays under 1.5 V at 0 C
-XQFP vec inp fp gnd npn13G2 Nx=2
-XQFN vec inn fn gnd npn13G2 Nx=2
+* input followers, each two Nx = 1 units as drawn
+* Two emitters keep V_BE 0.1 V under one at 1 mA, so the follower V_CE stays under 1.5 V at 0 C
+XQFP1 vec inp fp gnd npn13G2 Nx=1
+XQFP2 vec inp fp gnd npn13G2 Nx=1
+XQFN1 vec inn fn gnd npn13G2 Nx=1
+XQFN2 vec inn fn gnd npn13G2 Nx=1
 
-* degenerated pair
-* Nx = 2 carries the 4.7 mA crest at 400 mVppd inside the kit's 6 mA limit
-XQPP ea fp ep gnd npn13G2 Nx=2
-XQPN eb fn en gnd npn13G2 Nx=2
+* degenerated pair, each side two Nx = 1 units as drawn
+* Two emitters carry the 4.7 mA crest at 400 mVppd inside the kit's 3 mA per emitter
+XQPP1 ea fp ep gnd npn13G2 Nx=1
+XQPP2 ea fp ep gnd npn13G2 Nx=1
+XQPN1 eb fn en gnd npn13G2 Nx=1
+XQPN2 eb fn en gnd npn13G2 Nx=1
 * 120 ohm holds the signal crest under half of the 3 mA tail; sw_et=1 gives the resistor's
 * thermal node a path, without which the macro's operating point came out singular
 XRE ep en gnd rppd w=4u l=1.58u sw_et=1
@@ -99,7 +103,7 @@ XMR ibt ibt gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.
 XMON ibt ten gate gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 10 um empties the tail gates in about 2 ns at power-down entry, before the quad emitters
 * rise with the DAC off; with 1 um the pair reached 1.458 V there at slow and 3.465 V
-XMOFF gate tenb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMOFF gate tenb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * tail and follower sinks
 * 100 uA units at gm/ID 8 (slow) stay saturated at the 0.33 V trough of the pair emitters
@@ -116,21 +120,6 @@ XMBFP fp tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.2
 XMBFN fn tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
 XMBEP ep tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
 XMBEN en tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
-
-* estimated wire loads, each an estimate until the layout exists
-CWOP outp gnd 90f
-CWON outn gnd 90f
-CWEA ea gnd 30f
-CWEB eb gnd 30f
-CWI1 i1 gnd 40f
-CWI2 i2 gnd 40f
-CWIP inp gnd 10f
-CWIN inn gnd 10f
-CWFP fp gnd 10f
-CWFN fn gnd 10f
-CWEP ep gnd 15f
-CWEN en gnd 15f
-CWG gate gnd 30f
 
 .ends gilbert
 

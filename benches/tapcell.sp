@@ -1,0 +1,112 @@
+tapcell bench
+* One gilbert with its DAC on node 0 of each ladder: tap node voltage to tap output current at
+* codes +-31 and +-8, as the macro's tap bench reads each tap alone.
+.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/dac.sp
+.include $ROOT/spice/bias.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param code=31
+
+* supplies, and the 100 uA reference as a Norton source of 1 Mohm
+Vcc vcc 0 {vdd}
+Vdd vddd 0 {vddd}
+Iref 0 iref 100u
+Rref iref 0 1meg
+
+* enables held high through the kit's inverters on vddd
+Vbias_en bias_en_src 0 {vddd}
+Vtap_en tap_en_src 0 {vddd}
+Xbe1 bias_en_b bias_en_src vddd 0 sg13g2_inv_1
+Xbe2 bias_en bias_en_b vddd 0 sg13g2_inv_4
+Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
+Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
+Xbias vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
+
+* follower current of the three absent taps
+* vec hangs from vcc through 75 ohm and sits 0.6 V under it only with all four taps' 2 mA of
+* follower current, so each absent tap's reference drives the same 20 sink units onto vec.
+XMR1 ibt1 ibt1 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMF1 vec ibt1 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMR2 ibt2 ibt2 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMF2 vec ibt2 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMR3 ibt3 ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+XMF3 vec ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=23.16u pd=11.66u
+
+* ladders with the macro's MIM sides
+Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n vti 0 ladder
++ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.47 send=8.52
+Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n vcc 0 ladder
++ sport=9.08 sfirst=12.44 smid=12.02 slast=7.15 stap=2.0 send=2.0
+
+* tap with its DAC, and 0 V probes between its outputs and the output ladder
+Xg vcc vec 0 a0p a0n c0p c0n i1 i2 nz ibt0 ten tenb gilbert
+Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz dac
+Vtapp b0p c0p 0
+Vtapn b0n c0n 0
+
+* weight pins, magnitude bits LSB first and a sign bit
+.func codebit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}
+Vw0 w0 0 {vddd * codebit(code, 1)}
+Vw1 w1 0 {vddd * codebit(code, 2)}
+Vw2 w2 0 {vddd * codebit(code, 4)}
+Vw3 w3 0 {vddd * codebit(code, 8)}
+Vw4 w4 0 {vddd * codebit(code, 16)}
+Vs s 0 {vddd * (code < 0 ? 1 : 0)}
+
+* line driver and receiver, 50 ohm per side
+Vsig sig 0 dc 0 ac 1
+Edrvp drv_p vti sig 0 0.5
+Edrvn drv_n vti sig 0 -0.5
+Rdrvp drv_p in_p 50
+Rdrvn drv_n in_n 50
+Rloadp out_p vcc 50
+Rloadn out_n vcc 50
+Cloadp out_p 0 50f
+Cloadn out_n 0 50f
+
+* starting guesses as in the macro: quad bases one diode drop under vcc at the current that the
+* code sends to their side, quad emitters one V_BE under the higher base
+.func vside(current) {0.752 + 0.0257 * log(current / 250e-6) + 12.6 * current}
+.func iplus(code) {500e-6 * (32 + abs(code)) / 64}
+.func iminus(code) {500e-6 * (32 - abs(code)) / 64 + 8e-6}
+.func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
+.func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
+.nodeset v(vti)={vdd - 0.75} v(vec)={vdd - 0.6} v(in_p)={vdd - 0.8} v(in_n)={vdd - 0.8}
++ v(out_p)={vdd - 0.3} v(out_n)={vdd - 0.3} v(c0p)={vdd - 0.3} v(c0n)={vdd - 0.3}
+.nodeset v(xg.fp)={vdd - 1.65} v(xg.fn)={vdd - 1.65} v(xg.ep)={vdd - 2.5} v(xg.en)={vdd - 2.5}
++ v(xg.ea)={vdd - min(vbase1(code), vbase2(code)) - 0.8} v(xg.eb)={vdd - min(vbase1(code), vbase2(code)) - 0.8}
++ v(i1)={vdd - vbase1(code)} v(i2)={vdd - vbase2(code)}
+
+.option klu gmin=1e-11
+.save v(a0p) v(a0n) i(vtapp) i(vtapn)
+.control
+* Each point's plot name is checked against the last one, because a failed operating point leaves
+* the previous plot current; the transient fallback is off, and set again after each reset.
+optran 1 1 1 0 1n 0
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+compose codes values 31 (-31) 8 (-8)
+let point = 0
+set previous = "$curplot"
+while point < length(codes)
+  let value = codes[point]
+  alterparam code = $&value
+  reset
+  optran 1 1 1 0 1n 0
+  ac dec 40 100meg 40g
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "tapcell bench: code $&value gave no operating point; nothing written"
+    let point = point + 1
+    continue
+  end
+  set previous = "$curplot"
+  let weight = 0 * frequency + value
+  let tap = (i(vtapp) - i(vtapn)) / (v(a0p) - v(a0n))
+  wrdata tapcell.dat weight tap
+  let point = point + 1
+end
+.endc
+.end

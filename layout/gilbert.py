@@ -1,0 +1,464 @@
+# gilbert tap cell
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import fixed_cell, pcell  # noqa: E402
+
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+CUT = [None, 0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
+# smallest landing square on each metal for a via from below or above
+LANDING = [None, 0.29, 0.42, 0.42, 0.42, 0.62, 1.9, 1.9]
+
+# npn13G2 unit, pitch with its ring, and its terminals about the emitter's centre
+PITCH_X, PITCH_Y = 6.7, 7.11
+BASE_Y, COLLECTOR_Y = -1.14, 1.13
+# vertical tracks of every array column, offsets from the unit centre for the first and second
+# net of each pair (i1/i2, ea/eb, d1/d2); odd columns swap them so that both nets of a pair see
+# the same neighbours over the array. Each quad column carries one output track.
+EMITTER_TRACK = (-0.75, 0.75)
+BASE_TRACK = (-1.5, -2.3)
+COLLECTOR_TRACK = 2.5
+
+
+def track(offsets, second, column):
+    return offsets[int(second) ^ (column % 2)]
+
+
+top = gdstk.Cell("gilbert")
+library = gdstk.Library("gilbert", unit=1e-6, precision=1e-9)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, side):
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def wire(level, x0, y0, x1, y1, width):
+    """A straight horizontal or vertical wire on a metal, its ends squared by half the width."""
+    half = width / 2
+    box(METAL[level], min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def via(level, x, y, rows=1, columns=1):
+    """Cuts between metal level and level + 1, without their metals."""
+    side, space = CUT[level], {5: 0.42, 6: 1.06}.get(level, 0.22)
+    for row in range(rows):
+        for column in range(columns):
+            square(VIA[level], x + (column - (columns - 1) / 2) * (side + space),
+                   y + (row - (rows - 1) / 2) * (side + space), side)
+
+
+def stack(x, y, low, high, rows=1, columns=1):
+    """Vias from metal low up to metal high, with landing squares on the metals between."""
+    for level in range(low, high):
+        via(level, x, y, rows, columns)
+        if level > low:
+            side, space = CUT[level], {5: 0.42, 6: 1.06}.get(level, 0.22)
+            reach = max(LANDING[level], (max(rows, columns) - 1) * (side + space) + side + 0.1)
+            square(METAL[level], x, y, reach)
+
+
+def label(net, level, x, y):
+    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=25))
+
+
+def place(cell, x, y, rotation=0.0, mirror=False):
+    """A reference; mirror reflects about the vertical axis through the origin."""
+    if mirror:
+        top.add(gdstk.Reference(cell, (x, y), rotation=math.pi + rotation, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+
+
+def contacts(x0, y0, x1, y1, pitch=0.5):
+    """A row or column of contacts along a strip."""
+    length = max(x1 - x0, y1 - y0)
+    count = max(1, int((length - 0.16) / pitch) + 1)
+    start = (length - (count - 1) * pitch) / 2
+    for index in range(count):
+        if x1 - x0 >= y1 - y0:
+            square(CONT, x0 + start + index * pitch, (y0 + y1) / 2, 0.16)
+        else:
+            square(CONT, (x0 + x1) / 2, y0 + start + index * pitch, 0.16)
+
+
+def substrate_tie(x0, y0, x1, y1):
+    """A p+ strip with contacts under a Metal1 strap of the same extent."""
+    box(ACTIV, x0, y0, x1, y1)
+    box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    contacts(x0 + 0.1, y0, x1 - 0.1, y1)
+    box(METAL[1], x0, y0, x1, y1)
+
+
+# kit devices
+npn = fixed_cell("npn13G2")
+SINK_FINGERS = 166
+SINK_HEIGHT = 5.45
+sinks = pcell("nmosHV", w=f"{SINK_HEIGHT * SINK_FINGERS:.2f}u", l="0.45u", ng=SINK_FINGERS)
+switch_on = pcell("nmosHV", w="2u", l="0.45u", ng=1)
+switch_off = pcell("nmosHV", w="10u", l="0.45u", ng=2)
+bleed = pcell("nmosHV", w="0.3u", l="130u", ng=1)
+zero = pcell("pmosHV", w="200u", l="0.45u", ng=10)
+degeneration = pcell("rppd", w="4u", l="1.58u")
+series = pcell("rppd", w="20u", l="0.7u")
+base_cap = pcell("cmim", w="13.2u", l="13.2u")
+for cell in [npn, *npn.dependencies(True), sinks, switch_on, switch_off, bleed, zero, degeneration, series, base_cap]:
+    library.add(cell)
+
+# floorplan, bottom (input ladder) to top (output ladder)
+MARGIN = 4.0
+COLUMNS, ROWS = 24, 8
+WIDTH = 2 * MARGIN + COLUMNS * PITCH_X
+AXIS = WIDTH / 2
+column_x = [MARGIN + PITCH_X / 2 + c * PITCH_X for c in range(COLUMNS)]
+QUAD_COLUMNS = range(4, 20)
+DIODE_COLUMNS = [0, 1, 2, 3, 20, 21, 22, 23]
+
+BOTTOM_TIE = 1.0
+BLEED_Y = [3.0 + 2.3 * k for k in range(4)]
+SINK_Y = 14.6
+PAIR_Y = SINK_Y + SINK_HEIGHT + 5.2
+BUS_PITCH = 1.26
+BUS_NAMES = ["ea", "eb", "i1", "d1", "d2", "i2", "vcc", "vec"]
+BUS_TOP = PAIR_Y + 22.0
+bus_y = {name: BUS_TOP - k * BUS_PITCH for k, name in enumerate(BUS_NAMES)}
+ARRAY_Y = BUS_TOP + 0.5 + 3.33 + 0.5
+row_y = [ARRAY_Y + r * PITCH_Y for r in range(ROWS)]
+ARRAY_TOP = row_y[-1] + 3.78
+OUTP_Y = ARRAY_TOP + 2.2
+OUTN_Y = OUTP_Y + 5.0
+HEIGHT = OUTN_Y + 2.6
+
+
+def unit(x, y, sign=1, collector_side=1, reach=2.5):
+    """One npn13G2 with Metal1 reaches from its base to the left and its collector to collector_side.
+
+    sign -1 mirrors the unit and its reaches about its centre."""
+    place(npn, x, y, mirror=sign < 0)
+    box(METAL[1], x - sign * 2.5, y - 1.26, x + sign * 0.975, y - 1.02)
+    box(METAL[1], x - sign * collector_side * 0.925, y + 1.01, x + sign * collector_side * reach, y + 1.25)
+
+
+# steering quad: each row shares an emitter net and each column an output, in groups that are
+# point-symmetric about the array centre, so the 32 units of every device share one centroid and
+# an outp track never runs beside an outn track
+QUAD = {"A1": ("outp", "i1", "ea"), "A2": ("outn", "i2", "ea"), "B1": ("outn", "i1", "eb"), "B2": ("outp", "i2", "eb")}
+ROW_EMITTER = "ABBAABBA"
+COLUMN_OUTPUT = "PPNNPPNNNNPPNNPP"
+for index, column in enumerate(QUAD_COLUMNS):
+    x = column_x[column]
+    output = "outp" if COLUMN_OUTPUT[index] == "P" else "outn"
+    for row, y in enumerate(row_y):
+        device = {"AP": "A1", "AN": "A2", "BN": "B1", "BP": "B2"}[ROW_EMITTER[row] + COLUMN_OUTPUT[index]]
+        collector, base, emitter = QUAD[device]
+        unit(x, y, reach=COLLECTOR_TRACK + 0.25)
+        via(1, x + track(BASE_TRACK, base == "i2", index), y + BASE_Y)
+        via(2, x + track(EMITTER_TRACK, emitter == "eb", index), y)
+        stack(x + COLLECTOR_TRACK, y + COLLECTOR_Y, 1, 5)
+    for second, net in enumerate(("i1", "i2")):
+        offset = track(BASE_TRACK, second, index)
+        wire(2, x + offset, bus_y[net], x + offset, row_y[-1] + BASE_Y, 0.3)
+        stack(x + offset, bus_y[net], 2, 4)
+    for second, net in enumerate(("ea", "eb")):
+        offset = track(EMITTER_TRACK, second, index)
+        wire(3, x + offset, bus_y[net], x + offset, row_y[-1], 0.3)
+        via(3, x + offset, bus_y[net])
+    # every output track runs on to the outer bus, so outp and outn see the same length and crossings
+    bus = OUTP_Y if output == "outp" else OUTN_Y
+    wire(5, x + COLLECTOR_TRACK, row_y[0] + COLLECTOR_Y, x + COLLECTOR_TRACK, OUTN_Y + 0.6, 0.42)
+    square(METAL[5], x + COLLECTOR_TRACK, bus, 0.62)
+    via(5, x + COLLECTOR_TRACK, bus)
+
+# predistortion diodes, D1 and D2 in a checkerboard on both sides of the quad
+for index, column in enumerate(DIODE_COLUMNS):
+    x = column_x[column]
+    for row, y in enumerate(row_y):
+        net = "d1" if (row + index) % 2 == 0 else "d2"
+        unit(x, y, collector_side=-1)
+        box(METAL[1], x - 2.5, y - 1.26, x - 2.2, y + 1.25)
+        for offset in BASE_TRACK:
+            via(1, x + offset, y + BASE_Y)
+            via(1, x + offset, y + COLLECTOR_Y)
+        via(2, x + track(EMITTER_TRACK, net == "d2", index), y)
+    for offset in BASE_TRACK:
+        wire(2, x + offset, bus_y["vcc"], x + offset, row_y[-1] + COLLECTOR_Y, 0.3)
+        stack(x + offset, bus_y["vcc"], 2, 4)
+    for second, net in enumerate(("d1", "d2")):
+        offset = track(EMITTER_TRACK, second, index)
+        wire(3, x + offset, bus_y[net], x + offset, row_y[-1], 0.3)
+        via(3, x + offset, bus_y[net])
+
+# substrate rails on the unit rings between rows
+for y in [row_y[0] - 7.11] + row_y:
+    rings = [ring for ring in (y + 3.33, y + 4.23) if row_y[0] - 3.2 < ring < ARRAY_TOP]
+    box(METAL[1], 0.4, min(rings) - 0.2, WIDTH - 0.4, max(rings) + 0.2)
+    for ring in rings:
+        for x in column_x:
+            contacts(x - 3.0, ring - 0.08, x + 3.0, ring + 0.08)
+
+# output buses and their exits to the output ladder
+quad_left, quad_right = column_x[QUAD_COLUMNS[0]] - PITCH_X / 2, column_x[QUAD_COLUMNS[-1]] + PITCH_X / 2
+for bus in (OUTP_Y, OUTN_Y):
+    box(METAL[6], quad_left, bus - 1.0, quad_right, bus + 1.0)
+for net, x, bus in (("outp", AXIS - 12, OUTP_Y), ("outn", AXIS + 12, OUTN_Y)):
+    box(METAL[7], x - 1.0, OUTP_Y - 1.0, x + 1.0, HEIGHT)
+    via(6, x, bus)
+    label(net, 7, x, HEIGHT - 0.5)
+
+# bus band under the array
+spans = {"ea": (quad_left, quad_right), "eb": (quad_left, quad_right), "i1": (MARGIN + 2, WIDTH),
+         "d1": (MARGIN + 1, WIDTH - MARGIN - 1), "d2": (MARGIN + 1, WIDTH - MARGIN - 1), "i2": (MARGIN + 2, WIDTH),
+         "vcc": (0, WIDTH - MARGIN - 1), "vec": (0, AXIS + 32)}
+for net, (x0, x1) in spans.items():
+    box(METAL[4], x0, bus_y[net] - 0.3, x1, bus_y[net] + 0.3)
+for net in ("vcc", "vec"):
+    label(net, 4, 0.3, bus_y[net])
+for net in ("i1", "i2"):
+    label(net, 4, WIDTH - 0.3, bus_y[net])
+label("ea", 4, AXIS, bus_y["ea"])
+label("eb", 4, AXIS, bus_y["eb"])
+
+# series resistors, each under the two buses that it joins
+for resistor_x, upper in ((column_x[0] - 0.35, "i1"), (column_x[20] - 0.35, "d2")):
+    place(series, resistor_x, bus_y[upper] - 0.98)
+    for column in range(24):
+        for offset in (1.6, 3.4):
+            x = column_x[column] + offset
+            if resistor_x + 0.4 < x < resistor_x + 19.6:
+                for strip in (bus_y[upper], bus_y[upper] - BUS_PITCH):
+                    stack(x, strip, 1, 4)
+
+# ground straps at both sides
+for x in (0.4, WIDTH - 1.4):
+    box(METAL[1], x, BOTTOM_TIE, x + 1.0, ARRAY_TOP)
+label("gnd", 1, 0.9, BOTTOM_TIE + 0.5)
+
+# tail and follower sinks: one row of ng = 2 units with the reference diode at its centre
+SINK_X = AXIS - (SINK_FINGERS * 0.83 + 0.3) / 2
+SINK_RIGHT = SINK_X + SINK_FINGERS * 0.83 + 0.3
+SINK_TOP = SINK_Y + SINK_HEIGHT
+SINK_TRACKS = {"ibt": 0.55, "fp": 1.6, "ep": 2.65, "en": 3.7, "fn": 4.75}
+SINK_PATTERN = ["ep", "en", "fp", "ep", "en", "fn", "ep", "en"]
+SINK_UNITS = SINK_FINGERS // 2
+
+
+def sink_drain(number):
+    """Drain net of a unit: dummies at the ends, the reference at the centre, mirrored halves."""
+    if number in (0, SINK_UNITS - 1):
+        return "gnd"
+    if number == SINK_UNITS // 2:
+        return "ibt"
+    return SINK_PATTERN[(min(number, SINK_UNITS - 1 - number) - 1) % len(SINK_PATTERN)]
+
+
+def strip_x(origin, k):
+    return origin + 0.15 + 0.83 * k
+
+
+def finger_x(origin, g):
+    return origin + 0.565 + 0.83 * g
+
+
+def drain_via(x, y):
+    box(METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    via(1, x, y)
+
+
+def lower_gate(origin, first, last, contact_x, bottom):
+    """A poly bar under fingers first..last with one contact; the contact needs its own Metal1."""
+    box(POLY, min(finger_x(origin, first) - 0.225, contact_x - 0.15), bottom - 0.5,
+        max(finger_x(origin, last) + 0.225, contact_x + 0.15), bottom - 0.15)
+    square(CONT, contact_x, bottom - 0.35, 0.16)
+
+
+place(sinks, SINK_X, SINK_Y)
+box(TGO, SINK_X - 0.27, SINK_Y - 0.8, SINK_RIGHT + 0.27, SINK_TOP + 0.8)
+substrate_tie(SINK_X, SINK_Y - 2.1, SINK_RIGHT, SINK_Y - 1.4)
+box(METAL[1], 0.4, SINK_Y - 2.2, SINK_RIGHT, SINK_Y - 1.3)
+for k in range(0, SINK_FINGERS + 1, 2):
+    box(METAL[1], strip_x(SINK_X, k) - 0.08, SINK_Y - 1.3, strip_x(SINK_X, k) + 0.08, SINK_Y)
+for number in range(SINK_UNITS):
+    net, x = sink_drain(number), strip_x(SINK_X, 2 * number + 1)
+    if net == "gnd":
+        lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
+        box(METAL[1], x - 0.08, SINK_Y - 1.3, x + 0.08, SINK_Y)
+    else:
+        drain_via(x, SINK_Y + SINK_TRACKS[net])
+    if net == "ibt":
+        lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
+        box(METAL[1], x - 0.08, SINK_Y - 0.5, x + 0.08, SINK_Y)
+for first, last in ((2, SINK_UNITS - 2), (SINK_UNITS + 1, SINK_FINGERS - 3)):
+    box(POLY, finger_x(SINK_X, first) - 0.225, SINK_TOP + 0.15, finger_x(SINK_X, last) + 0.225, SINK_TOP + 0.48)
+    for g in range(first, last + 1):
+        square(CONT, finger_x(SINK_X, g), SINK_TOP + 0.33, 0.16)
+for net, offset in SINK_TRACKS.items():
+    x0 = 0 if net == "ibt" else SINK_X
+    x1 = strip_x(SINK_X, SINK_FINGERS // 2) + 0.3 if net == "ibt" else SINK_RIGHT
+    wire(2, x0, SINK_Y + offset, x1, SINK_Y + offset, 0.6)
+    if net != "ibt":
+        label(net, 2, AXIS, SINK_Y + offset)
+label("ibt", 2, 0.3, SINK_Y + SINK_TRACKS["ibt"])
+
+# tap enable switches at the left end of the row
+ON_X, OFF_X = 6.0, 9.5
+place(switch_on, ON_X, SINK_Y)
+place(switch_off, OFF_X, SINK_Y)
+box(TGO, ON_X - 0.5, SINK_Y - 0.8, OFF_X + 2.5, SINK_Y + 5.52)
+box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_Y, strip_x(ON_X, 0) + 0.08, SINK_TOP + 0.46)
+box(METAL[1], strip_x(OFF_X, 1) - 0.08, SINK_Y, strip_x(OFF_X, 1) + 0.08, SINK_TOP + 0.46)
+box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_TOP + 0.2, finger_x(SINK_X, SINK_FINGERS - 3) + 0.225, SINK_TOP + 0.46)
+label("gate", 1, AXIS, SINK_TOP + 0.33)
+drain_via(strip_x(ON_X, 1), SINK_Y + SINK_TRACKS["ibt"])
+for k in (0, 2):
+    box(METAL[1], strip_x(OFF_X, k) - 0.08, SINK_Y - 1.3, strip_x(OFF_X, k) + 0.08, SINK_Y)
+ten_x, tenb_x = ON_X + 1.4, OFF_X - 0.8
+lower_gate(ON_X, 0, 0, ten_x, SINK_Y)
+lower_gate(OFF_X, 0, 1, tenb_x, SINK_Y)
+for x in (ten_x, tenb_x):
+    box(METAL[1], x - 0.15, SINK_Y - 0.52, x + 0.15, SINK_Y - 0.2)
+stack(ten_x, SINK_Y - 0.35, 1, 3)
+wire(3, 0.15, SINK_Y - 0.35, ten_x, SINK_Y - 0.35, 0.3)
+label("ten", 3, 0.3, SINK_Y - 0.35)
+stack(tenb_x, SINK_Y - 0.35, 1, 4)
+
+# power-down bleeds, drains alternating between the ends of the row
+BLEEDS = [("ep", 1.0, 1), ("en", 1.0, -1), ("fp", 3.0, 1), ("fn", 3.0, -1)]
+GATE_TAB = AXIS - 40
+TENB_Y = BLEED_Y[-1] + 1.3
+substrate_tie(2.0, BOTTOM_TIE, WIDTH - 2.0, BOTTOM_TIE + 0.5)
+box(METAL[1], 0.4, BOTTOM_TIE, WIDTH - 0.4, BOTTOM_TIE + 0.5)
+for (net, shift, sign), y in zip(BLEEDS, BLEED_Y):
+    origin = AXIS - sign * (65.34 + shift)
+    place(bleed, origin, y, mirror=sign < 0)
+    drain, source = origin + sign * 0.15, origin + sign * 130.53
+    for x in (drain, source):
+        box(METAL[1], x - 0.15, y - 0.02, x + 0.15, y + 0.32)
+    stack(drain, y + 0.15, 1, 3)
+    wire(3, drain, y + 0.15, drain, SINK_Y + SINK_TRACKS[net] + 0.1, 0.3)
+    via(2, drain, SINK_Y + SINK_TRACKS[net])
+    via(1, source, y + 0.15)
+    wire(2, source, BOTTOM_TIE + 0.25, source, y + 0.15, 0.3)
+    via(1, source, BOTTOM_TIE + 0.25)
+    box(POLY, GATE_TAB - 0.15, y - 0.75, GATE_TAB + 0.15, y - 0.15)
+    square(CONT, GATE_TAB, y - 0.56, 0.16)
+box(TGO, AXIS - 68.9, BLEED_Y[0] - 0.85, AXIS + 68.9, BLEED_Y[-1] + 0.82)
+box(METAL[1], GATE_TAB - 0.13, BLEED_Y[0] - 0.69, GATE_TAB + 0.13, TENB_Y + 0.2)
+stack(GATE_TAB, TENB_Y, 1, 4)
+wire(4, 0.15, TENB_Y, GATE_TAB, TENB_Y, 0.4)
+wire(4, 2.6, TENB_Y, 2.6, SINK_Y - 0.35, 0.4)
+wire(4, 2.6, SINK_Y - 0.35, tenb_x, SINK_Y - 0.35, 0.4)
+label("tenb", 4, 0.3, TENB_Y)
+
+# pair and followers, mirror images about the cell's axis
+PAIR_GAP = 8.0
+PAIR_UNITS = [("ea", "fp", "ep"), ("ea", "fp", "ep"), ("vec", "inp", "fp"), ("vec", "inp", "fp")]
+OTHER_SIDE = {"ea": "eb", "fp": "fn", "ep": "en", "vec": "vec", "inp": "inn"}
+drops = []
+for side in (-1, 1):
+    for k, nets in enumerate(PAIR_UNITS):
+        collector, base, emitter = nets if side < 0 else [OTHER_SIDE[net] for net in nets]
+        x, sign = AXIS + side * (PAIR_GAP / 2 + PITCH_X / 2 + k * PITCH_X), -side
+        unit(x, PAIR_Y, sign)
+        base_x, emitter_x, collector_x = x - sign * 1.5, x - sign * 0.45, x + sign * 1.5
+        if base in ("inp", "inn"):
+            stack(base_x, PAIR_Y + BASE_Y, 1, 5)
+            wire(5, base_x, 0.3, base_x, PAIR_Y + BASE_Y, 0.6)
+            if k == len(PAIR_UNITS) - 1:
+                wire(5, base_x, 0.6, base_x + sign * PITCH_X, 0.6, 0.6)
+                label(base, 5, base_x + sign * PITCH_X / 2, 0.6)
+        else:
+            stack(base_x, PAIR_Y + BASE_Y, 1, 3)
+            drops.append((base_x, PAIR_Y + BASE_Y, base))
+        via(2, emitter_x, PAIR_Y)
+        drops.append((emitter_x, PAIR_Y, emitter))
+        stack(collector_x, PAIR_Y + COLLECTOR_Y, 1, 5, columns=2)
+        wire(5, collector_x, PAIR_Y + COLLECTOR_Y, collector_x, bus_y[collector], 0.8)
+        via(4, collector_x, bus_y[collector], columns=2)
+
+# degeneration resistor between the pair emitters, turned so its ends face them
+place(degeneration, AXIS + 0.79, PAIR_Y - 2.0, rotation=math.pi / 2)
+for side, net in ((-1, "ep"), (1, "en")):
+    stack(AXIS + side * 1.07, PAIR_Y - 1.0, 1, 3)
+    drops.append((AXIS + side * 1.07, PAIR_Y - 1.0, net))
+for x, y, net in drops:
+    wire(3, x, y, x, SINK_Y + SINK_TRACKS[net] - 0.1, 0.3)
+    via(2, x, SINK_Y + SINK_TRACKS[net])
+
+# zero switch, turned with its gate towards the pair and its well tie towards the buses
+ZERO_X, ZERO_Y = AXIS + 52.2, 24.0
+
+
+def turned(x, y):
+    return ZERO_X - y, ZERO_Y + x
+
+
+def turned_box(layer, x0, y0, x1, y1):
+    (a, b), (c, d) = turned(x0, y0), turned(x1, y1)
+    box(layer, a, b, c, d)
+
+
+place(zero, ZERO_X, ZERO_Y, rotation=math.pi / 2)
+turned_box(POLY, 0.34, 20.15, 8.26, 20.48)
+turned_box(METAL[1], 0.34, 20.2, 8.26, 20.46)
+for g in range(10):
+    square(CONT, *turned(0.565 + 0.83 * g, 20.33), 0.16)
+turned_box(NWELL, -0.62, -0.62, 10.35, 20.62)
+turned_box(ACTIV, 9.55, 0, 10.05, 20)
+turned_box(METAL[1], 9.55, 0, 10.05, 20)
+a, b = turned(9.55, 0.1)
+c, d = turned(10.05, 19.9)
+contacts(min(a, c), min(b, d), max(a, c), max(b, d))
+for net, bars in (("i2", (2.5, 6.5)), ("i1", (12.0, 16.0))):
+    for bar in bars:
+        for k in range(1 if net == "i1" else 0, 11, 2):
+            x, y = turned(0.15 + 0.83 * k, bar)
+            box(METAL[1], x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+            via(1, x, y)
+        turned_box(METAL[2], 0, bar - 0.25, 11.0, bar + 0.25)
+        x, y = turned(10.8, bar)
+        stack(x, y, 2, 3)
+        wire(3, x, y, x, bus_y[net], 0.3)
+        via(3, x, bus_y[net])
+for bar in (10.0, 19.0):
+    x, y = turned(9.8, bar)
+    stack(x, y, 1, 3)
+    wire(3, x, y, x, bus_y["vcc"], 0.3)
+    via(3, x, bus_y["vcc"])
+gate_x, gate_y = turned(4.3, 20.33)
+stack(gate_x, gate_y, 1, 4)
+wire(4, gate_x, ZERO_Y - 1.6, gate_x, gate_y, 0.4)
+wire(4, gate_x, ZERO_Y - 1.6, WIDTH - 0.15, ZERO_Y - 1.6, 0.4)
+label("nz", 4, WIDTH - 0.3, ZERO_Y - 1.6)
+
+# base capacitor, top plate on i1
+CAP_X, CAP_Y = 138.6, 23.5
+place(base_cap, CAP_X, CAP_Y)
+wire(5, CAP_X + 1.5, CAP_Y + 13.0, CAP_X + 1.5, bus_y["i2"], 0.8)
+via(4, CAP_X + 1.5, bus_y["i2"], columns=2)
+box(METAL[6], CAP_X + 9.0, CAP_Y + 12.0, CAP_X + 11.0, CAP_Y + 16.7)
+square(METAL[5], CAP_X + 10.0, CAP_Y + 16.0, 0.8)
+via(5, CAP_X + 10.0, CAP_Y + 16.0)
+wire(5, CAP_X + 10.0, CAP_Y + 16.0, CAP_X + 10.0, bus_y["i1"], 0.8)
+via(4, CAP_X + 10.0, bus_y["i1"], columns=2)
+
+library.add(top)
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/gilbert.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(target))
+    print(f"gilbert: wrote {target}, {WIDTH:.2f} x {HEIGHT:.2f} um")
