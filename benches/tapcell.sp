@@ -39,6 +39,17 @@ Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n vti 0 ladder
 Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n vcc 0 ladder
 + sport=9.08 sfirst=12.44 smid=12.02 slast=7.15 stap=2.0 send=2.0
 
+* output load of the three absent taps
+* A drawn tap loads each output node with about 270 fF per side (AC of the extracted cell at
+* slow), for which the output ladder keeps only a 2 um MIM; without it the line beyond tap 0 rang
+* and read 16.6 GHz at fast. The few fF of each absent follower on the input ladder are left out.
+XCb1p b1p 0 cap_cmim w=13.4u l=13.4u
+XCb1n b1n 0 cap_cmim w=13.4u l=13.4u
+XCb2p b2p 0 cap_cmim w=13.4u l=13.4u
+XCb2n b2n 0 cap_cmim w=13.4u l=13.4u
+XCb3p b3p 0 cap_cmim w=13.4u l=13.4u
+XCb3n b3n 0 cap_cmim w=13.4u l=13.4u
+
 * tap with its DAC, and 0 V probes between its outputs and the output ladder
 Xg vcc vec 0 a0p a0n c0p c0n i1 i2 nz ibt0 ten tenb gilbert
 Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz dac

@@ -133,10 +133,12 @@ BOTTOM_TIE = 1.0
 BLEED_Y = [3.0 + 2.3 * k for k in range(4)]
 SINK_Y = 14.6
 PAIR_Y = SINK_Y + SINK_HEIGHT + 5.2
-BUS_PITCH = 1.26
-BUS_NAMES = ["ea", "eb", "i1", "d1", "d2", "i2", "vcc", "vec"]
-BUS_TOP = PAIR_Y + 22.0
-bus_y = {name: BUS_TOP - k * BUS_PITCH for k, name in enumerate(BUS_NAMES)}
+# bus band under the array: name, depth under the top bus, width. The series resistors span the
+# 1.26 um between i1 and d1, and between d2 and i2.
+BUSES = [("ea", 0.0, 1.0), ("eb", 1.5, 1.0), ("i1", 3.0, 0.6), ("d1", 4.26, 0.6), ("d2", 5.52, 0.6),
+         ("i2", 6.78, 0.6), ("vcc", 8.04, 0.6), ("vec", 9.3, 0.6)]
+BUS_TOP = PAIR_Y + 22.5
+bus_y = {name: BUS_TOP - depth for name, depth, _ in BUSES}
 ARRAY_Y = BUS_TOP + 0.5 + 3.33 + 0.5
 row_y = [ARRAY_Y + r * PITCH_Y for r in range(ROWS)]
 ARRAY_TOP = row_y[-1] + 3.78
@@ -221,11 +223,12 @@ for net, x, bus in (("outp", AXIS - 12, OUTP_Y), ("outn", AXIS + 12, OUTN_Y)):
     label(net, 7, x, HEIGHT - 0.5)
 
 # bus band under the array
-spans = {"ea": (quad_left, quad_right), "eb": (quad_left, quad_right), "i1": (MARGIN + 2, WIDTH),
-         "d1": (MARGIN + 1, WIDTH - MARGIN - 1), "d2": (MARGIN + 1, WIDTH - MARGIN - 1), "i2": (MARGIN + 2, WIDTH),
+spans = {"ea": (quad_left, quad_right), "eb": (quad_left, quad_right), "i1": (quad_left, WIDTH),
+         "d1": (MARGIN + 1, WIDTH - MARGIN - 1), "d2": (MARGIN + 1, WIDTH - MARGIN - 1), "i2": (quad_left, WIDTH),
          "vcc": (0, WIDTH - MARGIN - 1), "vec": (0, AXIS + 32)}
-for net, (x0, x1) in spans.items():
-    box(METAL[4], x0, bus_y[net] - 0.3, x1, bus_y[net] + 0.3)
+for net, depth, width in BUSES:
+    x0, x1 = spans[net]
+    box(METAL[4], x0, bus_y[net] - width / 2, x1, bus_y[net] + width / 2)
 for net in ("vcc", "vec"):
     label(net, 4, 0.3, bus_y[net])
 for net in ("i1", "i2"):
@@ -233,15 +236,15 @@ for net in ("i1", "i2"):
 label("ea", 4, AXIS, bus_y["ea"])
 label("eb", 4, AXIS, bus_y["eb"])
 
-# series resistors, each under the two buses that it joins
-for resistor_x, upper in ((column_x[0] - 0.35, "i1"), (column_x[20] - 0.35, "d2")):
-    place(series, resistor_x, bus_y[upper] - 0.98)
-    for column in range(24):
+# series resistors under the buses that they join, both on the DAC's side, so that the diode
+# current never runs along a base bus past the quad
+RESISTOR_X = column_x[20] - 0.35
+for upper, lower in (("i1", "d1"), ("d2", "i2")):
+    place(series, RESISTOR_X, bus_y[upper] - 0.98)
+    for column in range(20, 23):
         for offset in (1.6, 3.4):
-            x = column_x[column] + offset
-            if resistor_x + 0.4 < x < resistor_x + 19.6:
-                for strip in (bus_y[upper], bus_y[upper] - BUS_PITCH):
-                    stack(x, strip, 1, 4)
+            for strip in (bus_y[upper], bus_y[lower]):
+                stack(column_x[column] + offset, strip, 1, 4)
 
 # ground straps at both sides
 for x in (0.4, WIDTH - 1.4):
@@ -252,7 +255,8 @@ label("gnd", 1, 0.9, BOTTOM_TIE + 0.5)
 SINK_X = AXIS - (SINK_FINGERS * 0.83 + 0.3) / 2
 SINK_RIGHT = SINK_X + SINK_FINGERS * 0.83 + 0.3
 SINK_TOP = SINK_Y + SINK_HEIGHT
-SINK_TRACKS = {"ibt": 0.55, "fp": 1.6, "ep": 2.65, "en": 3.7, "fn": 4.75}
+# drain tracks over the row: height above its foot and width
+SINK_TRACKS = {"ibt": (0.55, 0.5), "fp": (1.55, 0.6), "ep": (2.6, 0.8), "en": (3.75, 0.8), "fn": (4.85, 0.6)}
 SINK_PATTERN = ["ep", "en", "fp", "ep", "en", "fn", "ep", "en"]
 SINK_UNITS = SINK_FINGERS // 2
 
@@ -289,7 +293,15 @@ def lower_gate(origin, first, last, contact_x, bottom):
 place(sinks, SINK_X, SINK_Y)
 box(TGO, SINK_X - 0.27, SINK_Y - 0.8, SINK_RIGHT + 0.27, SINK_TOP + 0.8)
 substrate_tie(SINK_X, SINK_Y - 2.1, SINK_RIGHT, SINK_Y - 1.4)
-box(METAL[1], 0.4, SINK_Y - 2.2, SINK_RIGHT, SINK_Y - 1.3)
+# ground under the row on Metal1 and Metal2, joined to the bottom tie by Metal2 straps
+for level in (1, 2):
+    box(METAL[level], 0.4, SINK_Y - 2.2, WIDTH - 0.4, SINK_Y - 1.3)
+    box(METAL[level], 0.4, BOTTOM_TIE, WIDTH - 0.4, BOTTOM_TIE + 0.5)
+for x in [1.5 + 2.0 * k for k in range(int((WIDTH - 3.0) / 2.0) + 1)]:
+    via(1, x, SINK_Y - 1.75)
+    via(1, x, BOTTOM_TIE + 0.25)
+for x in [AXIS + 20 * k + 10 for k in range(-3, 3)]:
+    wire(2, x, BOTTOM_TIE + 0.25, x, SINK_Y - 1.75, 0.6)
 for k in range(0, SINK_FINGERS + 1, 2):
     box(METAL[1], strip_x(SINK_X, k) - 0.08, SINK_Y - 1.3, strip_x(SINK_X, k) + 0.08, SINK_Y)
 for number in range(SINK_UNITS):
@@ -298,7 +310,7 @@ for number in range(SINK_UNITS):
         lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
         box(METAL[1], x - 0.08, SINK_Y - 1.3, x + 0.08, SINK_Y)
     else:
-        drain_via(x, SINK_Y + SINK_TRACKS[net])
+        drain_via(x, SINK_Y + SINK_TRACKS[net][0])
     if net == "ibt":
         lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
         box(METAL[1], x - 0.08, SINK_Y - 0.5, x + 0.08, SINK_Y)
@@ -306,13 +318,13 @@ for first, last in ((2, SINK_UNITS - 2), (SINK_UNITS + 1, SINK_FINGERS - 3)):
     box(POLY, finger_x(SINK_X, first) - 0.225, SINK_TOP + 0.15, finger_x(SINK_X, last) + 0.225, SINK_TOP + 0.48)
     for g in range(first, last + 1):
         square(CONT, finger_x(SINK_X, g), SINK_TOP + 0.33, 0.16)
-for net, offset in SINK_TRACKS.items():
+for net, (offset, width) in SINK_TRACKS.items():
     x0 = 0 if net == "ibt" else SINK_X
     x1 = strip_x(SINK_X, SINK_FINGERS // 2) + 0.3 if net == "ibt" else SINK_RIGHT
-    wire(2, x0, SINK_Y + offset, x1, SINK_Y + offset, 0.6)
+    wire(2, x0, SINK_Y + offset, x1, SINK_Y + offset, width)
     if net != "ibt":
         label(net, 2, AXIS, SINK_Y + offset)
-label("ibt", 2, 0.3, SINK_Y + SINK_TRACKS["ibt"])
+label("ibt", 2, 0.3, SINK_Y + SINK_TRACKS["ibt"][0])
 
 # tap enable switches at the left end of the row
 ON_X, OFF_X = 6.0, 9.5
@@ -323,7 +335,7 @@ box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_Y, strip_x(ON_X, 0) + 0.08, SINK_TOP
 box(METAL[1], strip_x(OFF_X, 1) - 0.08, SINK_Y, strip_x(OFF_X, 1) + 0.08, SINK_TOP + 0.46)
 box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_TOP + 0.2, finger_x(SINK_X, SINK_FINGERS - 3) + 0.225, SINK_TOP + 0.46)
 label("gate", 1, AXIS, SINK_TOP + 0.33)
-drain_via(strip_x(ON_X, 1), SINK_Y + SINK_TRACKS["ibt"])
+drain_via(strip_x(ON_X, 1), SINK_Y + SINK_TRACKS["ibt"][0])
 for k in (0, 2):
     box(METAL[1], strip_x(OFF_X, k) - 0.08, SINK_Y - 1.3, strip_x(OFF_X, k) + 0.08, SINK_Y)
 ten_x, tenb_x = ON_X + 1.4, OFF_X - 0.8
@@ -341,7 +353,6 @@ BLEEDS = [("ep", 1.0, 1), ("en", 1.0, -1), ("fp", 3.0, 1), ("fn", 3.0, -1)]
 GATE_TAB = AXIS - 40
 TENB_Y = BLEED_Y[-1] + 1.3
 substrate_tie(2.0, BOTTOM_TIE, WIDTH - 2.0, BOTTOM_TIE + 0.5)
-box(METAL[1], 0.4, BOTTOM_TIE, WIDTH - 0.4, BOTTOM_TIE + 0.5)
 for (net, shift, sign), y in zip(BLEEDS, BLEED_Y):
     origin = AXIS - sign * (65.34 + shift)
     place(bleed, origin, y, mirror=sign < 0)
@@ -349,8 +360,8 @@ for (net, shift, sign), y in zip(BLEEDS, BLEED_Y):
     for x in (drain, source):
         box(METAL[1], x - 0.15, y - 0.02, x + 0.15, y + 0.32)
     stack(drain, y + 0.15, 1, 3)
-    wire(3, drain, y + 0.15, drain, SINK_Y + SINK_TRACKS[net] + 0.1, 0.3)
-    via(2, drain, SINK_Y + SINK_TRACKS[net])
+    wire(3, drain, y + 0.15, drain, SINK_Y + SINK_TRACKS[net][0] + 0.1, 0.3)
+    via(2, drain, SINK_Y + SINK_TRACKS[net][0])
     via(1, source, y + 0.15)
     wire(2, source, BOTTOM_TIE + 0.25, source, y + 0.15, 0.3)
     via(1, source, BOTTOM_TIE + 0.25)
@@ -396,8 +407,8 @@ for side, net in ((-1, "ep"), (1, "en")):
     stack(AXIS + side * 1.07, PAIR_Y - 1.0, 1, 3)
     drops.append((AXIS + side * 1.07, PAIR_Y - 1.0, net))
 for x, y, net in drops:
-    wire(3, x, y, x, SINK_Y + SINK_TRACKS[net] - 0.1, 0.3)
-    via(2, x, SINK_Y + SINK_TRACKS[net])
+    wire(3, x, y, x, SINK_Y + SINK_TRACKS[net][0] - 0.1, 0.3)
+    via(2, x, SINK_Y + SINK_TRACKS[net][0])
 
 # zero switch, turned with its gate towards the pair and its well tie towards the buses
 ZERO_X, ZERO_Y = AXIS + 52.2, 24.0
