@@ -106,7 +106,7 @@ while point < length(codes)
   alterparam code = $&value
   reset
   optran 1 1 1 0 1n 0
-  ac dec 40 100meg 40g
+  ac dec 40 100meg 100g
   strcmp same "$curplot" "$previous"
   if $same = 0
     echo "tapcell bench: code $&value gave no operating point; nothing written"

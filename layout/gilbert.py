@@ -12,10 +12,10 @@ ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (
 METAL = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIA = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 CUT = [None, 0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
-# smallest landing square on each metal for a via from below or above
+# smallest landing square on each metal
 LANDING = [None, 0.29, 0.42, 0.42, 0.42, 0.62, 1.9, 1.9]
 
-# npn13G2 unit, pitch with its ring, and its terminals about the emitter's centre
+# npn13G2 pitch with its ring, terminals about the emitter
 PITCH_X, PITCH_Y = 6.7, 7.11
 BASE_Y, COLLECTOR_Y = -1.14, 1.13
 # vertical tracks of every array column, offsets from the unit centre for the first and second
@@ -105,7 +105,7 @@ def substrate_tie(x0, y0, x1, y1):
     box(METAL[1], x0, y0, x1, y1)
 
 
-# kit devices
+# make the kit devices
 npn = fixed_cell("npn13G2")
 SINK_FINGERS = 166
 SINK_HEIGHT = 5.45
@@ -120,7 +120,7 @@ base_cap = pcell("cmim", w="13.2u", l="13.2u")
 for cell in [npn, *npn.dependencies(True), sinks, switch_on, switch_off, bleed, zero, degeneration, series, base_cap]:
     library.add(cell)
 
-# floorplan, bottom (input ladder) to top (output ladder)
+# floorplan from the input ladder up to the output ladder
 MARGIN = 4.0
 COLUMNS, ROWS = 24, 8
 WIDTH = 2 * MARGIN + COLUMNS * PITCH_X
@@ -156,9 +156,10 @@ def unit(x, y, sign=1, collector_side=1, reach=2.5):
     box(METAL[1], x - sign * collector_side * 0.925, y + 1.01, x + sign * collector_side * reach, y + 1.25)
 
 
-# steering quad: each row shares an emitter net and each column an output, in groups that are
-# point-symmetric about the array centre, so the 32 units of every device share one centroid and
-# an outp track never runs beside an outn track
+# place the steering quad
+# Each row shares an emitter net and each column an output, in groups that are point-symmetric
+# about the array centre, so the 32 units of every device share one centroid and no outp track
+# runs beside an outn track.
 QUAD = {"A1": ("outp", "i1", "ea"), "A2": ("outn", "i2", "ea"), "B1": ("outn", "i1", "eb"), "B2": ("outp", "i2", "eb")}
 ROW_EMITTER = "ABBAABBA"
 COLUMN_OUTPUT = "PPNNPPNNNNPPNNPP"
@@ -180,13 +181,13 @@ for index, column in enumerate(QUAD_COLUMNS):
         offset = track(EMITTER_TRACK, second, index)
         wire(3, x + offset, bus_y[net], x + offset, row_y[-1], 0.3)
         via(3, x + offset, bus_y[net])
-    # every output track runs on to the outer bus, so outp and outn see the same length and crossings
+    # Every output track runs on to the outer bus, so outp and outn see the same length and crossings.
     bus = OUTP_Y if output == "outp" else OUTN_Y
     wire(5, x + COLLECTOR_TRACK, row_y[0] + COLLECTOR_Y, x + COLLECTOR_TRACK, OUTN_Y + 0.6, 0.42)
     square(METAL[5], x + COLLECTOR_TRACK, bus, 0.62)
     via(5, x + COLLECTOR_TRACK, bus)
 
-# predistortion diodes, D1 and D2 in a checkerboard on both sides of the quad
+# place the diodes, D1 and D2 in a checkerboard
 for index, column in enumerate(DIODE_COLUMNS):
     x = column_x[column]
     for row, y in enumerate(row_y):
@@ -205,7 +206,7 @@ for index, column in enumerate(DIODE_COLUMNS):
         wire(3, x + offset, bus_y[net], x + offset, row_y[-1], 0.3)
         via(3, x + offset, bus_y[net])
 
-# substrate rails on the unit rings between rows
+# tie the unit rings to ground rails
 for y in [row_y[0] - 7.11] + row_y:
     rings = [ring for ring in (y + 3.33, y + 4.23) if row_y[0] - 3.2 < ring < ARRAY_TOP]
     box(METAL[1], 0.4, min(rings) - 0.2, WIDTH - 0.4, max(rings) + 0.2)
@@ -213,7 +214,7 @@ for y in [row_y[0] - 7.11] + row_y:
         for x in column_x:
             contacts(x - 3.0, ring - 0.08, x + 3.0, ring + 0.08)
 
-# output buses and their exits to the output ladder
+# draw the output buses and exits
 quad_left, quad_right = column_x[QUAD_COLUMNS[0]] - PITCH_X / 2, column_x[QUAD_COLUMNS[-1]] + PITCH_X / 2
 for bus in (OUTP_Y, OUTN_Y):
     box(METAL[6], quad_left, bus - 1.0, quad_right, bus + 1.0)
@@ -222,7 +223,7 @@ for net, x, bus in (("outp", AXIS - 12, OUTP_Y), ("outn", AXIS + 12, OUTN_Y)):
     via(6, x, bus)
     label(net, 7, x, HEIGHT - 0.5)
 
-# bus band under the array
+# draw the bus band
 spans = {"ea": (quad_left, quad_right), "eb": (quad_left, quad_right), "i1": (quad_left, WIDTH),
          "d1": (MARGIN + 1, WIDTH - MARGIN - 1), "d2": (MARGIN + 1, WIDTH - MARGIN - 1), "i2": (quad_left, WIDTH),
          "vcc": (0, WIDTH - MARGIN - 1), "vec": (0, AXIS + 32)}
@@ -236,8 +237,9 @@ for net in ("i1", "i2"):
 label("ea", 4, AXIS, bus_y["ea"])
 label("eb", 4, AXIS, bus_y["eb"])
 
-# series resistors under the buses that they join, both on the DAC's side, so that the diode
-# current never runs along a base bus past the quad
+# place the series resistors
+# Both sit under the buses they join on the DAC's side, so the diode current never runs along a
+# base bus past the quad.
 RESISTOR_X = column_x[20] - 0.35
 for upper, lower in (("i1", "d1"), ("d2", "i2")):
     place(series, RESISTOR_X, bus_y[upper] - 0.98)
@@ -246,12 +248,12 @@ for upper, lower in (("i1", "d1"), ("d2", "i2")):
             for strip in (bus_y[upper], bus_y[lower]):
                 stack(column_x[column] + offset, strip, 1, 4)
 
-# ground straps at both sides
+# strap ground at both sides
 for x in (0.4, WIDTH - 1.4):
     box(METAL[1], x, BOTTOM_TIE, x + 1.0, ARRAY_TOP)
 label("gnd", 1, 0.9, BOTTOM_TIE + 0.5)
 
-# tail and follower sinks: one row of ng = 2 units with the reference diode at its centre
+# lay out the sink row, ng = 2 units with the reference diode at the centre
 SINK_X = AXIS - (SINK_FINGERS * 0.83 + 0.3) / 2
 SINK_RIGHT = SINK_X + SINK_FINGERS * 0.83 + 0.3
 SINK_TOP = SINK_Y + SINK_HEIGHT
@@ -291,9 +293,10 @@ def lower_gate(origin, first, last, contact_x, bottom):
 
 
 place(sinks, SINK_X, SINK_Y)
+# widen the thick-oxide marker over the lower gate bars
 box(TGO, SINK_X - 0.27, SINK_Y - 0.8, SINK_RIGHT + 0.27, SINK_TOP + 0.8)
 substrate_tie(SINK_X, SINK_Y - 2.1, SINK_RIGHT, SINK_Y - 1.4)
-# ground under the row on Metal1 and Metal2, joined to the bottom tie by Metal2 straps
+# run ground under the row and join it to the bottom tie
 for level in (1, 2):
     box(METAL[level], 0.4, SINK_Y - 2.2, WIDTH - 0.4, SINK_Y - 1.3)
     box(METAL[level], 0.4, BOTTOM_TIE, WIDTH - 0.4, BOTTOM_TIE + 0.5)
@@ -302,6 +305,7 @@ for x in [1.5 + 2.0 * k for k in range(int((WIDTH - 3.0) / 2.0) + 1)]:
     via(1, x, BOTTOM_TIE + 0.25)
 for x in [AXIS + 20 * k + 10 for k in range(-3, 3)]:
     wire(2, x, BOTTOM_TIE + 0.25, x, SINK_Y - 1.75, 0.6)
+# drop sources to ground and drains to their tracks
 for k in range(0, SINK_FINGERS + 1, 2):
     box(METAL[1], strip_x(SINK_X, k) - 0.08, SINK_Y - 1.3, strip_x(SINK_X, k) + 0.08, SINK_Y)
 for number in range(SINK_UNITS):
@@ -314,6 +318,7 @@ for number in range(SINK_UNITS):
     if net == "ibt":
         lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
         box(METAL[1], x - 0.08, SINK_Y - 0.5, x + 0.08, SINK_Y)
+# join the sink gates on both sides of the reference
 for first, last in ((2, SINK_UNITS - 2), (SINK_UNITS + 1, SINK_FINGERS - 3)):
     box(POLY, finger_x(SINK_X, first) - 0.225, SINK_TOP + 0.15, finger_x(SINK_X, last) + 0.225, SINK_TOP + 0.48)
     for g in range(first, last + 1):
@@ -326,7 +331,7 @@ for net, (offset, width) in SINK_TRACKS.items():
         label(net, 2, AXIS, SINK_Y + offset)
 label("ibt", 2, 0.3, SINK_Y + SINK_TRACKS["ibt"][0])
 
-# tap enable switches at the left end of the row
+# place the tap enable switches
 ON_X, OFF_X = 6.0, 9.5
 place(switch_on, ON_X, SINK_Y)
 place(switch_off, OFF_X, SINK_Y)
@@ -348,7 +353,7 @@ wire(3, 0.15, SINK_Y - 0.35, ten_x, SINK_Y - 0.35, 0.3)
 label("ten", 3, 0.3, SINK_Y - 0.35)
 stack(tenb_x, SINK_Y - 0.35, 1, 4)
 
-# power-down bleeds, drains alternating between the ends of the row
+# place the power-down bleeds, drains at alternate ends
 BLEEDS = [("ep", 1.0, 1), ("en", 1.0, -1), ("fp", 3.0, 1), ("fn", 3.0, -1)]
 GATE_TAB = AXIS - 40
 TENB_Y = BLEED_Y[-1] + 1.3
@@ -375,7 +380,7 @@ wire(4, 2.6, TENB_Y, 2.6, SINK_Y - 0.35, 0.4)
 wire(4, 2.6, SINK_Y - 0.35, tenb_x, SINK_Y - 0.35, 0.4)
 label("tenb", 4, 0.3, TENB_Y)
 
-# pair and followers, mirror images about the cell's axis
+# place the pair and followers, mirrored about the axis
 PAIR_GAP = 8.0
 PAIR_UNITS = [("ea", "fp", "ep"), ("ea", "fp", "ep"), ("vec", "inp", "fp"), ("vec", "inp", "fp")]
 OTHER_SIDE = {"ea": "eb", "fp": "fn", "ep": "en", "vec": "vec", "inp": "inn"}
@@ -401,7 +406,7 @@ for side in (-1, 1):
         wire(5, collector_x, PAIR_Y + COLLECTOR_Y, collector_x, bus_y[collector], 0.8)
         via(4, collector_x, bus_y[collector], columns=2)
 
-# degeneration resistor between the pair emitters, turned so its ends face them
+# turn the degeneration resistor to face both emitters
 place(degeneration, AXIS + 0.79, PAIR_Y - 2.0, rotation=math.pi / 2)
 for side, net in ((-1, "ep"), (1, "en")):
     stack(AXIS + side * 1.07, PAIR_Y - 1.0, 1, 3)
@@ -410,7 +415,7 @@ for x, y, net in drops:
     wire(3, x, y, x, SINK_Y + SINK_TRACKS[net][0] - 0.1, 0.3)
     via(2, x, SINK_Y + SINK_TRACKS[net][0])
 
-# zero switch, turned with its gate towards the pair and its well tie towards the buses
+# turn the zero switch, well tie towards the buses
 ZERO_X, ZERO_Y = AXIS + 52.2, 24.0
 
 
@@ -456,7 +461,7 @@ wire(4, gate_x, ZERO_Y - 1.6, gate_x, gate_y, 0.4)
 wire(4, gate_x, ZERO_Y - 1.6, WIDTH - 0.15, ZERO_Y - 1.6, 0.4)
 label("nz", 4, WIDTH - 0.3, ZERO_Y - 1.6)
 
-# base capacitor, top plate on i1
+# place the base capacitor, top plate on i1
 CAP_X, CAP_Y = 138.6, 23.5
 place(base_cap, CAP_X, CAP_Y)
 wire(5, CAP_X + 1.5, CAP_Y + 13.0, CAP_X + 1.5, bus_y["i2"], 0.8)
