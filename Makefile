@@ -39,7 +39,7 @@ extracted: $(foreach cell,$(DRAWN),build/folded/$(cell).spice)
 layout: gds
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
 
-size: $(PYTHON)
+size: $(PYTHON) extracted
 	$(PYTHON) -m puctapline.sizing
 
 tap: $(PYTHON) rtl

@@ -33,10 +33,13 @@ def mim_of(side):
 
 
 def tap_loads(corner=LOAD_CORNER):
-    """Capacitance per side of the gilbert's input and output pins at 5 GHz, code +31."""
+    """Capacitance per side of the extracted gilbert's input and output pins at 5 GHz, code +31."""
     vdd = corners()[corner]["vdd"]
     unit = 500e-6 / 64
-    cell = (ROOT / "spice" / "gilbert.sp").read_text()
+    extracted = ROOT / "build" / "folded" / "gilbert.spice"
+    if not extracted.exists():
+        raise FileNotFoundError(f"{extracted} is missing: the pin loads come from the drawn gilbert (make extracted)")
+    cell = extracted.read_text()
     deck = f"""tap loads
 {header(corner)}
 .option num_threads=1
@@ -82,8 +85,8 @@ def ladder():
         "inductance": (inductance * 1e12, "pH", "Z0 x 12.5 ps a section"),
         "series_r": (resistance, "ohm", "Q = 15 at 5 GHz"),
         "cutoff": (1 / (math.pi * math.sqrt(inductance * capacitance)) / 1e9, "GHz", "1/(pi sqrt(LC))"),
-        "load_in": (load_in * 1e15, "fF", f"gilbert inp at 5 GHz, {LOAD_CORNER}"),
-        "load_out": (load_out * 1e15, "fF", f"gilbert outp at 5 GHz, {LOAD_CORNER}, wiring estimate included"),
+        "load_in": (load_in * 1e15, "fF", f"extracted gilbert inp at 5 GHz, {LOAD_CORNER}"),
+        "load_out": (load_out * 1e15, "fF", f"extracted gilbert outp at 5 GHz, {LOAD_CORNER}"),
         "termination_l": ((Z0 - RSIL_CONTACT / (TERMINATION_WIDTH + RSIL_WIDENING))
                           * (TERMINATION_WIDTH + RSIL_WIDENING) / RSIL_SHEET, "um",
                           "50 ohm of rsil, 8 um wide"),
