@@ -102,7 +102,7 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 * need (their gains reach 1% of final near 3.02 V there) and under the 3.135 V minimum supply.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
 XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=369.2u sw_et=1 $ sets the threshold with RDM and RDB
+XRDA dh dc vcc rhigh w=1u l=373.6u sw_et=1 $ sets the threshold with RDM and RDB
 XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
 XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
@@ -144,8 +144,8 @@ XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=1.3u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMWK z w gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ forces z low without iref
 
 * bias_ok to vddd
-XMO1P zb z vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong, the threshold sits near vcc - Vtp
-XMO1N zb z gnd gnd sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, the threshold sits near vcc - Vtp
+XMO1P zb z vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, the threshold sits near Vtn so z swings little
+XMO1N zb z gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong, the threshold sits near Vtn so z swings little
 XMO2P okh zb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO2N okh zb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO3P okb okh vddd vddd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ thick oxide, takes vcc on its gate
