@@ -36,19 +36,22 @@ build/folded/%.spice: build/gds/%.gds layout/fold.py
 
 extracted: $(foreach cell,$(DRAWN),build/folded/$(cell).spice)
 
-layout: gds
+doc/%-layout.png: build/gds/%.gds layout/png.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+layout: gds $(foreach cell,$(DRAWN),doc/$(cell)-layout.png)
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
 
 size: $(PYTHON) extracted
 	$(PYTHON) -m puctapline.sizing
 
-tap: $(PYTHON) rtl
+tap: $(PYTHON) rtl extracted
 	$(PYTHON) -m puctapline.tapsweep $(CORNER)
 
-wake: $(PYTHON) rtl
+wake: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml wake --corner $(CORNER)
 
-filter: $(PYTHON) rtl
+filter: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
 
 pytest: $(PYTHON)

@@ -8,9 +8,10 @@ and the cells add their currents into a second ladder that runs the other way, s
 the output k x 50 ps after tap 0. With the weights from a least-squares fit, the macro removes
 the intersymbol interference of a multimode-fiber channel at 10 Gb/s.
 
-Every figure on this page comes from the schematic (with estimated wire loads and junction
-areas) in the run named beside it. No part of the macro is drawn yet, and the model figures of
-the specification are not built yet; signoff/pending lists them.
+The gilbert and dac cells are drawn, and every macro figure on this page comes from their
+extracted netlists (capacitance only, parallel MOS units folded) with the ladders and the bias
+block as schematic, in the run named beside it. The model figures of the specification are not
+built yet; signoff/pending lists them.
 
 Operating conditions
 --------------------
@@ -55,7 +56,7 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss and wcs, 3.135 V, 0 C), slow_hot (s
 Performance
 -----------
 
-Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapline.toml``, schematic with estimated wire loads); worst over the corners named.
+Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapline.toml``, gilbert and dac extracted); worst over the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -67,19 +68,19 @@ Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapl
      - Status
    * - Residual ISI, 5 dB Gaussian channel, whole macro, typical
      - at most 2 dB
-     - 0.40 dB
+     - 0.14 dB
      - typical
      - met
    * - Residual ISI, whole macro, every corner
      - at most 2 dB
-     - 0.48 dB
-     - slow_hot (0.33 to 0.48)
+     - 0.31 dB
+     - slow_hot (0.14 to 0.31)
      - met
    * - Channel ISI at the filter input
      - 4.95 to 5.05 dB
-     - 4.84 dB
-     - slow_hot (4.84 to 5.01)
-     - missed at slow and slow_hot, pending
+     - 4.85 dB
+     - slow_hot (4.85 to 5.01)
+     - missed at slow_hot, pending
    * - Group delay spread at 5 GHz, weights of a quarter scale and more
      - at most 2 ps
      - 1.28 ps
@@ -87,24 +88,24 @@ Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapl
      - met
    * - Tap bandwidth into its ladder load
      - at least 7 GHz
-     - 17.3 GHz
+     - 17.1 GHz
      - slow_hot
      - met
    * - Full-weight gain change at 400 mVppd, 1 GHz
      - within 1 dB
-     - -0.054 dB
+     - -0.055 dB
      - fast
      - met
    * - Zero-weight feedthrough, 20 mismatch samples
      - at most -30 dB
-     - -33.8 dB
-     - typical, sample 12
-     - met
+     - -31.96 dB
+     - typical, 19 samples
+     - one sample finds no operating point, pending
    * - Largest npn13G2 V_CE at 3.465 V
      - at most 1.5 V
-     - 1.489 V
+     - 1.490 V
      - slow (quad at release)
-     - met
+     - met, 10 mV of margin
    * - Largest port reflection, 0.1 to 100 GHz
      - at most 0 dB
      - -0.0096 dB
@@ -117,13 +118,13 @@ Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapl
      - met
    * - Tap gain error at ready
      - at most 1%
-     - 0.057%
+     - 0.096%
      - slow_hot
      - met
    * - Bias error after a supply ramp and after release
      - at most 1%
-     - 0.17%
-     - slow_hot
+     - 0.92%
+     - slow_hot (ramp)
      - met
    * - Power, all taps at full weight
      - at most 150 mW
@@ -132,7 +133,7 @@ Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapl
      - met
    * - Power-down current at 85 C (stretch)
      - at most 10 uA
-     - 31.0 uA
+     - 41.5 uA
      - fast
      - missed (stretch row, gates nothing)
 
@@ -140,7 +141,7 @@ Every figure is from the CI run of commit adbf2ec (``signoff run signoff/puctapl
 
 The plot shows the single-bit responses at the input and output pins recovered from the filter
 bench's PRBS7 record at the typical corner (make plots, from the CI sign-off run of commit
-adbf2ec, schematic). The output is sampled at the best phase, where its neighbours cross zero.
+adbf2ec, schematic before the core was drawn). The output is sampled at the best phase, where its neighbours cross zero.
 
 Using the macro
 ---------------
@@ -149,7 +150,9 @@ You release power-down by raising en. The sequencer synchronises en and bias_ok,
 counts 12 cycles with the reference present, raises tap_en, counts 12 more and raises ready,
 about 173 ns after en at 156.25 MHz. ready falls at once when en or bias_ok falls. bias_ok is
 high when the reference current is present and vcc is above the supply detector's threshold
-(2.88 to 2.95 V rising, schematic, bias block alone at each corner).
+(3.00 to 3.11 V rising over 20 mismatch samples at each corner, detector bench, schematic
+bias block alone). That trip sits above the lowest supply at which every tap gain is within 1% of
+its value at 3.135 V (2.68 V at fast to 3.02 V at slow, headroom bench, extracted core).
 
 The weights are static pins. You set tap k to code c with w_k[4:0] = |c| and s_k = 1 for a
 negative c. To equalize a channel, take the tap responses from an AC of the macro, fit the four
@@ -160,3 +163,37 @@ vti sits about 0.75 V under vcc in operation (0.6 V across vec's resistor and 0.
 and rises to vcc in power-down; it is meant as the driver's
 common mode. The output ladder's far end is terminated in 50 ohm per side to vcc, and you load
 out_p and out_n with 50 ohm per side to vcc.
+
+Drawn cells
+-----------
+
+The tap cell and its DAC are drawn with the kit's npn13G2 cells and KLayout PCells by
+layout/gilbert.py and layout/dac.py (``make layout``). Each passes the kit's DRC deck and matches
+its schematic unit for unit in LVS in its own configuration (signoff/gilbert.toml and
+signoff/dac.toml, CI run of commit 52a668d, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Own row
+     - Worst
+   * - gilbert
+     - 168.8 x 115.4 um
+     - tap bandwidth, tap node voltage to output current, at least 7 GHz
+     - 29.7 GHz at slow_hot
+   * - dac
+     - 69.7 x 167.0 um
+     - difference current at the end of the wake window against final, at most 1%
+     - 0.0001% at every corner
+
+.. image:: gilbert-layout.png
+
+.. image:: dac-layout.png
+
+The pictures come from ``make layout`` (layout/png.py on the built GDS). In a 20-sample mismatch
+run of the extracted dac at typical, I1 - I2 at full scale spreads by 0.15% (1 sigma) and code 0
+by 0.48% of full scale, and no sample is more than 1% of full scale from its ideal; the zero
+switch in the tap removes the code 0 error (dacmatch bench, extracted).
+

@@ -179,6 +179,48 @@ Supply detector behind a fast ramp
    (bias_error_pct 391643%). Near the trip only the difference of the compared currents slews
    the output node. The copies are 2 x 8 um and larger now, and z compares I2 / 2 with 4 I1
    at about 2 uA each; ready then rose at 1137 ns in the same run and both rows were met
-   (startup bench, slow, schematic). On this 1 us ramp bias_ok rises about 110 mV early,
-   because the I2 side settles before the two mirrors of the I1 side; ready follows 27 cycles
-   later, when the supply has settled, and the static trip is the one the window rows hold.
+   (startup bench, slow, schematic). On a 1 us ramp bias_ok still rises early, because the I2
+   side settles before the two mirrors of the I1 side: about 110 mV early at slow and about
+   450 mV early at slow_hot, where it rose near 2.6 V (a 1 us ramp of the bias block alone,
+   schematic). ready follows 27 cycles later, when vcc has reached 3.123 V, and the startup
+   bench's bias error at ready is 0.92% there (CI run of commit 52a668d, extracted core), met
+   but with little margin. This is not mended yet: the I1 path has to follow a fast ramp as
+   quickly as the I2 path.
+
+Output bus coupling in the drawn quad
+   In the first drawn gilbert the outp and outn collector tracks ran side by side in every
+   column of the quad, and the extraction gave 151 fF between them, which turns into delay skew
+   and feedthrough. Each quad row now shares one emitter net and each column one output, in
+   groups that still give every device one common centroid; the coupling is 12 fF.
+
+Diode current past the quad bases
+   The first drawn gilbert placed the 12.6 ohm diode resistors on the far side from the DAC
+   pins, so the diode current ran along the i1 and i2 buses past the quad bases. A
+   capacitance-only extraction can't show that drop, so it was found by reading the layout. Both
+   resistors now sit on the DAC side.
+
+Tap cell bench ringing at fast
+   The tapcell bench first read 16.6 GHz at fast, because the output ladder beyond the tap under
+   test kept only the 2 um MIMs meant for the absent taps' quad loads and rang. Each of those
+   nodes now carries a 13.4 um MIM in place of the absent tap.
+
+Drawn DAC rules and matching
+   Via pads on the top track of one routing channel and the bottom track of the next were
+   0.12 um apart (M1.b); the channels are 0.2 um further apart. Moving the gate spines beside
+   the array left tracks that ended short of a spine on their left, which LVS and the Metal2
+   and Via2 end rules refused; every track now runs to its spine on either side.
+
+Extracted netlists in the macro benches
+   Magic returns every m unit and every finger as its own device, 173 MOS per gilbert and 250
+   per dac (40 of them shorted dummies), against 12 and 82 instances in the schematics. The tap
+   bench at slow took 598 to 689 s with the drawn gilbert alone. layout/fold.py folds parallel
+   MOS units of equal size and nets into one device with m (the kit's mismatch scales with m),
+   drops shorted dummies and keeps every npn13G2 separate. The first folded netlists made every
+   transient step take about 40 Newton iterations: the power bench ran 221 s for 5 ns instead
+   of 16 s, and the filter bench did not finish in 15 minutes. Removing capacitors one group at
+   a time showed the cause in the 78 couplings under 1 fF between the quad, diode and sink nets
+   and three floating metal pieces. These couplings are now grounded at both ends, which keeps
+   each net's own capacitance, and the power bench runs in 24 s. Magic also writes the kit
+   resistors without sw_et, which the schematics need for a clean operating point, so the fold
+   gives them sw_et=1. The tap bench at slow then took 476 s and the filter bench 464 s, with
+   both cells extracted (signoff sim, slow).

@@ -89,3 +89,106 @@ names the bench or test that keeps the case covered.
      - The sequencer leaves OFF only when the synchronised bias_ok is high, so N_BIAS cycles
        always run with the reference present; the wake stays under 200 ns.
      - reference bench (own rows late_reference_gain and no_reference_ready)
+
+Second round
+------------
+
+The first-cut circuit was read again from the netlists and waveforms of a full sign-off run on
+the schematic, together with the plan for the drawn core, the model and the logic. Each finding
+was reproduced by recomputation or a short run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The far-end terminations were rsil, which reads 67 ohm at slow_hot (wcs, 85 C). The two
+       far-end echoes then notched tap 0's port transfer by 5.6 dB at 3 GHz, and its group delay
+       swung from 2.7 to 102 ps between 0.5 and 6 GHz. The output ladder's far-end node also
+       carried all of tap 3's quad collectors.
+     - high
+     - Terminations in rppd on both ladders, one more half section beyond tap 3 on the output
+       ladder, and a row of the project's own on each tap's group-delay ripple from 1 to 6 GHz.
+       Not in the signed-off circuit yet: the terminations are still rsil.
+     - pending (design_review_E1)
+   * - E2
+     - CI time: the whole run took 30.6 minutes and 213 CPU-minutes on 8 cores before any drawn
+       cell, model, flow or further fault was added.
+     - high
+     - See D1. Each bench's CPU time is read from the CI log.
+     - CI log of each landing
+   * - E3
+     - The feedthrough bench found its operating point through ngspice's transient fallback in
+       every mismatch sample, so the AC that gives the figure could start from an unsettled
+       node.
+     - medium
+     - Converge it as the tap and stability benches do, from code-aware starting guesses with
+       the fallback off. Not done yet: the bench still falls back, and signoff notes it.
+     - pending (design_review_E3)
+   * - E4
+     - The largest V_CE was 1.489 V against 1.5 V (quad at release, slow, 3.465 V), 11 mV of
+       margin before crossed corners and drawn collector wiring.
+     - medium
+     - None needed on the drawn core so far: the extracted gilbert gives 1.490 V at slow and
+       3.465 V, the same as the schematic. The crossed corners are not run yet.
+     - vce bench at every corner on the extracted core; crossed corners pending
+       (design_review_E4)
+   * - E5
+     - filter_channel read 4.947 dB at slow and 4.841 dB at slow_hot against 4.95 to 5.05 dB.
+     - high
+     - The cause is not found yet. With the drawn core the row reads 4.952 dB at slow, inside
+       the limit by 2 mV, which is no fix.
+     - filter bench at every corner; pending (design_review_E5)
+   * - E6
+     - The vce bench saved only the taps' nets, so the supply detector's npn13G2 units in bias
+       were never held to 1.5 V.
+     - medium
+     - The vce bench is to save the detector's collector, base and emitter nets as well,
+       through operation, power-down entry and release. Not done yet. A ramp of the bias block
+       alone to 3.465 V at slow gives at most 0.76 V across these units (detector deck, schematic).
+     - pending (design_review_E6)
+   * - D1
+     - An extracted netlist returns every m unit and every finger as its own device: 173 MOS
+       per gilbert and 250 per dac against 12 and 82 instances, so the macro's tap and filter
+       runs would pass the 10-minute cap.
+     - high
+     - The macro benches simulate the extracted netlists with parallel MOS units of equal size
+       and nets folded into one device with m (layout/fold.py, signoff's extracted key), and
+       every npn13G2 kept separate. The drawn cells are signed off on Magic's own extraction in
+       their own configurations.
+     - CI log; tap bench at slow (476 s with both cells extracted)
+   * - D2
+     - The supply detector's single Nx = 8 comparator device drew one 10% area error, about
+       83 mV of trip spread at vcc, and its trip (2.86 to 2.93 V) sat under the lowest supply
+       at which the taps keep their gain at three corners.
+     - high
+     - The comparator is 32 and 4 separate units compared at an 8:1 current ratio, with wide
+       resistors and longer mirrors, and its trip sits at 3.03 to 3.07 V. The headroom bench
+       measures the window's lower edge at each corner.
+     - detector bench (20 samples at each corner) and headroom bench, own rows
+       detector_window_* and headroom_*
+   * - D3
+     - LVS could not match the plan's Nx = 2 devices to the kit's single-emitter cell, and
+       shorted dummies stall the self-heating model.
+     - high
+     - Each Nx = 2 device of the pair and the followers is two Nx = 1 instances in the
+       schematic, drawn as two kit cells. The drawn gilbert has no HBT dummies.
+     - lvs of gilbert (signoff/gilbert.toml)
+   * - D4
+     - A model fault placed in gilbert or dac can't fail an eye row, because the fit absorbs it.
+     - medium
+     - The model fault will be a slip outside the fitted block but inside the compared macro,
+       such as one tap's reference copy in bias halved. The model is not built yet.
+     - pending (the model and its fault)
+   * - D5
+     - A logic fault where ready ignores a falling bias_ok hides inside a two-cycle check,
+       because the synchroniser's clear sends the state machine to OFF within one cycle.
+     - medium
+     - The sequencer bench will require ready to fall before the next rising clock edge after
+       en or bias_ok falls. The bench is not built yet.
+     - pending (the sequencer bench and the logic fault)

@@ -23,29 +23,38 @@ out_p/n ◄── ─────────┴──────────�
 
 ## Results
 
-Every figure below is from the CI run of commit adbf2ec (`signoff run signoff/puctapline.toml`, schematic with estimated wire loads). "Worst" is the worst value over the corners the specification names for the row. The model, the eye bench, the sequencer's own bench and flow, and the layout are not built yet; their rows stand in signoff/pending, which `signoff run` prints, and the verdict is SIGNOFF OPEN.
+Every figure below is from the CI run of commit 52a668d (`signoff run signoff/puctapline.toml`) with the
+gilbert and dac cells drawn and extracted (capacitance only, parallel MOS units folded) and the
+ladders and bias block as schematic. "Worst" is the worst value over the corners the
+specification names for the row. The model, the eye bench, the sequencer's own bench and flow are
+not built yet; their rows stand in signoff/pending, which `signoff run` prints.
 
 | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Residual ISI, 5 dB Gaussian channel, whole macro, typical | at most 2 dB | 0.40 dB | typical | met |
-| Residual ISI, whole macro, every corner | at most 2 dB | 0.48 dB | slow_hot (0.33 to 0.48) | met |
-| Channel ISI at the filter input | 4.95 to 5.05 dB | 4.84 dB | slow_hot (4.84 to 5.01) | missed at slow and slow_hot, pending |
+| Residual ISI, 5 dB Gaussian channel, whole macro, typical | at most 2 dB | 0.14 dB | typical | met |
+| Residual ISI, whole macro, every corner | at most 2 dB | 0.31 dB | slow_hot (0.14 to 0.31) | met |
+| Channel ISI at the filter input | 4.95 to 5.05 dB | 4.85 dB | slow_hot (4.85 to 5.01) | missed at slow_hot, pending |
 | Group delay spread at 5 GHz, weights of a quarter scale and more | at most 2 ps | 1.28 ps | slow_hot | met |
-| Tap bandwidth into its ladder load | at least 7 GHz | 17.3 GHz | slow_hot | met |
-| Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.054 dB | fast | met |
-| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -33.8 dB | typical, sample 12 | met |
-| Largest npn13G2 V_CE at 3.465 V | at most 1.5 V | 1.489 V | slow (quad at release) | met |
+| Tap bandwidth into its ladder load | at least 7 GHz | 17.1 GHz | slow_hot | met |
+| Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.055 dB | fast | met |
+| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -31.96 dB (19 samples) | typical | one sample finds no operating point, pending |
+| Largest npn13G2 V_CE at 3.465 V | at most 1.5 V | 1.490 V | slow (quad at release) | met |
 | Largest port reflection, 0.1 to 100 GHz | at most 0 dB | -0.0096 dB | fast, 0 C | met |
 | Ready after release | at most 200 ns | 173 ns | every corner | met |
-| Tap gain error at ready | at most 1% | 0.057% | slow_hot | met |
-| Bias error after a supply ramp and after release | at most 1% | 0.17% | slow_hot | met |
+| Tap gain error at ready | at most 1% | 0.096% | slow_hot | met |
+| Bias error after a supply ramp and after release | at most 1% | 0.92% | slow_hot (ramp) | met |
 | Power, all taps at full weight | at most 150 mW | 116 mW | typical | met |
-| Power-down current at 85 C (stretch) | at most 10 uA | 31.0 uA | fast | missed (stretch row, gates nothing) |
+| Supply detector trip, 20 samples at each corner, inside the taps' window | own rows | 3.04 to 3.11 V at slow | every corner | met |
+| Power-down current at 85 C (stretch) | at most 10 uA | 41.5 uA | fast | missed (stretch row, gates nothing) |
+| Drawn gilbert: DRC, LVS, tap bandwidth on its own bench | at least 7 GHz | 29.7 GHz | slow_hot | SIGNOFF PASS |
+| Drawn dac: DRC, LVS, difference current at the end of the wake window | at most 1% | 0.0001% | every corner | SIGNOFF PASS |
 
-The sweep of tap 1 over every code and both signs at typical (`make tap CORNER=typical`, schematic,
-recorded in doc/tap-typical.csv) gives a gain per code within 0.1 dB of 20 log(code), 0.12 ps of
-delay spread over codes of a quarter scale and more, and at most 0.04 dB of gain change at
-400 mVppd.
+The drawn cells, from `make layout` (build/gds, pictures in doc/):
+
+| Cell | Size | Devices drawn | Extracted wiring |
+|---|---|---|---|
+| gilbert | 168.8 x 115.4 um | 200 npn13G2, 183 MOS fingers, 3 rppd, 1 cap_cmim | 1220 fF |
+| dac | 69.7 x 167.0 um | 210 MOS units and 40 dummies | 2061 fF |
 
 ## Ports
 
@@ -67,25 +76,32 @@ currents and closes the zero switch across the quad bases.
 
 ## Getting started
 
-The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog 13 and
-Python 3.11. Two commands do all the set-up:
+The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout 0.30 with the
+kit's PCells, Magic and netgen (used by signoff), Icarus Verilog 13 and Python 3.11; pip brings
+numpy, scipy, gdstk, matplotlib and pytest into .venv. Two commands do all the set-up:
 
-    make filter    # the main job: equalizes the 5 dB channel at the typical corner, prints ISI before and after
+    make filter    # the main job: draws and extracts the core, equalizes the 5 dB channel at typical
     make test      # pytest, then signoff run on each configuration in signoff/
 
 `signoff` is a required tool: it is the project's sign-off, and the last line of its output
 decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list in signoff/pending, which `signoff run` prints.
 
-Other targets: `make size` prints every device size with its reason, `make tap CORNER=slow`
-sweeps tap 1 over every code and both signs and records the results in doc/, and
-`make wake CORNER=slow` runs the wake bench at one corner.
+| Target | What it does |
+|---|---|
+| `make layout` | draws gilbert and dac (layout/*.py), signs each off in its own configuration (DRC, LVS, extraction and its row), and writes doc/gilbert-layout.png and doc/dac-layout.png |
+| `make extracted` | extracts the drawn cells and folds their parallel MOS units (build/folded), the netlists that the macro benches simulate |
+| `make size` | prints every device size with its reason, the ladder MIMs from the extracted gilbert's pin load at slow |
+| `make tap CORNER=slow` | sweeps tap 1 over every code and both signs and records the results in doc/ |
+| `make wake CORNER=slow` | runs the wake bench at one corner |
+| `make fit`, `make eye`, `make flow` | not built yet (signoff/pending) |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | gilbert, dac and bias (the leaf cells), ladder and filter |
+| layout/ | gdstk scripts of the drawn cells, the kit-cell helpers, the netlist folding and the layout pictures |
 | rtl/ | sequencer |
 | benches/ | ngspice decks, one per bench, and the shared macro fixture |
 | puctapline/ | sizing, measurements and the filter bench |
