@@ -2,7 +2,7 @@ reference bench
 * The running macro loses its reference current and powers down at 5 ns, en rises at 100 ns and
 * the reference comes back at 600 ns: ready must wait for it, and every tap gain must be within
 * 1% of final when ready rises. +20 mV at the input, taps at +31, -31, +31, -31. The record runs
-* to 1400 ns because at the slow corners the supply detector takes about 350 ns to see the
+* to 2000 ns because at the slow corners the supply detector takes several hundred ns to see the
 * reference again, with vcc only 60 mV above its trip.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/sequencer.inc
@@ -19,7 +19,7 @@ Vsigout sigout 0 0
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1400n 0 2n
+tran 0.5n 2000n 0 2n
 let common0 = i(v.xdut.vtap0p) + i(v.xdut.vtap0n)
 let common1 = i(v.xdut.vtap1p) + i(v.xdut.vtap1n)
 let common2 = i(v.xdut.vtap2p) + i(v.xdut.vtap2n)

@@ -150,7 +150,7 @@ You release power-down by raising en. The sequencer synchronises en and bias_ok,
 counts 12 cycles with the reference present, raises tap_en, counts 12 more and raises ready,
 about 173 ns after en at 156.25 MHz. ready falls at once when en or bias_ok falls. bias_ok is
 high when the reference current is present and vcc is above the supply detector's threshold
-(3.00 to 3.11 V rising over 20 mismatch samples at each corner, detector bench, schematic
+(3.02 to 3.12 V rising over 20 mismatch samples at each corner, detector bench, schematic
 bias block alone). That trip sits above the lowest supply at which every tap gain is within 1% of
 its value at 3.135 V (2.68 V at fast to 3.02 V at slow, headroom bench, extracted core).
 

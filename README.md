@@ -44,7 +44,7 @@ not built yet; their rows stand in signoff/pending, which `signoff run` prints.
 | Tap gain error at ready | at most 1% | 0.096% | slow_hot | met |
 | Bias error after a supply ramp and after release | at most 1% | 0.92% | slow_hot (ramp) | met |
 | Power, all taps at full weight | at most 150 mW | 116 mW | typical | met |
-| Supply detector trip, 20 samples at each corner, inside the taps' window | own rows | 3.04 to 3.11 V at slow | every corner | met |
+| Supply detector trip, 20 samples at each corner, inside the taps' window | own rows | 3.05 to 3.12 V at slow | every corner | met (detector bench, schematic bias) |
 | Power-down current at 85 C (stretch) | at most 10 uA | 41.5 uA | fast | missed (stretch row, gates nothing) |
 | Drawn gilbert: DRC, LVS, tap bandwidth on its own bench | at least 7 GHz | 29.7 GHz | slow_hot | SIGNOFF PASS |
 | Drawn dac: DRC, LVS, difference current at the end of the wake window | at most 1% | 0.0001% | every corner | SIGNOFF PASS |
