@@ -98,9 +98,9 @@ Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapl
      - met
    * - Zero-weight feedthrough, 20 mismatch samples
      - at most -30 dB
-     - -31.96 dB
-     - typical, 19 samples
-     - one sample finds no operating point, pending
+     - -32.0 dB
+     - typical (CI run of 96de021)
+     - met; operating points by ngspice's transient fallback
    * - Largest npn13G2 V_CE at 3.465 V
      - at most 1.5 V
      - 1.490 V

@@ -37,7 +37,7 @@ not built yet; their rows stand in signoff/pending, which `signoff run` prints.
 | Group delay spread at 5 GHz, weights of a quarter scale and more | at most 2 ps | 1.28 ps | slow_hot | met |
 | Tap bandwidth into its ladder load | at least 7 GHz | 17.1 GHz | slow_hot | met |
 | Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.055 dB | fast | met |
-| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -31.96 dB (19 samples) | typical | one sample finds no operating point, pending |
+| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -32.0 dB | typical (CI run of 96de021) | met; operating points by ngspice's transient fallback |
 | Largest npn13G2 V_CE at 3.465 V | at most 1.5 V | 1.490 V | slow (quad at release) | met |
 | Largest port reflection, 0.1 to 100 GHz | at most 0 dB | -0.0096 dB | fast, 0 C | met |
 | Ready after release | at most 200 ns | 173 ns | every corner | met |
