@@ -25,6 +25,10 @@ def on_grid(freq, response, grid):
         raise ValueError("need a rising frequency sweep with one response value per point")
     if not np.all(np.isfinite(response)):
         raise ValueError("the transfer holds a non-finite value")
+    # Below its first point the transfer is held, phase included, so a sweep that starts above
+    # the grid's first bin puts a false slow tail on every pulse, which the summed cursors count.
+    if grid.size > 1 and freq[0] > grid[1]:
+        raise ValueError(f"the sweep starts at {freq[0]:.3g} Hz, above the grid's first bin at {grid[1]:.3g} Hz")
     magnitude = np.interp(grid, freq, np.abs(response), right=0.0)
     phase = np.interp(grid, freq, np.unwrap(np.angle(response)))
     return magnitude * np.exp(1j * phase)

@@ -64,7 +64,8 @@ while point < 5
   alterparam code3 = $&value
   reset
   optran 1 1 1 10n 300n 0
-  ac lin 500 100meg 50g
+* start under the first bin of the pulse records (62.5 and 78.7 MHz)
+  ac lin 2000 10meg 50g
   let input = v(in_p) - v(in_n)
   let output = v(out_p) - v(out_n)
   wrdata responses.dat input output
@@ -83,13 +84,25 @@ def source_waveform(sigma, bits):
     return np.fft.irfft(spectrum * points / (bits.size * UI), points)
 
 
+def source_points(sigma, bits):
+    """One period of the PWL source's points, every SOURCE_STEP.
+
+    The straight lines between the points low-pass the pattern by sinc^2(f SOURCE_STEP), so the
+    points carry the channel's spectrum divided by that, and the PWL then is the channel's output.
+    """
+    points = int(round(bits.size * UI / SOURCE_STEP))
+    grid = np.fft.rfftfreq(points, SOURCE_STEP)
+    pattern = np.fft.fft(symbols(bits))[np.arange(grid.size) % bits.size]
+    spectrum = channel.bit_spectrum(grid, UI, 20e-12) * channel.gaussian(grid, sigma) * pattern
+    spectrum /= np.sinc(grid * SOURCE_STEP) ** 2
+    return np.fft.irfft(spectrum * points / (bits.size * UI), points)
+
+
 def transient_body(codes, sigma, bits):
-    period = source_waveform(sigma, bits)
-    stride = int(round(SOURCE_STEP / STEP))
-    samples = int(1.5 * period.size) + 1
-    index = np.arange(0, samples, stride)
+    period = source_points(sigma, bits)
+    index = np.arange(0, int(1.5 * period.size) + 1)
     wave = AMPLITUDE * period[index % period.size]
-    times = PRBS_START + STEP * index
+    times = PRBS_START + SOURCE_STEP * index
     rows = ["+ 0 0", f"+ {PRBS_START - STEP:.6e} 0"] + [f"+ {t:.6e} {v:.6e}" for t, v in zip(times, wave)]
     source = "Vsig sig 0 pwl(\n" + "\n".join(rows) + "\n+ )"
     return f""".param {code_params(codes)}

@@ -64,3 +64,18 @@ def test_delay_in_the_port_moves_the_pulse_later():
 def test_garbled_transfer_fails():
     with pytest.raises(ValueError):
         channel.pulse(np.array([1e9, 0.5e9]), np.ones(2), 30e-12)
+
+
+def test_sweep_that_starts_above_the_first_bin_fails():
+    with pytest.raises(ValueError, match="first bin"):
+        channel.pulse(np.linspace(100e6, 50e9, 500), np.ones(500), 30e-12)
+    low = np.linspace(10e6, 50e9, 2000)
+    assert np.isfinite(channel.pulse(low, np.ones_like(low), 30e-12)).all()
+
+
+def test_sweep_from_10_mhz_keeps_the_isi_of_a_shelved_port():
+    freq = np.linspace(0, 50e9, 8001)
+    shelf = 0.5 + 0.1 / (1 + 1j * freq / 400e6)
+    true_isi = isi_db(channel.pulse(freq, shelf, 35e-12), 50)[0]
+    low = freq >= 10e6
+    assert isi_db(channel.pulse(freq[low], shelf[low], 35e-12), 50)[0] == pytest.approx(true_isi, abs=0.01)

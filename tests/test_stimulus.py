@@ -47,3 +47,49 @@ def test_record_too_short_fails():
     time = PRBS_START + STEP * np.arange(period.size)
     with pytest.raises(ValueError):
         recovered_isi(time, period, bits)
+
+
+
+def pwl_on_grid(points, samples):
+    """The straight lines between the PWL points, on the 2 ps grid."""
+    from puctapline.filterbench import SOURCE_STEP
+
+    corners = SOURCE_STEP * np.arange(points.size + 1)
+    return np.interp(STEP * np.arange(samples), corners, np.append(points, points[0]))
+
+
+def through_port(wave):
+    """A periodic record through a port with one pole at 15 GHz, as the input ladder's pins see it."""
+    grid = np.fft.rfftfreq(wave.size, STEP)
+    return np.fft.irfft(np.fft.rfft(wave) / (1 + 1j * grid / 15e9), wave.size)
+
+
+def port_isi(wave, bits):
+    from puctapline.filterbench import PRBS_START, recovered_isi
+
+    time = PRBS_START + STEP * np.arange(2 * wave.size)
+    return recovered_isi(time, np.tile(through_port(wave), 2), bits)
+
+
+def test_pwl_points_carry_the_channel_through_a_port():
+    from puctapline.filterbench import source_points
+
+    bits = prbs7()
+    sigma = 35e-12
+    ideal = source_waveform(sigma, bits)
+    joined = pwl_on_grid(source_points(sigma, bits), ideal.size)
+    assert np.max(np.abs(joined - ideal)) < 0.01
+    freq = np.linspace(0, 200e9, 4001)
+    expected = isi_db(channel.pulse(freq, 1 / (1 + 1j * freq / 15e9), sigma, UI, STEP), SAMPLES)[0]
+    assert port_isi(ideal, bits) == pytest.approx(expected, abs=0.005)
+    assert port_isi(joined, bits) == pytest.approx(expected, abs=0.005)
+
+
+def test_plain_samples_of_the_waveform_add_isi_through_a_port():
+    from puctapline.filterbench import SOURCE_STEP
+
+    bits = prbs7()
+    sigma = 35e-12
+    ideal = source_waveform(sigma, bits)
+    plain = pwl_on_grid(ideal[:: int(round(SOURCE_STEP / STEP))], ideal.size)
+    assert port_isi(plain, bits) > port_isi(ideal, bits) + 0.03
