@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from puctapline import sizing_bias, sizing_dac, sizing_gilbert
+from puctapline.sizing_bias import rppd_length
 from puctapline.corners import corners, header
 from puctapline.deck import ROOT
 from puctapline.tables import run_deck
@@ -15,10 +16,12 @@ Q_INDUCTOR = 15.0
 MIM_AREA = 1.5e-15
 MIM_EDGE = 0.04e-15
 MIM_SMALLEST = 2.0
-RSIL_SHEET = 6.965
-RSIL_CONTACT = 8.95
-RSIL_WIDENING = 0.01
-TERMINATION_WIDTH = 8.0
+TERMINATION_WIDTH = 20e-6
+TERMINATION_CURRENT = 6e-3
+# The MIM moves the lines' impedance against rppd's own corner (wcs: line 5% low, rppd 10% high), so
+# the far-end echo is least at slow_hot and fast together with rppd 2% under 50 ohm at typical
+# (an AC of both ladders with the tap loads as capacitors, 1 to 6 GHz, at the four corners).
+TERMINATION = 48.9
 LOAD_CORNER = "slow"
 
 
@@ -84,22 +87,23 @@ def ladder():
         "cutoff": (1 / (math.pi * math.sqrt(inductance * capacitance)) / 1e9, "GHz", "1/(pi sqrt(LC))"),
         "load_in": (load_in * 1e15, "fF", f"gilbert inp at 5 GHz, {LOAD_CORNER}"),
         "load_out": (load_out * 1e15, "fF", f"gilbert outp at 5 GHz, {LOAD_CORNER}, wiring estimate included"),
-        "termination_l": ((Z0 - RSIL_CONTACT / (TERMINATION_WIDTH + RSIL_WIDENING))
-                          * (TERMINATION_WIDTH + RSIL_WIDENING) / RSIL_SHEET, "um",
-                          "50 ohm of rsil, 8 um wide"),
+        "termination_w": (TERMINATION_WIDTH * 1e6, "um",
+                          f"rppd at {TERMINATION_CURRENT / TERMINATION_WIDTH * 1e-3:.1f} mA/um, the output side's DC"),
+        "termination_l": (rppd_length(TERMINATION, TERMINATION_WIDTH) * 1e6, "um",
+                          f"{TERMINATION} ohm of rppd at typical, 53.8 ohm at slow_hot and 44.6 ohm at fast"),
     }
     sizes["in_port"] = (mim_side(capacitance / 2), "um", "half section")
     sizes["in_mid"] = (mim_side(capacitance), "um", "full section")
     sizes["in_tap"] = (mim_side(capacitance - load_in), "um", "full section less the follower load")
     sizes["in_end"] = (mim_side(capacitance / 2 - load_in), "um", "half section less the follower load")
     excess = load_out + mim_of(MIM_SMALLEST) - capacitance
-    end_excess = load_out + mim_of(MIM_SMALLEST) - capacitance / 2
     sizes["out_port"] = (mim_side(capacitance / 2), "um", "half section")
     sizes["out_tap"] = (MIM_SMALLEST, "um", "smallest MIM: the quad collectors exceed the node's share")
     sizes["out_mid_first"] = (mim_side(capacitance - excess / 2), "um", "half of tap 0's excess")
     sizes["out_mid"] = (mim_side(capacitance - excess), "um", "half the excess of each neighbouring tap")
-    sizes["out_mid_last"] = (mim_side(capacitance - excess / 2 - end_excess), "um", "tap 2's half and the end tap's excess")
-    sizes["out_end"] = (MIM_SMALLEST, "um", "smallest MIM at the far end")
+    sizes["out_mid_last"] = (mim_side(capacitance - excess / 2 - excess), "um",
+                             "half of tap 2's excess and all of tap 3's, whose far side is the end section")
+    sizes["out_end"] = (mim_side(capacitance / 2), "um", "half section past tap 3, no tap load")
     return sizes
 
 

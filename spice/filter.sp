@@ -6,13 +6,19 @@
 + w0_0 w0_1 w0_2 w0_3 w0_4 w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4 w3_0 w3_1 w3_2 w3_3 w3_4
 + s0 s1 s2 s3 vcc vddd gnd
 
-* ladders
-Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n vti gnd ladder
-+ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.47 send=8.52
-* the quad collectors (275 fF a side at slow) overfill each output tap node, so its excess
-* comes off the neighbouring mid nodes
-Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n vcc gnd ladder
-+ sport=9.08 sfirst=12.44 smid=12.02 slast=7.15 stap=2.0 send=2.0
+* input ladder, terminated to vti at tap 3
+Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n gnd ladder
++ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.48 stap3=8.53
+Xinend a3p a3n vti gnd termination
+
+* output ladder, terminated to vcc one section past tap 3
+* The quad collectors (274 fF a side at slow) overfill each output tap node, so its excess comes
+* off the neighbouring mid nodes. Tap 3's whole excess comes off m3, so that the end node past it
+* keeps its own half-section MIM.
+Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n gnd ladder
++ sport=9.08 sfirst=12.45 smid=12.04 slast=11.61 stap=2.0 stap3=2.0
+Xoutsection b3p b3n b4p b4n gnd ladder_end send=9.08
+Xoutend b4p b4n vcc gnd termination
 
 * bias
 Xbias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb

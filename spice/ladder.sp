@@ -1,8 +1,9 @@
 * Differential LC ladder
-* Eight 12.5 ps sections per side between the port node and the far end (tap 3), with a tap
-* every second node. The MIM sides are parameters so that each use can take out the tap loads.
-.subckt ladder port_p port_n t0p t0n t1p t1n t2p t2n t3p t3n rail gnd
-+ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.86 send=9.08 lterm=56.2
+* Eight 12.5 ps sections per side between the port node and tap 3, with a tap every second
+* node. The MIM sides are parameters so that each use can take out the tap loads. Tap 3's node
+* (stap3) ends the input ladder as a half section and is a full node of the output ladder.
+.subckt ladder port_p port_n t0p t0n t1p t1n t2p t2n t3p t3n gnd
++ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.86 stap3=9.08
 
 * series L with the inductor's own loss (Q = 15 at 5 GHz); the kit has no inductor model
 L0p port_p x0p 625p
@@ -48,7 +49,7 @@ XCt1p t1p gnd cap_cmim w={stap*1u} l={stap*1u}
 XCm2p m2p gnd cap_cmim w={smid*1u} l={smid*1u}
 XCt2p t2p gnd cap_cmim w={stap*1u} l={stap*1u}
 XCm3p m3p gnd cap_cmim w={slast*1u} l={slast*1u}
-XCt3p t3p gnd cap_cmim w={send*1u} l={send*1u}
+XCt3p t3p gnd cap_cmim w={stap3*1u} l={stap3*1u}
 
 XCpn port_n gnd cap_cmim w={sport*1u} l={sport*1u}
 XCm0n m0n gnd cap_cmim w={sfirst*1u} l={sfirst*1u}
@@ -58,11 +59,26 @@ XCt1n t1n gnd cap_cmim w={stap*1u} l={stap*1u}
 XCm2n m2n gnd cap_cmim w={smid*1u} l={smid*1u}
 XCt2n t2n gnd cap_cmim w={stap*1u} l={stap*1u}
 XCm3n m3n gnd cap_cmim w={slast*1u} l={slast*1u}
-XCt3n t3n gnd cap_cmim w={send*1u} l={send*1u}
+XCt3n t3n gnd cap_cmim w={stap3*1u} l={stap3*1u}
 
-* far-end terminations, 50 ohm of silicided poly per side
+.ends ladder
+
+* one more section past tap 3, to a half-section end node with a MIM of its own
+.subckt ladder_end tp tn ep en gnd send=9.08
+L8p tp x8p 625p
+R8p x8p ep 1.31
+L8n tn x8n 625p
+R8n x8n en 1.31
+XCep ep gnd cap_cmim w={send*1u} l={send*1u}
+XCen en gnd cap_cmim w={send*1u} l={send*1u}
+.ends ladder_end
+
+* far-end termination, rppd per side
+* rppd moves about 10% over the corners and little with temperature. rsil rose 0.34% per kelvin
+* and read 67 ohm at wcs and 85 C, where the two far-end echoes notched the taps.
 * Every kit resistor runs with its self-heating network (sw_et=1): with it off, the operating
 * point of the macro reported singular and NaN values on the resistors' thermal nodes.
-XRtp t3p rail gnd rsil w=8u l={lterm*1u} sw_et=1
-XRtn t3n rail gnd rsil w=8u l={lterm*1u} sw_et=1
-.ends ladder
+.subckt termination p n rail gnd
+XRp p rail gnd rppd w=20u l=3.49u sw_et=1 $ 48.9 ohm at typical, 0.3 mA/um at the output side's 6 mA
+XRn n rail gnd rppd w=20u l=3.49u sw_et=1 $ 48.9 ohm at typical, 0.3 mA/um at the output side's 6 mA
+.ends termination
