@@ -15,14 +15,19 @@ def _checked(freq, response):
     return freq, response
 
 
+def group_delays(freq, response):
+    """Group delay -d(phase)/d(omega) in seconds at every point of the sweep."""
+    freq, response = _checked(freq, response)
+    phase = np.unwrap(np.angle(response))
+    return -np.gradient(phase, 2 * np.pi * freq)
+
+
 def group_delay(freq, response, at):
     """Group delay -d(phase)/d(omega) in seconds at one frequency."""
     freq, response = _checked(freq, response)
     if not freq[0] <= at <= freq[-1]:
         raise ValueError(f"{at} Hz lies outside the sweep")
-    phase = np.unwrap(np.angle(response))
-    delay = -np.gradient(phase, 2 * np.pi * freq)
-    return float(np.interp(at, freq, delay))
+    return float(np.interp(at, freq, group_delays(freq, response)))
 
 
 def bandwidth(freq, response, reference=100e6, drop_db=3.0):

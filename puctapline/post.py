@@ -52,6 +52,30 @@ def check_start(log_path):
         raise RuntimeError("the operating point did not converge; ngspice fell back to a transient one")
 
 
+RIPPLE_BAND = (1e9, 6e9)
+
+
+def delay_ripple(freq, transfer, low=RIPPLE_BAND[0], high=RIPPLE_BAND[1]):
+    """Peak-to-peak group delay of a transfer between two frequencies, in seconds."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size == 0 or freq[0] > low or freq[-1] < high:
+        raise ValueError(f"the sweep does not cover {low:.3g} to {high:.3g} Hz")
+    delays = ac.group_delays(freq, transfer)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 3:
+        raise ValueError("fewer than three points in the ripple band")
+    return float(np.ptp(delays[band]))
+
+
+def largest_ripple(ripples):
+    """The tap with the largest delay ripple and that ripple, from each tap's list of ripples."""
+    worst = [(max(values), tap_index) for tap_index, values in ripples.items() if values]
+    if len(worst) != len(ripples) or not worst:
+        raise ValueError("a tap has no ripple values")
+    value, tap_index = max(worst)
+    return tap_index, value
+
+
 def tap():
     points = read_blocks(folder() / "delay.dat")
     sweeps = read_blocks(folder() / "wide.dat")
@@ -72,6 +96,7 @@ def tap():
                 raise ValueError(f"tap {k} at code {code} with the others at 0 is missing")
     references = {codes(block): block["port"] for block in points if block["under"][0].real < 0}
     delays = {k: [] for k in range(4)}
+    ripples = {k: [] for k in range(4)}
     widths = []
     for block, sweep in zip(points, sweeps):
         under = int(round(block["under"][0].real))
@@ -83,6 +108,7 @@ def tap():
             raise ValueError(f"no reference for point {codes(block)}")
         transfer = block["port"] - references[tuple(reference)]
         delays[under].append(ac.group_delay(block["frequency"].real, transfer, 5e9))
+        ripples[under].append(delay_ripple(block["frequency"].real, transfer))
         # The probes also carry the current that the other taps' signals drive into this tap's
         # output capacitance, so the tap's own transfer is read with the others at code 0.
         if not any(code for index, code in enumerate(codes(block)) if index != under):
@@ -91,9 +117,13 @@ def tap():
     if len(spreads) != 4 or not widths:
         raise ValueError("a tap has no delay points, or no tap was swept alone")
     for tap_index, values in delays.items():
-        print(f"* tap {tap_index}: delay {min(values) * 1e12:.2f} to {max(values) * 1e12:.2f} ps over {len(values)} points")
+        print(f"* tap {tap_index}: delay {min(values) * 1e12:.2f} to {max(values) * 1e12:.2f} ps over {len(values)} points, "
+              f"ripple up to {max(ripples[tap_index]) * 1e12:.2f} ps from 1 to 6 GHz")
+    worst_tap, ripple = largest_ripple(ripples)
+    print(f"* largest delay ripple at tap {worst_tap}")
     report("delay_spread_ps", max(spreads) * 1e12)
     report("bandwidth_ghz", min(widths) / 1e9)
+    report("ripple_ps", ripple * 1e12)
 
 
 def compress():

@@ -75,19 +75,33 @@ def write_blocks(path, blocks):
     path.write_text("\n".join(lines) + "\n")
 
 
-def tap_points():
-    freq = np.linspace(4.9e9, 5.1e9, 5)
+def echo(freq, size, spacing):
+    """A transfer with one echo, 1 + size exp(-j w spacing)."""
+    return 1 + size * np.exp(-2j * np.pi * freq * spacing)
+
+
+def echo_ripple(size, spacing):
+    """Peak-to-peak group delay of echo(), where the band holds both of its extremes."""
+    return 2 * spacing * size / (1 - size**2)
+
+
+def tap_points(echoes=None):
+    """Tap bench points with known delays; echoes maps (tap, code) to an echo's size on that transfer."""
+    echoes = echoes or {}
+    freq = np.linspace(0.5e9, 8e9, 301)
     wide = np.geomspace(0.1e9, 40e9, 27)
     delays, sweeps = [], []
 
     def point(under, codes, delay, corner):
-        block = {"frequency": freq.astype(complex), "under": np.full(5, under + 0j)}
+        block = {"frequency": freq.astype(complex), "under": np.full(freq.size, under + 0j)}
         for k, code in enumerate(codes):
-            block[f"weight{k}"] = np.full(5, code + 0j)
-        unique = 1e-4 * len(delays) if under < 0 else 0.0
-        block["port"] = (0.01 + unique) * np.exp(-2j * np.pi * freq * 50e-12)
+            block[f"weight{k}"] = np.full(freq.size, code + 0j)
+        unique = 1e-3 * len(delays) if under < 0 else 0.0
+        reference = (0.3 + unique) * np.exp(-2j * np.pi * freq * 50e-12) * echo(freq, 0.4, 80e-12)
+        block["port"] = reference
         if under >= 0:
-            block["port"] = block["port"] + 0.5 * np.exp(-2j * np.pi * freq * delay)
+            size = echoes.get((under, codes[under]), 0.0)
+            block["port"] = reference + 0.5 * np.exp(-2j * np.pi * freq * delay) * echo(freq, size, 200e-12)
         delays.append(block)
         sweep = {"frequency": wide.astype(complex), "under": np.full(27, under + 0j)}
         for k in range(4):
@@ -108,15 +122,57 @@ def tap_points():
     return delays, sweeps
 
 
-def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
-    delays, sweeps = tap_points()
+def tap_figures(tmp_path, monkeypatch, capsys, echoes=None):
+    delays, sweeps = tap_points(echoes)
     write_blocks(tmp_path / "delay.dat", delays)
     write_blocks(tmp_path / "wide.dat", sweeps)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.tap()
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["delay_spread_ps"]) == pytest.approx(3.02, abs=0.01)
-    assert float(figures["bandwidth_ghz"]) == pytest.approx(9.0, rel=0.03)
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
+def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
+    figures = tap_figures(tmp_path, monkeypatch, capsys)
+    assert figures["delay_spread_ps"] == pytest.approx(3.02, abs=0.01)
+    assert figures["bandwidth_ghz"] == pytest.approx(9.0, rel=0.03)
+    assert figures["ripple_ps"] < 0.05
+
+
+@pytest.mark.parametrize("large, small", [((2, 31), (0, -8)), ((0, -8), (2, 31))])
+def test_tap_ripple_is_the_largest_echo(tmp_path, monkeypatch, capsys, large, small):
+    figures = tap_figures(tmp_path, monkeypatch, capsys, {large: 0.1, small: 0.05})
+    assert figures["ripple_ps"] == pytest.approx(echo_ripple(0.1, 200e-12) * 1e12, rel=0.02)
+
+
+def test_delay_ripple_of_one_echo():
+    freq = np.linspace(0.5e9, 8e9, 301)
+    transfer = np.exp(-2j * np.pi * freq * 120e-12) * echo(freq, 0.1, 200e-12)
+    assert post.delay_ripple(freq, transfer) == pytest.approx(echo_ripple(0.1, 200e-12), rel=0.02)
+    assert post.delay_ripple(freq, np.conj(transfer)) == pytest.approx(echo_ripple(0.1, 200e-12), rel=0.02)
+
+
+def test_delay_ripple_counts_only_its_band():
+    freq = np.linspace(0.5e9, 8e9, 301)
+    outside = np.where(freq > 6.5e9, echo(freq, 0.3, 200e-12), 1.0)
+    assert post.delay_ripple(freq, outside) < 1e-15
+
+
+@pytest.mark.parametrize("bad", ["narrow", "nan"])
+def test_delay_ripple_rejects_a_garbled_sweep(bad):
+    freq = np.linspace(0.5e9, 8e9, 301) if bad == "nan" else np.linspace(1.5e9, 8e9, 301)
+    transfer = echo(freq, 0.1, 200e-12)
+    if bad == "nan":
+        transfer[40] = np.nan
+    with pytest.raises(ValueError):
+        post.delay_ripple(freq, transfer)
+
+
+def test_largest_ripple_in_both_orders():
+    assert post.largest_ripple({0: [1e-12, 3e-12], 1: [2e-12], 2: [0.5e-12], 3: [1e-12]}) == (0, 3e-12)
+    assert post.largest_ripple({0: [1e-12], 1: [2e-12], 2: [0.5e-12], 3: [3e-12, 1e-12]}) == (3, 3e-12)
+    with pytest.raises(ValueError):
+        post.largest_ripple({0: [1e-12], 1: []})
 
 
 def test_tap_fails_on_a_missing_point(tmp_path, monkeypatch):
@@ -158,3 +214,15 @@ def test_feedthrough_takes_the_loudest_tap(tmp_path, monkeypatch, capsys, loud):
     post.feedthrough()
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["feedthrough_db"]) == pytest.approx(20 * np.log10(0.04 / 2.0), abs=1e-6)
+
+
+def test_feedthrough_fails_on_a_missing_point(tmp_path, monkeypatch):
+    freq = np.linspace(1e9, 5e9, 9)
+    zero = {"frequency": freq.astype(complex), "full": np.zeros(9, complex)}
+    for k in range(4):
+        zero[f"tap{k}"] = np.full(9, 0.005 + 0j)
+    write_blocks(tmp_path / "feedthrough.dat", [zero])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="full-scale"):
+        post.feedthrough()
+
