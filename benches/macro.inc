@@ -21,34 +21,42 @@ Rref iref 0 1meg
 * (32 + |code| and 32 - |code| units of 7.8 uA, plus about 8 uA of quad base current on the weak
 * side), and the quad emitters one V_BE under the higher base. With one guess for every code
 * the operating point of all taps at +31 failed at fast.
-.func vside(current) {0.752 + 0.0257 * log(current / 250e-6) + 12.6 * current}
+* With guesses=1 the levels are those of the typical corner at code 0 and the V_BE follow the
+* temperature, which the bench then sets with alterparam temperature = $temp. The tap bench needs
+* them: with the plain levels (vti and vec of the headroom table, V_BE of 0.8 V at every
+* temperature), single points failed at slow_hot and fast. The feedthrough bench's mismatch
+* samples at typical converged far more often with the plain levels, so they stay the default.
+.param guesses=0 temperature=27
+.func level(plain, fitted) {ternary_fcn(guesses > 0, fitted, plain)}
+.func vside(current) {level(0.752, 0.72 - 0.0013 * (temperature - 27)) + 0.0257 * level(1, (temperature + 273) / 300) * log(current / 250e-6) + 12.6 * current}
 .func iplus(code) {500e-6 * (32 + abs(code)) / 64}
 .func iminus(code) {500e-6 * (32 - abs(code)) / 64 + 8e-6}
 .func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
 .func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
-.nodeset v(vti)={max(vdd * supply_start - 0.75, 0)} v(xdut.vec)={max(vdd * supply_start - 0.6, 0)}
-+ v(in_p)={max(vdd * supply_start - 0.8, 0)} v(in_n)={max(vdd * supply_start - 0.8, 0)}
-+ v(out_p)={max(vdd * supply_start - 0.3, 0)} v(out_n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg0.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg0.fn)={max(vdd * supply_start - 1.65, 0)}
-+ v(xdut.xg0.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg0.en)={max(vdd * supply_start - 2.5, 0)}
-+ v(xdut.xg0.ea)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - 0.8, 0)} v(xdut.xg0.eb)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - 0.8, 0)}
+.nodeset v(vti)={max(vdd * supply_start - level(0.75, 0.89), 0)} v(xdut.vec)={max(vdd * supply_start - level(0.6, 0.74), 0)}
++ v(in_p)={max(vdd * supply_start - level(0.8, 0.89), 0)} v(in_n)={max(vdd * supply_start - level(0.8, 0.89), 0)}
++ v(out_p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(out_n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
++ v(xdut.b4p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(xdut.b4n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
+.nodeset v(xdut.xg0.fp)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)} v(xdut.xg0.fn)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)}
++ v(xdut.xg0.ep)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)} v(xdut.xg0.en)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)}
++ v(xdut.xg0.ea)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)} v(xdut.xg0.eb)={max(vdd * supply_start - min(vbase1(code0), vbase2(code0)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)}
 + v(xdut.i1_0)={max(vdd * supply_start - vbase1(code0), 0)} v(xdut.i2_0)={max(vdd * supply_start - vbase2(code0), 0)}
-+ v(xdut.c0p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c0n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg1.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg1.fn)={max(vdd * supply_start - 1.65, 0)}
-+ v(xdut.xg1.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg1.en)={max(vdd * supply_start - 2.5, 0)}
-+ v(xdut.xg1.ea)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - 0.8, 0)} v(xdut.xg1.eb)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - 0.8, 0)}
++ v(xdut.c0p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(xdut.c0n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
+.nodeset v(xdut.xg1.fp)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)} v(xdut.xg1.fn)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)}
++ v(xdut.xg1.ep)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)} v(xdut.xg1.en)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)}
++ v(xdut.xg1.ea)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)} v(xdut.xg1.eb)={max(vdd * supply_start - min(vbase1(code1), vbase2(code1)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)}
 + v(xdut.i1_1)={max(vdd * supply_start - vbase1(code1), 0)} v(xdut.i2_1)={max(vdd * supply_start - vbase2(code1), 0)}
-+ v(xdut.c1p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c1n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg2.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg2.fn)={max(vdd * supply_start - 1.65, 0)}
-+ v(xdut.xg2.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg2.en)={max(vdd * supply_start - 2.5, 0)}
-+ v(xdut.xg2.ea)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - 0.8, 0)} v(xdut.xg2.eb)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - 0.8, 0)}
++ v(xdut.c1p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(xdut.c1n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
+.nodeset v(xdut.xg2.fp)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)} v(xdut.xg2.fn)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)}
++ v(xdut.xg2.ep)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)} v(xdut.xg2.en)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)}
++ v(xdut.xg2.ea)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)} v(xdut.xg2.eb)={max(vdd * supply_start - min(vbase1(code2), vbase2(code2)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)}
 + v(xdut.i1_2)={max(vdd * supply_start - vbase1(code2), 0)} v(xdut.i2_2)={max(vdd * supply_start - vbase2(code2), 0)}
-+ v(xdut.c2p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c2n)={max(vdd * supply_start - 0.3, 0)}
-.nodeset v(xdut.xg3.fp)={max(vdd * supply_start - 1.65, 0)} v(xdut.xg3.fn)={max(vdd * supply_start - 1.65, 0)}
-+ v(xdut.xg3.ep)={max(vdd * supply_start - 2.5, 0)} v(xdut.xg3.en)={max(vdd * supply_start - 2.5, 0)}
-+ v(xdut.xg3.ea)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - 0.8, 0)} v(xdut.xg3.eb)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - 0.8, 0)}
++ v(xdut.c2p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(xdut.c2n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
+.nodeset v(xdut.xg3.fp)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)} v(xdut.xg3.fn)={max(vdd * supply_start - level(1.65, 1.736 - 0.0008 * (temperature - 27)), 0)}
++ v(xdut.xg3.ep)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)} v(xdut.xg3.en)={max(vdd * supply_start - level(2.5, 2.643 - 0.0016 * (temperature - 27)), 0)}
++ v(xdut.xg3.ea)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)} v(xdut.xg3.eb)={max(vdd * supply_start - min(vbase1(code3), vbase2(code3)) - level(0.8, 0.766 - 0.0011 * (temperature - 27)), 0)}
 + v(xdut.i1_3)={max(vdd * supply_start - vbase1(code3), 0)} v(xdut.i2_3)={max(vdd * supply_start - vbase2(code3), 0)}
-+ v(xdut.c3p)={max(vdd * supply_start - 0.3, 0)} v(xdut.c3n)={max(vdd * supply_start - 0.3, 0)}
++ v(xdut.c3p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(xdut.c3n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
 
 * weight pins, magnitude bits LSB first and a sign bit, from the signed codes
 .func codebit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}

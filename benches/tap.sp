@@ -5,12 +5,42 @@ tap bench
 * One operating point of the macro takes 9 s or more, so the sweep over every code is make tap.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/static.inc
-.param code0=0 code1=0 code2=0 code3=0
+.param code0=0 code1=0 code2=0 code3=0 guesses=1
+* the latches of the level shifters at the state that the enables and the code bits set
+* Left to find their state, the DAC's latches made single points fail at fast even with every
+* other guess within 0.05 V.
+.nodeset v(xdut.ben)={vdd} v(xdut.benb)=0 v(xdut.ten)={vdd} v(xdut.tenb)=0
+.nodeset v(xdut.xd0.x0)={vdd * codebit(code0, 1)} v(xdut.xd0.xb0)={vdd * (1 - codebit(code0, 1))}
++ v(xdut.xd0.x1)={vdd * codebit(code0, 2)} v(xdut.xd0.xb1)={vdd * (1 - codebit(code0, 2))}
++ v(xdut.xd0.x2)={vdd * codebit(code0, 4)} v(xdut.xd0.xb2)={vdd * (1 - codebit(code0, 4))}
++ v(xdut.xd0.x3)={vdd * codebit(code0, 8)} v(xdut.xd0.xb3)={vdd * (1 - codebit(code0, 8))}
++ v(xdut.xd0.x4)={vdd * codebit(code0, 16)} v(xdut.xd0.xb4)={vdd * (1 - codebit(code0, 16))}
++ v(xdut.xd0.xs)={vdd * signbit(code0)} v(xdut.xd0.xbs)={vdd * (1 - signbit(code0))}
+.nodeset v(xdut.xd1.x0)={vdd * codebit(code1, 1)} v(xdut.xd1.xb0)={vdd * (1 - codebit(code1, 1))}
++ v(xdut.xd1.x1)={vdd * codebit(code1, 2)} v(xdut.xd1.xb1)={vdd * (1 - codebit(code1, 2))}
++ v(xdut.xd1.x2)={vdd * codebit(code1, 4)} v(xdut.xd1.xb2)={vdd * (1 - codebit(code1, 4))}
++ v(xdut.xd1.x3)={vdd * codebit(code1, 8)} v(xdut.xd1.xb3)={vdd * (1 - codebit(code1, 8))}
++ v(xdut.xd1.x4)={vdd * codebit(code1, 16)} v(xdut.xd1.xb4)={vdd * (1 - codebit(code1, 16))}
++ v(xdut.xd1.xs)={vdd * signbit(code1)} v(xdut.xd1.xbs)={vdd * (1 - signbit(code1))}
+.nodeset v(xdut.xd2.x0)={vdd * codebit(code2, 1)} v(xdut.xd2.xb0)={vdd * (1 - codebit(code2, 1))}
++ v(xdut.xd2.x1)={vdd * codebit(code2, 2)} v(xdut.xd2.xb1)={vdd * (1 - codebit(code2, 2))}
++ v(xdut.xd2.x2)={vdd * codebit(code2, 4)} v(xdut.xd2.xb2)={vdd * (1 - codebit(code2, 4))}
++ v(xdut.xd2.x3)={vdd * codebit(code2, 8)} v(xdut.xd2.xb3)={vdd * (1 - codebit(code2, 8))}
++ v(xdut.xd2.x4)={vdd * codebit(code2, 16)} v(xdut.xd2.xb4)={vdd * (1 - codebit(code2, 16))}
++ v(xdut.xd2.xs)={vdd * signbit(code2)} v(xdut.xd2.xbs)={vdd * (1 - signbit(code2))}
+.nodeset v(xdut.xd3.x0)={vdd * codebit(code3, 1)} v(xdut.xd3.xb0)={vdd * (1 - codebit(code3, 1))}
++ v(xdut.xd3.x1)={vdd * codebit(code3, 2)} v(xdut.xd3.xb1)={vdd * (1 - codebit(code3, 2))}
++ v(xdut.xd3.x2)={vdd * codebit(code3, 4)} v(xdut.xd3.xb2)={vdd * (1 - codebit(code3, 4))}
++ v(xdut.xd3.x3)={vdd * codebit(code3, 8)} v(xdut.xd3.xb3)={vdd * (1 - codebit(code3, 8))}
++ v(xdut.xd3.x4)={vdd * codebit(code3, 16)} v(xdut.xd3.xb4)={vdd * (1 - codebit(code3, 16))}
++ v(xdut.xd3.xs)={vdd * signbit(code3)} v(xdut.xd3.xbs)={vdd * (1 - signbit(code3))}
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-* gmin 1e-11 (10 pA per volt across each junction): with the default 1e-12, tap 3 at -31 with
-* the others at +31 failed its operating point at fast even from the code-aware starting guesses
-.option klu gmin=1e-11
+* gmin 1e-10 (0.1 nA per volt across each junction): with the default 1e-12, tap 3 at -31 with
+* the others at +31 failed its operating point at fast, and with 1e-11 tap 1 at -16 failed at
+* slow_hot, both from the code-aware starting guesses. gminfactor 100 takes larger gmin steps,
+* which cut the bench at fast from 13 to 8.3 CPU-minutes with every point converged.
+.option klu gmin=1e-10 gminfactor=100
 .save v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
@@ -20,6 +50,7 @@ Vsigout sigout 0 0
 * misses it). The transient fallback is off (a step size of 0): from the failed state it crawled
 * for many minutes. reset restores the deck's options, so it is set again after each reset.
 optran 1 1 1 0 1n 0
+alterparam temperature = $temp
 set wr_singlescale
 set wr_vecnames
 set appendwrite
