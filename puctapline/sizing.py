@@ -18,9 +18,9 @@ MIM_EDGE = 0.04e-15
 MIM_SMALLEST = 2.0
 TERMINATION_WIDTH = 20e-6
 TERMINATION_CURRENT = 6e-3
-# The MIM moves the lines' impedance against rppd's own corner (wcs: line 5% low, rppd 10% high), so
-# the far-end echo is least at slow_hot and fast together with rppd 2% under 50 ohm at typical
-# (an AC of both ladders with the tap loads as capacitors, 1 to 6 GHz, at the four corners).
+# The MIM moves the lines' impedance against rppd's own corner (wcs: line 5% low, rppd 10% high).
+# With rppd 2% under 50 ohm at typical, the worst tap's delay ripple is even at slow_hot and fast
+# (first an AC of both ladders with the tap loads as capacitors, then the tap bench at both).
 TERMINATION = 48.9
 LOAD_CORNER = "slow"
 
