@@ -165,24 +165,32 @@ HBT_NETS = [
     ("xdut.c{k}p", "xdut.xg{k}.eb"), ("xdut.c{k}n", "xdut.xg{k}.eb"),
     ("vcc", "xdut.i1_{k}"), ("vcc", "xdut.i2_{k}"),
 ]
+DETECTOR_NETS = [("xdut.xbias.k1", "xdut.xbias.qe1"), ("xdut.xbias.k2", "xdut.xbias.qe")]
+VCE_RUNS = {1: "1 GHz", 5: "5 GHz", 0: "power-down and release", 2: "supply ramp"}
 
 
-def largest_vce(block):
-    """Largest collector-emitter voltage over every npn13G2 group of the four taps."""
+def largest_vce(block, pairs=None):
+    """Largest collector-emitter voltage over the given collector and emitter nets, by default every
+    npn13G2 group of the four taps."""
+    if pairs is None:
+        pairs = [(collector.format(k=k), emitter.format(k=k)) for k in range(4) for collector, emitter in HBT_NETS]
     largest = -np.inf
-    for k in range(4):
-        for collector, emitter in HBT_NETS:
-            vce = block[f"v({collector.format(k=k)})"] - block[f"v({emitter.format(k=k)})"]
-            largest = max(largest, float(np.max(vce)))
+    for collector, emitter in pairs:
+        vce = block[f"v({collector})"] - block[f"v({emitter})"]
+        largest = max(largest, float(np.max(vce)))
     return largest
 
 
 def vce():
-    runs = {int(round(block["trial"][0])): largest_vce(block) for block in read_blocks(folder() / "vce.dat")}
-    if sorted(runs) != [0, 1, 5]:
-        raise ValueError("vce needs the 1 GHz, 5 GHz and power-down runs")
-    print(f"* 1 GHz {runs[1]:.3f} V, 5 GHz {runs[5]:.3f} V, power-down and release {runs[0]:.3f} V")
-    report("max_vce_v", max(runs.values()))
+    runs = {}
+    for block in read_blocks(folder() / "vce.dat"):
+        runs[int(round(block["trial"][0]))] = (largest_vce(block), largest_vce(block, DETECTOR_NETS))
+    if sorted(runs) != sorted(VCE_RUNS):
+        raise ValueError("vce needs the 1 GHz, 5 GHz, power-down and supply ramp runs")
+    for trial, name in VCE_RUNS.items():
+        taps, detector = runs[trial]
+        print(f"* {name}: taps {taps:.3f} V, supply detector {detector:.3f} V")
+    report("max_vce_v", max(max(values) for values in runs.values()))
 
 
 def stability():

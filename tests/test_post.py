@@ -44,18 +44,53 @@ def test_transient_operating_point_fails(tmp_path):
     post.check_start(log)
 
 
-def nets_block(vce_quad):
-    block = {}
+def nets_block(vce_quad, vce_detector=1.0, trial=None):
+    block = {} if trial is None else {"trial": np.array([trial, trial])}
     for k in range(4):
         for collector, emitter in post.HBT_NETS:
             block[f"v({collector.format(k=k)})"] = np.array([3.0, 3.0])
             block[f"v({emitter.format(k=k)})"] = np.array([2.0, 2.0])
     block["v(xdut.xg2.eb)"] = np.array([2.0, 3.0 - vce_quad])
+    for collector, emitter in post.DETECTOR_NETS:
+        block[f"v({collector})"] = np.array([2.0, 2.0])
+        block[f"v({emitter})"] = np.array([1.5, 2.0 - vce_detector])
     return block
 
 
 def test_largest_vce_finds_the_one_high_group():
     assert post.largest_vce(nets_block(1.45)) == pytest.approx(1.45)
+    assert post.largest_vce(nets_block(1.45, 1.48), post.DETECTOR_NETS) == pytest.approx(1.48)
+
+
+def vce_figure(tmp_path, monkeypatch, capsys, blocks):
+    write_blocks(tmp_path / "vce.dat", blocks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.vce()
+    lines = capsys.readouterr().out.splitlines()
+    return float(dict(line.split(" = ") for line in lines if " = " in line)["max_vce_v"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_takes_the_detector_or_the_taps_in_any_run(tmp_path, monkeypatch, capsys, order):
+    trials = [1, 5, 0, 2][::order]
+    blocks = [nets_block(1.2, 1.1, trial) for trial in trials]
+    blocks[1] = nets_block(1.2, 1.49, trials[1])
+    blocks[2] = nets_block(1.46, 1.1, trials[2])
+    assert vce_figure(tmp_path, monkeypatch, capsys, blocks) == pytest.approx(1.49)
+
+
+def test_vce_fails_without_the_supply_ramp(tmp_path, monkeypatch, capsys):
+    blocks = [nets_block(1.2, 1.1, trial) for trial in (1, 5, 0)]
+    with pytest.raises(ValueError, match="ramp"):
+        vce_figure(tmp_path, monkeypatch, capsys, blocks)
+
+
+def test_vce_fails_without_the_detector_nets(tmp_path, monkeypatch, capsys):
+    blocks = [nets_block(1.2, 1.1, trial) for trial in (1, 5, 0, 2)]
+    for block in blocks:
+        del block["v(xdut.xbias.qe)"]
+    with pytest.raises(KeyError):
+        vce_figure(tmp_path, monkeypatch, capsys, blocks)
 
 
 def write_blocks(path, blocks):
