@@ -65,7 +65,7 @@ while point < 5
   reset
   optran 1 1 1 10n 300n 0
 * start under the first bin of the pulse records (62.5 and 78.7 MHz)
-  ac lin 2000 10meg 50g
+  ac lin 1000 10meg 50g
   let input = v(in_p) - v(in_n)
   let output = v(out_p) - v(out_n)
   wrdata responses.dat input output
