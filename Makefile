@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter test pytest signoff rtl plots clean gds layout
+.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds layout
 
 all: filter
 
@@ -43,6 +43,10 @@ wake: $(PYTHON) rtl
 
 filter: $(PYTHON) rtl
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
+
+# crossed corners, once and outside CI; the record is doc/crossed-corners.md
+crossed: $(PYTHON) rtl
+	$(PYTHON) -m puctapline.crossed
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
