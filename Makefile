@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter test pytest signoff rtl plots clean gds extracted layout
+.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout
 
 all: filter
 
@@ -53,6 +53,10 @@ wake: $(PYTHON) rtl extracted
 
 filter: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
+
+# crossed corners, once and outside CI; the record is doc/crossed-corners.md
+crossed: $(PYTHON) rtl extracted
+	$(PYTHON) -m puctapline.crossed
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

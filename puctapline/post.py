@@ -52,6 +52,30 @@ def check_start(log_path):
         raise RuntimeError("the operating point did not converge; ngspice fell back to a transient one")
 
 
+RIPPLE_BAND = (1e9, 6e9)
+
+
+def delay_ripple(freq, transfer, low=RIPPLE_BAND[0], high=RIPPLE_BAND[1]):
+    """Peak-to-peak group delay of a transfer between two frequencies, in seconds."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size == 0 or freq[0] > low or freq[-1] < high:
+        raise ValueError(f"the sweep does not cover {low:.3g} to {high:.3g} Hz")
+    delays = ac.group_delays(freq, transfer)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 3:
+        raise ValueError("fewer than three points in the ripple band")
+    return float(np.ptp(delays[band]))
+
+
+def largest_ripple(ripples):
+    """The tap with the largest delay ripple and that ripple, from each tap's list of ripples."""
+    worst = [(max(values), tap_index) for tap_index, values in ripples.items() if values]
+    if len(worst) != len(ripples) or not worst:
+        raise ValueError("a tap has no ripple values")
+    value, tap_index = max(worst)
+    return tap_index, value
+
+
 def tap():
     points = read_blocks(folder() / "delay.dat")
     sweeps = read_blocks(folder() / "wide.dat")
@@ -72,6 +96,7 @@ def tap():
                 raise ValueError(f"tap {k} at code {code} with the others at 0 is missing")
     references = {codes(block): block["port"] for block in points if block["under"][0].real < 0}
     delays = {k: [] for k in range(4)}
+    ripples = {k: [] for k in range(4)}
     widths = []
     for block, sweep in zip(points, sweeps):
         under = int(round(block["under"][0].real))
@@ -83,6 +108,7 @@ def tap():
             raise ValueError(f"no reference for point {codes(block)}")
         transfer = block["port"] - references[tuple(reference)]
         delays[under].append(ac.group_delay(block["frequency"].real, transfer, 5e9))
+        ripples[under].append(delay_ripple(block["frequency"].real, transfer))
         # The probes also carry the current that the other taps' signals drive into this tap's
         # output capacitance, so the tap's own transfer is read with the others at code 0.
         if not any(code for index, code in enumerate(codes(block)) if index != under):
@@ -91,9 +117,13 @@ def tap():
     if len(spreads) != 4 or not widths:
         raise ValueError("a tap has no delay points, or no tap was swept alone")
     for tap_index, values in delays.items():
-        print(f"* tap {tap_index}: delay {min(values) * 1e12:.2f} to {max(values) * 1e12:.2f} ps over {len(values)} points")
+        print(f"* tap {tap_index}: delay {min(values) * 1e12:.2f} to {max(values) * 1e12:.2f} ps over {len(values)} points, "
+              f"ripple up to {max(ripples[tap_index]) * 1e12:.2f} ps from 1 to 6 GHz")
+    worst_tap, ripple = largest_ripple(ripples)
+    print(f"* largest delay ripple at tap {worst_tap}")
     report("delay_spread_ps", max(spreads) * 1e12)
     report("bandwidth_ghz", min(widths) / 1e9)
+    report("ripple_ps", ripple * 1e12)
 
 
 def compress():
@@ -135,24 +165,32 @@ HBT_NETS = [
     ("xdut.c{k}p", "xdut.xg{k}.eb"), ("xdut.c{k}n", "xdut.xg{k}.eb"),
     ("vcc", "xdut.i1_{k}"), ("vcc", "xdut.i2_{k}"),
 ]
+DETECTOR_NETS = [("xdut.xbias.k1", "xdut.xbias.qe1"), ("xdut.xbias.k2", "xdut.xbias.qe")]
+VCE_RUNS = {1: "1 GHz", 5: "5 GHz", 0: "power-down and release", 2: "supply ramp"}
 
 
-def largest_vce(block):
-    """Largest collector-emitter voltage over every npn13G2 group of the four taps."""
+def largest_vce(block, pairs=None):
+    """Largest collector-emitter voltage over the given collector and emitter nets, by default every
+    npn13G2 group of the four taps."""
+    if pairs is None:
+        pairs = [(collector.format(k=k), emitter.format(k=k)) for k in range(4) for collector, emitter in HBT_NETS]
     largest = -np.inf
-    for k in range(4):
-        for collector, emitter in HBT_NETS:
-            vce = block[f"v({collector.format(k=k)})"] - block[f"v({emitter.format(k=k)})"]
-            largest = max(largest, float(np.max(vce)))
+    for collector, emitter in pairs:
+        vce = block[f"v({collector})"] - block[f"v({emitter})"]
+        largest = max(largest, float(np.max(vce)))
     return largest
 
 
 def vce():
-    runs = {int(round(block["trial"][0])): largest_vce(block) for block in read_blocks(folder() / "vce.dat")}
-    if sorted(runs) != [0, 1, 5]:
-        raise ValueError("vce needs the 1 GHz, 5 GHz and power-down runs")
-    print(f"* 1 GHz {runs[1]:.3f} V, 5 GHz {runs[5]:.3f} V, power-down and release {runs[0]:.3f} V")
-    report("max_vce_v", max(runs.values()))
+    runs = {}
+    for block in read_blocks(folder() / "vce.dat"):
+        runs[int(round(block["trial"][0]))] = (largest_vce(block), largest_vce(block, DETECTOR_NETS))
+    if sorted(runs) != sorted(VCE_RUNS):
+        raise ValueError("vce needs the 1 GHz, 5 GHz, power-down and supply ramp runs")
+    for trial, name in VCE_RUNS.items():
+        taps, detector = runs[trial]
+        print(f"* {name}: taps {taps:.3f} V, supply detector {detector:.3f} V")
+    report("max_vce_v", max(max(values) for values in runs.values()))
 
 
 def stability():
