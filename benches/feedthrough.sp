@@ -5,26 +5,42 @@ feedthrough bench
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/static.inc
 .param code0=0 code1=0 code2=0 code3=0
+.include $ROOT/benches/latches.inc
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu
+* gmin 1e-11 (10 pA per volt across each junction) in steps of 100: with 1e-10 the full-scale
+* point of mismatch sample 19 at typical failed every stepping
+.option klu gmin=1e-11 gminfactor=100
 .save i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 + v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.a3p) v(xdut.a3n)
 .control
-* Find the operating point by a 300 ns transient at 10 ns steps alone: with mismatch, and at
-* typical and 85 C, gmin and source stepping fail after minutes.
-optran 0 0 0 10n 300n 0
+* gmin and source stepping from the plain starting guesses of macro.inc and the DAC latches set,
+* with the transient fallback off (a step size of 0); reset restores the deck's options, so
+* optran is set again after each reset. In mismatch sample 1 at typical every stepping failed
+* from the tap bench's corner-fitted levels, and from any guesses with the enable latches set;
+* without the DAC latches set, the full-scale point failed in 5 of 20 samples.
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
+* A failed operating point leaves the previous plot current, so a point whose plot name is the
+* last one written writes nothing, and the post stops on the missing point.
+set previous = "$curplot"
 let point = 0
 while point < 2
   let code = point * 31
   alterparam code1 = $&code
   reset
-  optran 0 0 0 10n 300n 0
+  optran 1 1 1 0 1n 0
   ac lin 9 1g 5g
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "feedthrough bench: point $&point gave no operating point; nothing written"
+    let point = point + 1
+    continue
+  end
+  set previous = "$curplot"
   let full = 0 * frequency + point
   let tap0 = (i(v.xdut.vtap0p) - i(v.xdut.vtap0n)) / (v(xdut.a0p) - v(xdut.a0n))
   let tap1 = (i(v.xdut.vtap1p) - i(v.xdut.vtap1n)) / (v(xdut.a1p) - v(xdut.a1n))

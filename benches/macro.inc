@@ -3,6 +3,7 @@
 * receiver load, open circuit), bias_en_src and
 * tap_en_src (1.2 V logic), and the parameters code0..code3 (signed weight codes).
 .include $ROOT/spice/ladder.sp
+.include $ROOT/spice/ladder_sizes.sp
 .include $ROOT/spice/filter.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -2,6 +2,7 @@ tapcell bench
 * One gilbert with its DAC on node 0 of each ladder: tap node voltage to tap output current at
 * codes +-31 and +-8, as the macro's tap bench reads each tap alone.
 .include $ROOT/spice/ladder.sp
+.include $ROOT/spice/ladder_sizes.sp
 .include $ROOT/spice/dac.sp
 .include $ROOT/spice/bias.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -33,22 +34,25 @@ XMF2 vec ibt2 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=
 XMR3 ibt3 ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.16u pd=11.66u
 XMF3 vec ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=23.16u pd=11.66u
 
-* ladders with the macro's MIM sides
-Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n vti 0 ladder
-+ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.47 send=8.52
-Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n vcc 0 ladder
-+ sport=9.08 sfirst=12.44 smid=12.02 slast=7.15 stap=2.0 send=2.0
+* ladders with the macro's MIM sides and terminations
+Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n 0 ladder
++ sport={in_sport} sfirst={in_sfirst} smid={in_smid} slast={in_slast} stap={in_stap} stap3={in_stap3}
+Xinend a3p a3n vti 0 termination length={in_term_l}
+Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n 0 ladder
++ sport={out_sport} sfirst={out_sfirst} smid={out_smid} slast={out_slast} stap={out_stap} stap3={out_stap3}
+Xoutsection b3p b3n b4p b4n 0 ladder_end send={out_send}
+Xoutend b4p b4n vcc 0 termination length={out_term_l}
 
 * output load of the three absent taps
-* A drawn tap loads each output node with about 270 fF per side (AC of the extracted cell at
+* A drawn tap loads each output node with about 252 fF per side (AC of the extracted cell at
 * slow), for which the output ladder keeps only a 2 um MIM; without it the line beyond tap 0 rang
 * and read 16.6 GHz at fast. The few fF of each absent follower on the input ladder are left out.
-XCb1p b1p 0 cap_cmim w=13.4u l=13.4u
-XCb1n b1n 0 cap_cmim w=13.4u l=13.4u
-XCb2p b2p 0 cap_cmim w=13.4u l=13.4u
-XCb2n b2n 0 cap_cmim w=13.4u l=13.4u
-XCb3p b3p 0 cap_cmim w=13.4u l=13.4u
-XCb3n b3n 0 cap_cmim w=13.4u l=13.4u
+XCb1p b1p 0 cap_cmim w=12.9u l=12.9u
+XCb1n b1n 0 cap_cmim w=12.9u l=12.9u
+XCb2p b2p 0 cap_cmim w=12.9u l=12.9u
+XCb2n b2n 0 cap_cmim w=12.9u l=12.9u
+XCb3p b3p 0 cap_cmim w=12.9u l=12.9u
+XCb3n b3n 0 cap_cmim w=12.9u l=12.9u
 
 * tap with its DAC, and 0 V probes between its outputs and the output ladder
 Xg vcc vec 0 a0p a0n c0p c0n i1 i2 nz ibt0 ten tenb gilbert

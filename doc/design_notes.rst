@@ -202,7 +202,7 @@ Diode current past the quad bases
 Tap cell bench ringing at fast
    The tapcell bench first read 16.6 GHz at fast, because the output ladder beyond the tap under
    test kept only the 2 um MIMs meant for the absent taps' quad loads and rang. Each of those
-   nodes now carries a 13.4 um MIM in place of the absent tap.
+   nodes now carries a MIM in place of the absent tap (12.9 um, the extracted 252 fF).
 
 Drawn DAC rules and matching
    Via pads on the top track of one routing channel and the bottom track of the next were
@@ -235,3 +235,46 @@ Supply detector output threshold
    sees ready at the slow corners. Both the slow recovery and the early rise on a fast ramp have
    one cause, the low gain of the current comparison near the trip, which is not mended yet.
 
+
+Far-end echoes over the corners
+   The first terminations were rsil, which reads 67 ohm at slow_hot: the echoes from both far
+   ends notched tap 0's port transfer by 5.6 dB at 3 GHz. In rppd one value of 48.9 ohm for
+   both ladders gave a delay ripple of 37.8 ps at slow_hot and 37.4 ps at fast on the schematic,
+   but 40.8 ps and 34.1 ps once the ladder MIMs were reset from the extracted gilbert's pin load
+   (252 fF a side, against 274 fF estimated) (signoff sim tap, extracted core). The kit moves
+   MIM and rppd in opposite directions: at wcs the MIM is 10% up, so the line's impedance falls,
+   and rppd is 10% up. The echo can therefore only be balanced between slow_hot and fast, not
+   removed, and tap 0, with the longest round trips on both ladders, carries the worst ripple.
+   An AC of both ladders with the tap loads as capacitors (1 to 6 GHz, 16 pairs of values at
+   slow_hot and fast) put the balance at 45.5 ohm on the input ladder and 50.5 ohm on the
+   output ladder; the tap bench then reads 36.9 ps at slow_hot and 35.3 ps at fast (signoff sim
+   tap, extracted core), 3.1 ps under the 40 ps row. The output termination's 1.6 ohm more
+   lowers the output common mode by about 2 mV.
+
+Filter bench operating point at slow_hot
+   With the rppd terminations and the extracted cells, the zero-code point of the filter bench's
+   AC failed gmin stepping, source stepping and the transient fallback at slow_hot. Its AC now
+   starts from the tap bench's guesses (levels fitted to the corner, every level shifter's latch
+   set) with gmin from 1e-10 in steps of 100 and the fallback off.
+
+Feedthrough operating points without the transient fallback
+   The feedthrough bench found its operating points by a 300 ns transient alone. With the tap
+   bench's settings every stepping failed in mismatch sample 1 at typical, with NaN from the
+   resistors' thermal nodes in the first Newton steps. One sample's deck run by hand with each
+   part of the guesses in turn showed the cause: the corner-fitted levels and the enable
+   latches' guesses each stopped it, while the plain levels with the DAC latches set converged
+   by dynamic gmin stepping in 20 s. From those, the full-scale point still failed in sample 19
+   with gmin at 1e-10, and converged with 1e-11. signoff fails a run on any ngspice error, so a
+   point can't be tried again inside the deck: one setting has to converge at the first try.
+
+Channel short of 5 dB at the slow corners
+   filter_channel read 4.947 dB at slow and 4.841 dB at slow_hot: the channel's sigma is solved
+   from an AC of the input port, which then carries 5.00 dB, but the transient record read less.
+   Both ladders' input alone, without the taps, showed two errors in the stimulus and its model.
+   The AC started at 100 MHz and the solver held the transfer below it with its phase, which put
+   a false slow tail on the solved pulse, about 0.2 dB of summed cursors at slow_hot, where the
+   far-end echo steepens the phase at low frequency. And the 10 ps straight lines of the PWL
+   source low-pass the pattern by sinc^2, about 0.07 dB more. The AC now starts at 10 MHz (1000
+   points to 50 GHz), the solver refuses a sweep that starts above its grid's first bin, and the
+   PWL points carry the channel's spectrum divided by the lines' own. The schematic then read
+   4.987 to 4.994 dB at the four corners (signoff sim filter).

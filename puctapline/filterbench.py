@@ -16,7 +16,7 @@ from puctapline.fit import STEPS, fit_codes
 from puctapline.isi import isi_db
 from puctapline.post import check_powered_down
 from puctapline.prbs import prbs7, recover_pulse, symbols
-from puctapline.deck import run
+from puctapline.deck import ROOT, run
 from puctapline.wrdata import read_blocks
 
 UI = 100e-12
@@ -38,13 +38,20 @@ def code_params(codes):
     return " ".join(f"code{k}={code}" for k, code in enumerate(codes))
 
 
-AC_BODY = """.param code0=0 code1=0 code2=0 code3=0
+# The operating points start from the tap bench's guesses: levels fitted to the corner, the
+# level shifters' latches set (benches/latches.inc, added in main), and gmin from 1e-10 in steps
+# of 100, with the transient fallback off. With the plain guesses the zero-code point at
+# slow_hot failed every stepping, the fallback too, once the ladders ended in rppd.
+AC_BODY = """.param code0=0 code1=0 code2=0 code3=0 guesses=1
+* the enables' level-shifter latches at the enabled state
+.nodeset v(xdut.ben)={vdd} v(xdut.benb)=0 v(xdut.ten)={vdd} v(xdut.tenb)=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu
+.option klu gmin=1e-10 gminfactor=100
 .save in_p in_n out_p out_n
 .control
-optran 1 1 1 10n 300n 0
+optran 1 1 1 0 1n 0
+alterparam temperature = $temp
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -63,7 +70,7 @@ while point < 5
   let value = k3_list[point]
   alterparam code3 = $&value
   reset
-  optran 1 1 1 10n 300n 0
+  optran 1 1 1 0 1n 0
 * start under the first bin of the pulse records (62.5 and 78.7 MHz)
   ac lin 1000 10meg 50g
   let input = v(in_p) - v(in_n)
@@ -143,7 +150,8 @@ def recovered_isi(time, signal, bits):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: single-tap responses from AC")
-    run("responses", "filter bench, single-tap responses", "static.inc", AC_BODY, folder)
+    latches = (ROOT / "benches" / "latches.inc").read_text()
+    run("responses", "filter bench, single-tap responses", "static.inc", latches + AC_BODY, folder)
     blocks = read_blocks(folder / "responses.dat")
     if len(blocks) != 5:
         raise RuntimeError("the AC run did not give five responses")

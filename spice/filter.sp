@@ -1,24 +1,24 @@
 * puctapline macro
 * Input ladder taps feed the followers; the output ladder runs the other way, so tap k reaches
-* out_p/out_n k x 50 ps after tap 0. MIM sides come from make size with the tap loads of the
-* gilbert schematic (estimated wiring included).
+* out_p/out_n k x 50 ps after tap 0. MIM sides and termination lengths are the parameters of
+* ladder_sizes.sp, which make size writes from the pin loads of the extracted gilbert.
 .subckt filter in_p in_n out_p out_n vti iref bias_en tap_en bias_ok
 + w0_0 w0_1 w0_2 w0_3 w0_4 w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4 w3_0 w3_1 w3_2 w3_3 w3_4
 + s0 s1 s2 s3 vcc vddd gnd
 
 * input ladder, terminated to vti at tap 3
 Xin in_p in_n a0p a0n a1p a1n a2p a2n a3p a3n gnd ladder
-+ sport=9.08 sfirst=12.86 smid=12.86 slast=12.86 stap=12.48 stap3=8.53
-Xinend a3p a3n vti gnd termination
++ sport={in_sport} sfirst={in_sfirst} smid={in_smid} slast={in_slast} stap={in_stap} stap3={in_stap3}
+Xinend a3p a3n vti gnd termination length={in_term_l}
 
 * output ladder, terminated to vcc one section past tap 3
-* The quad collectors (274 fF a side at slow) overfill each output tap node, so its excess comes
+* The quad collectors (252 fF a side at slow, extracted) overfill each output tap node, so its excess comes
 * off the neighbouring mid nodes. Tap 3's whole excess comes off m3, so that the end node past it
 * keeps its own half-section MIM.
 Xout out_p out_n b0p b0n b1p b1n b2p b2n b3p b3n gnd ladder
-+ sport=9.08 sfirst=12.45 smid=12.04 slast=11.61 stap=2.0 stap3=2.0
-Xoutsection b3p b3n b4p b4n gnd ladder_end send=9.08
-Xoutend b4p b4n vcc gnd termination
++ sport={out_sport} sfirst={out_sfirst} smid={out_smid} slast={out_slast} stap={out_stap} stap3={out_stap3}
+Xoutsection b3p b3n b4p b4n gnd ladder_end send={out_send}
+Xoutend b4p b4n vcc gnd termination length={out_term_l}
 
 * bias
 Xbias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb

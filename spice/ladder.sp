@@ -78,7 +78,8 @@ XCen en gnd cap_cmim w={send*1u} l={send*1u}
 * and read 67 ohm at wcs and 85 C, where the two far-end echoes notched the taps.
 * Every kit resistor runs with its self-heating network (sw_et=1): with it off, the operating
 * point of the macro reported singular and NaN values on the resistors' thermal nodes.
-.subckt termination p n rail gnd
-XRp p rail gnd rppd w=20u l=3.49u sw_et=1 $ 48.9 ohm at typical, 0.3 mA/um at the output side's 6 mA
-XRn n rail gnd rppd w=20u l=3.49u sw_et=1 $ 48.9 ohm at typical, 0.3 mA/um at the output side's 6 mA
+* The length (um) sets the value, which make size chooses for each ladder.
+.subckt termination p n rail gnd length=3.49
+XRp p rail gnd rppd w=20u l={length*1u} sw_et=1 $ 20 um wide: 0.3 mA/um at the output side's 6 mA
+XRn n rail gnd rppd w=20u l={length*1u} sw_et=1 $ 20 um wide: 0.3 mA/um at the output side's 6 mA
 .ends termination
