@@ -7,8 +7,6 @@ tap bench
 .include $ROOT/benches/static.inc
 .param code0=0 code1=0 code2=0 code3=0 guesses=1
 .include $ROOT/benches/latches.inc
-* the enables' level-shifter latches at the enabled state
-.nodeset v(xdut.ben)={vdd} v(xdut.benb)=0 v(xdut.ten)={vdd} v(xdut.tenb)=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
 * gmin 1e-10 (0.1 nA per volt across each junction): with the default 1e-12, tap 3 at -31 with

@@ -266,6 +266,10 @@ Feedthrough operating points without the transient fallback
    by dynamic gmin stepping in 20 s. From those, the full-scale point still failed in sample 19
    with gmin at 1e-10, and converged with 1e-11. signoff fails a run on any ngspice error, so a
    point can't be tried again inside the deck: one setting has to converge at the first try.
+   The enable latches' guesses did the same harm in the tap bench: with them, 8 of its first 12
+   points at slow failed every stepping on the extracted core, and the first of them converged
+   by dynamic gmin stepping in 19 s without them. The tap and filter benches now set the DAC's
+   latches alone.
 
 Channel short of 5 dB at the slow corners
    filter_channel read 4.947 dB at slow and 4.841 dB at slow_hot: the channel's sigma is solved

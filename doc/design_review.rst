@@ -112,10 +112,12 @@ was reproduced by recomputation or a short run.
        swung from 2.7 to 102 ps between 0.5 and 6 GHz. The output ladder's far-end node also
        carried all of tap 3's quad collectors.
      - high
-     - Terminations in rppd on both ladders, one more half section beyond tap 3 on the output
-       ladder, and a row of the project's own on each tap's group-delay ripple from 1 to 6 GHz.
-       Not in the signed-off circuit yet: the terminations are still rsil.
-     - pending (design_review_E1)
+     - Terminations in rppd on both ladders, and one more half section beyond tap 3 on the
+       output ladder. The kit moves MIM and rppd in opposite directions over the corners, so the
+       echoes can only be balanced: 45.5 ohm on the input ladder and 50.5 ohm on the output
+       ladder give the worst tap 36.9 ps of delay ripple at slow_hot and 35.3 ps at fast (signoff
+       sim tap, extracted core).
+     - tap bench, own row tap_ripple (ripple_ps at most 40 ps, every corner)
    * - E2
      - CI time: the whole run took 30.6 minutes and 213 CPU-minutes on 8 cores before any drawn
        cell, model, flow or further fault was added.
@@ -127,31 +129,40 @@ was reproduced by recomputation or a short run.
        every mismatch sample, so the AC that gives the figure could start from an unsettled
        node.
      - medium
-     - Converge it as the tap and stability benches do, from code-aware starting guesses with
-       the fallback off. Not done yet: the bench still falls back, and signoff notes it.
-     - pending (design_review_E3)
+     - The bench finds each operating point by gmin stepping with the fallback off, from the
+       plain starting guesses with the DAC latches set and gmin at 1e-11 in steps of 100. All
+       20 samples converge at both points (worst -31.5 dB, signoff sim feedthrough, extracted
+       core). A failed point writes nothing, and the post stops on it.
+     - feedthrough bench, row feedthrough (20 samples)
    * - E4
      - The largest V_CE was 1.489 V against 1.5 V (quad at release, slow, 3.465 V), 11 mV of
        margin before crossed corners and drawn collector wiring.
      - medium
-     - None needed on the drawn core so far: the extracted gilbert gives 1.490 V at slow and
-       3.465 V, the same as the schematic. The crossed corners are not run yet.
-     - vce bench at every corner on the extracted core; crossed corners pending
-       (design_review_E4)
+     - None needed. On the extracted core the quad reads 1.490 V at slow and 3.465 V, and at the
+       crossed corners 1.4885 V at ss, wcs, 0 C and 1.4884 V with bcs passives (the record of
+       make crossed, "Crossed corners"). The margin stays near 11 mV and is not widened.
+     - vce bench at every corner on the extracted core; make crossed, run once outside CI
    * - E5
      - filter_channel read 4.947 dB at slow and 4.841 dB at slow_hot against 4.95 to 5.05 dB.
      - high
-     - The cause is not found yet. With the drawn core the row reads 4.952 dB at slow, inside
-       the limit by 2 mV, which is no fix.
-     - filter bench at every corner; pending (design_review_E5)
+     - The cause was the stimulus and its model, not the circuit. The AC that the channel is
+       solved from started at 100 MHz, and the transfer held below it with its phase put a false
+       slow tail on the solved pulse (about 0.2 dB at slow_hot); the PWL source's straight lines
+       low-passed the pattern by another 0.07 dB. The AC starts at 10 MHz, the solver refuses a
+       sweep that starts above its first bin, and the PWL points carry the channel's spectrum
+       divided by the lines' own. The row reads 4.993 dB at slow_hot (signoff sim filter,
+       extracted core).
+     - filter bench at every corner, row filter_channel; tests of the channel solver and the
+       stimulus
    * - E6
      - The vce bench saved only the taps' nets, so the supply detector's npn13G2 units in bias
        were never held to 1.5 V.
      - medium
-     - The vce bench is to save the detector's collector, base and emitter nets as well,
-       through operation, power-down entry and release. Not done yet. A ramp of the bias block
-       alone to 3.465 V at slow gives at most 0.76 V across these units (detector deck, schematic).
-     - pending (design_review_E6)
+     - The vce bench saves the detector's collector and emitter nets, which every unit of each
+       side shares, and adds a run of a 1 us supply ramp from zero with the enables high, so that
+       operation at 1 and 5 GHz, power-down entry and release, and power-up are all read. The
+       detector's units stay under 0.98 V at 3.465 V (signoff sim vce, schematic).
+     - vce bench, row vce, every corner and the crossed corners
    * - D1
      - An extracted netlist returns every m unit and every finger as its own device: 173 MOS
        per gilbert and 250 per dac against 12 and 82 instances, so the macro's tap and filter

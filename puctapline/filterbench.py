@@ -39,12 +39,10 @@ def code_params(codes):
 
 
 # The operating points start from the tap bench's guesses: levels fitted to the corner, the
-# level shifters' latches set (benches/latches.inc, added in main), and gmin from 1e-10 in steps
-# of 100, with the transient fallback off. With the plain guesses the zero-code point at
+# DAC's latches set (benches/latches.inc, added in main), and gmin from 1e-10 in steps of 100,
+# with the transient fallback off. With the plain guesses the zero-code point at
 # slow_hot failed every stepping, the fallback too, once the ladders ended in rppd.
 AC_BODY = """.param code0=0 code1=0 code2=0 code3=0 guesses=1
-* the enables' level-shifter latches at the enabled state
-.nodeset v(xdut.ben)={vdd} v(xdut.benb)=0 v(xdut.ten)={vdd} v(xdut.tenb)=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
 .option klu gmin=1e-10 gminfactor=100

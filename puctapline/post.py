@@ -230,6 +230,8 @@ def ready_and_errors(block, level, keys, after=0.0, final=None):
     if start is None or ready is None:
         raise RuntimeError("en or ready never rose")
     final = time[-1] if final is None else final
+    if ready > final:
+        raise RuntimeError(f"ready rose at {ready * 1e9:.1f} ns, after the case ended at {final * 1e9:.1f} ns")
     errors = []
     for key in keys:
         settled = value_at(time, block[key], final)

@@ -35,6 +35,16 @@ def test_ready_that_never_rises_fails():
         post.ready_and_errors(block, 0.5, ["a"])
 
 
+def test_ready_after_the_case_ended_fails():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    block = {"time": time, "v(en)": np.array([0, 1, 1, 1, 1.0]), "v(ready)": np.array([0, 0, 0, 0, 1.0]),
+             "a": np.array([0, 0.5, 0.9, 0.98, 1.0])}
+    with pytest.raises(RuntimeError, match="after the case ended"):
+        post.ready_and_errors(block, 0.5, ["a"], final=3.0)
+    ready, _ = post.ready_and_errors(block, 0.5, ["a"])
+    assert ready == pytest.approx(3.0)
+
+
 def test_transient_operating_point_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Note: Transient op started\n")
