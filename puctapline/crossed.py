@@ -1,5 +1,6 @@
 """Crossed corners, run once outside CI."""
 
+import os
 import resource
 import subprocess
 import sys
@@ -15,7 +16,7 @@ CONFIG = "benches/crossed.toml"
 BENCHES = [("compress", []), ("vce", []), ("wake", []), ("startup", []), ("detector", ["--samples", "2"]),
            ("headroom", []), ("filter", [])]
 RECORD = ROOT / "doc" / "crossed-corners.md"
-CORES = 4
+CORES = int(os.environ.get("CROSSED_CORES", "4"))
 
 
 def crossed_corners():

@@ -98,11 +98,12 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 
 * supply detector divider
 * The upper resistors sit in wells tied to vcc and dc, so that no body is more than 1.5 V from its bulk.
-* RDA puts the rising trip near 3.07 V at the slow corner, inside the supply range the taps
-* need (their gains reach 1% of final near 3.02 V there) and under the 3.135 V minimum supply.
+* RDA centres the rising trip between the taps' headroom at the slow corner (their gains reach 1%
+* of final near 3.02 V there) and the 3.135 V minimum supply at slow MOS and HBTs with fast
+* passives, where the trip sits 20 mV higher than at slow: 3.04 to 3.12 V over both.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
 XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=373.6u sw_et=1 $ sets the threshold with RDM and RDB
+XRDA dh dc vcc rhigh w=1u l=367.6u sw_et=1 $ sets the threshold with RDM and RDB
 XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
 XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
