@@ -253,9 +253,11 @@ Far-end echoes over the corners
 
 Filter bench operating point at slow_hot
    With the rppd terminations and the extracted cells, the zero-code point of the filter bench's
-   AC failed gmin stepping, source stepping and the transient fallback at slow_hot. Its AC now
-   starts from the tap bench's guesses (levels fitted to the corner, every level shifter's latch
-   set) with gmin from 1e-10 in steps of 100 and the fallback off.
+   AC failed gmin stepping, source stepping and the transient fallback at slow_hot. From the tap
+   bench's guesses (levels fitted to the corner) it converged there, but tap 0 at +31 then failed
+   at the crossed corner of slow MOS with 3.465 V and 0 C. The AC now starts as the feedthrough
+   bench does (below): the plain levels with the DAC latches set, gmin from 1e-11 in steps of
+   100, and the fallback off.
 
 Feedthrough operating points without the transient fallback
    The feedthrough bench found its operating points by a 300 ns transient alone. With the tap

@@ -38,18 +38,18 @@ def code_params(codes):
     return " ".join(f"code{k}={code}" for k, code in enumerate(codes))
 
 
-# The operating points start from the tap bench's guesses: levels fitted to the corner, the
-# DAC's latches set (benches/latches.inc, added in main), and gmin from 1e-10 in steps of 100,
-# with the transient fallback off. With the plain guesses the zero-code point at
-# slow_hot failed every stepping, the fallback too, once the ladders ended in rppd.
-AC_BODY = """.param code0=0 code1=0 code2=0 code3=0 guesses=1
+# The operating points start from the feedthrough bench's guesses: the plain levels of macro.inc
+# and the DAC's latches set (benches/latches.inc, added in main), with gmin from 1e-11 in steps of
+# 100 and the transient fallback off. With the plain guesses alone the zero-code point at
+# slow_hot failed every stepping, the fallback too, once the ladders ended in rppd; with the tap
+# bench's corner-fitted levels tap 0 at +31 failed at slow MOS with 3.465 V and 0 C.
+AC_BODY = """.param code0=0 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu gmin=1e-10 gminfactor=100
+.option klu gmin=1e-11 gminfactor=100
 .save in_p in_n out_p out_n
 .control
 optran 1 1 1 0 1n 0
-alterparam temperature = $temp
 set wr_singlescale
 set wr_vecnames
 set appendwrite
