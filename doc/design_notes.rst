@@ -284,3 +284,15 @@ Channel short of 5 dB at the slow corners
    points to 50 GHz), the solver refuses a sweep that starts above its grid's first bin, and the
    PWL points carry the channel's spectrum divided by the lines' own. The schematic then read
    4.987 to 4.994 dB at the four corners (signoff sim filter).
+
+Supply detector rising early on a 1 us ramp
+   The crossed corners showed the early rise that the locked corners had only hinted at: after a
+   1 us ramp to 3.465 V at ff MOS and HBTs with wcs passives and 85 C, ready came at vcc 3.14 V
+   with a 4.3% bias error, and at fs, 85 C at vcc 3.00 V, under the trip (make crossed, startup
+   bench, extracted core). The bias block alone on the same ramp showed the cause: z rose at
+   vcc 2.53 V while kn, the gate of the 4 I1 copy, still sat at 0.2 V, charged from under a
+   microampere across two 8 x 8 um gates, and the one-mirror I2 / 2 copy was already on. A 50 fF
+   MIM from vcc to kn carries it up with the ramp. Without it bias_ok rose at 730 ns at ff with
+   wcs passives and 786 ns at fs; with it at 1029 ns and 1279 ns, after the ramp, and at slow 19
+   ns later than before (bias block alone, 1 us ramp). With 2 us and 5 us ramps kn keeps up
+   without the MIM. The MIM passes no DC, so the trip is unchanged.

@@ -135,6 +135,11 @@ XMKZP z d2 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 XMKNP kn d1 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1
 XMKND kn kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for 4 I1, at 2 uA so that it follows a fast ramp
 XMKZN z kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1, z high once I2 exceeds 8 I1
+* On a 1 us vcc ramp the 4 I1 copy charged kn's two 8 x 8 um gates from under a microampere, so kn
+* lagged by some 100 ns while the one-mirror I2 / 2 copy already lifted z: bias_ok rose near 2.5 V
+* at ff MOS and 85 C. A MIM from vcc carries kn up with the ramp; it passes no DC, so the trip
+* stays, and a slower ramp finds kn settled without it.
+XCKN kn vcc cap_cmim w=5.7u l=5.7u $ 50 fF: no early rise at ff or fs MOS, 85 C; the true rise comes 19 ns later at slow
 * Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
 * the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
 XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 3600, 28 nA
