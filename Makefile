@@ -54,9 +54,10 @@ wake: $(PYTHON) rtl extracted
 filter: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
 
-# crossed corners, once and outside CI; the record is doc/crossed-corners.md
+# crossed corners, once and outside CI; the record is doc/crossed-corners.md, and
+# CROSSED=bench runs that bench again and keeps the record's other sections
 crossed: $(PYTHON) rtl extracted
-	$(PYTHON) -m puctapline.crossed
+	$(PYTHON) -m puctapline.crossed $(CROSSED)
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,9 @@ Ven en_src 0 pwl(0 0 100n 0 100.05n {vddd})
 Ren en_src en 50
 Vsig sig 0 0.04
 Vsigout sigout 0 0
-.option method=gear klu
+* 1 Tohm from every node to ground (3 pA at vcc): without it the transient stopped at 22 ns at
+* fast, a timestep too small in a quad HBT as the taps powered down
+.option method=gear klu rshunt=1e12
 .save en ready vcc vti iref i(vcc) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 .control

@@ -241,7 +241,8 @@ def ready_and_errors(block, level, keys, after=0.0, final=None):
     return ready - start, errors
 
 
-RELEASE_AGAIN = 1.4e-6
+RELEASE_AGAIN = 1.7e-6
+RAMP_END = 1e-6
 
 
 def logic_level():
@@ -272,7 +273,8 @@ def startup():
     check_powered_down(block, RELEASE_AGAIN - 1e-9)
     release, release_errors = ready_and_errors(block, level, COMMONS + TAPS, RELEASE_AGAIN - 50e-9)
     ramp_ready = ramp + first_crossing(block["time"], block["v(en)"], level)
-    print(f"* ramp: ready at {ramp_ready * 1e9:.1f} ns, vcc {value_at(block['time'], block['v(vcc)'], ramp_ready):.3f} V then")
+    print(f"* ramp: ready at {ramp_ready * 1e9:.1f} ns, vcc {value_at(block['time'], block['v(vcc)'], ramp_ready):.3f} V then, "
+          f"{(ramp_ready - RAMP_END) * 1e9:.1f} ns after the ramp's end")
     for name, ready, errors in (("ramp", ramp, ramp_errors), ("release", release, release_errors)):
         print(f"* {name}: ready {ready * 1e9:.1f} ns after en, bias error {max(errors[:4]):.3f} %, gain error {max(errors[4:]):.3f} %")
     report("bias_error_pct", max(ramp_errors[:4] + release_errors[:4]))
