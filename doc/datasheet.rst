@@ -56,7 +56,9 @@ Corners: typical (tt, 3.3 V, 27 C), slow (ss and wcs, 3.135 V, 0 C), slow_hot (s
 Performance
 -----------
 
-Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapline.toml``, gilbert and dac extracted); worst over the corners named.
+Every figure is from the sign-off run of commit c27739c (``signoff run signoff/puctapline.toml``,
+outside CI, gilbert and dac extracted), except the startup row, from ``signoff sim`` of the startup
+bench at commit 3460133; worst over the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -68,44 +70,49 @@ Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapl
      - Status
    * - Residual ISI, 5 dB Gaussian channel, whole macro, typical
      - at most 2 dB
-     - 0.14 dB
+     - 0.18 dB
      - typical
      - met
    * - Residual ISI, whole macro, every corner
      - at most 2 dB
-     - 0.31 dB
-     - slow_hot (0.14 to 0.31)
+     - 0.22 dB
+     - slow_hot (0.16 to 0.22)
      - met
    * - Channel ISI at the filter input
      - 4.95 to 5.05 dB
-     - 4.85 dB
-     - slow_hot (4.85 to 5.01)
-     - missed at slow_hot, pending
+     - 4.985 dB
+     - fast (4.985 to 4.992)
+     - met
    * - Group delay spread at 5 GHz, weights of a quarter scale and more
      - at most 2 ps
-     - 1.28 ps
-     - slow_hot
+     - 0.91 ps
+     - slow
      - met
    * - Tap bandwidth into its ladder load
      - at least 7 GHz
-     - 17.1 GHz
+     - 29.3 GHz
      - slow_hot
+     - met
+   * - Group delay ripple of any tap, 1 to 6 GHz (own row)
+     - at most 40 ps
+     - 36.9 ps
+     - slow_hot (11.3 to 36.9)
      - met
    * - Full-weight gain change at 400 mVppd, 1 GHz
      - within 1 dB
-     - -0.055 dB
+     - -0.046 dB
      - fast
      - met
    * - Zero-weight feedthrough, 20 mismatch samples
      - at most -30 dB
-     - -32.0 dB
-     - typical (CI run of 96de021)
-     - met; operating points by ngspice's transient fallback
+     - -31.5 dB
+     - typical
+     - met
    * - Largest npn13G2 V_CE at 3.465 V
      - at most 1.5 V
-     - 1.490 V
+     - 1.488 V
      - slow (quad at release)
-     - met, 10 mV of margin
+     - met, 12 mV of margin
    * - Largest port reflection, 0.1 to 100 GHz
      - at most 0 dB
      - -0.0096 dB
@@ -123,7 +130,7 @@ Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapl
      - met
    * - Bias error after a supply ramp and after release
      - at most 1%
-     - 0.92%
+     - 0.070%
      - slow_hot (ramp)
      - met
    * - Power, all taps at full weight
@@ -140,8 +147,9 @@ Every figure is from the CI run of commit 52a668d (``signoff run signoff/puctapl
 .. image:: pulse-typical.png
 
 The plot shows the single-bit responses at the input and output pins recovered from the filter
-bench's PRBS7 record at the typical corner (make plots, from the CI sign-off run of commit
-adbf2ec, schematic before the core was drawn). The output is sampled at the best phase, where its neighbours cross zero.
+bench's PRBS7 record at the typical corner (make plots, from the sign-off run of commit c27739c,
+gilbert and dac extracted). The output is sampled at the best phase, where its neighbours cross
+zero.
 
 Using the macro
 ---------------
@@ -150,9 +158,12 @@ You release power-down by raising en. The sequencer synchronises en and bias_ok,
 counts 12 cycles with the reference present, raises tap_en, counts 12 more and raises ready,
 about 173 ns after en at 156.25 MHz. ready falls at once when en or bias_ok falls. bias_ok is
 high when the reference current is present and vcc is above the supply detector's threshold
-(3.02 to 3.12 V rising over 20 mismatch samples at each corner, detector bench, schematic
-bias block alone). That trip sits above the lowest supply at which every tap gain is within 1% of
-its value at 3.135 V (2.68 V at fast to 3.02 V at slow, headroom bench, extracted core).
+(3.00 to 3.11 V rising over 20 mismatch samples at each corner, detector bench, schematic
+bias block alone, sign-off run of commit c27739c). That trip sits above the lowest supply at which
+every tap gain is within 1% of its value at 3.135 V (2.68 V at fast to 3.02 V at slow, headroom
+bench, extracted core). After a 1 us supply ramp to 3.135 V the detector needs up to 200 ns past
+the ramp's end to see the supply, so ready then comes up to 370 ns after it (startup bench,
+slow_hot).
 
 The weights are static pins. You set tap k to code c with w_k[4:0] = |c| and s_k = 1 for a
 negative c. To equalize a channel, take the tap responses from an AC of the macro, fit the four
@@ -161,8 +172,10 @@ does (puctapline/filterbench.py).
 
 vti sits about 0.75 V under vcc in operation (0.6 V across vec's resistor and 0.15 V from vec)
 and rises to vcc in power-down; it is meant as the driver's
-common mode. The output ladder's far end is terminated in 50 ohm per side to vcc, and you load
-out_p and out_n with 50 ohm per side to vcc.
+common mode. The input ladder ends in 45.5 ohm of rppd per side to vti, and the output ladder, one
+section past tap 3, in 50.5 ohm per side to vcc: rppd and the ladders' MIM move in opposite
+directions over the corners, and these values balance the far-end echoes between slow_hot and
+fast. You load out_p and out_n with 50 ohm per side to vcc.
 
 Drawn cells
 -----------
@@ -170,7 +183,8 @@ Drawn cells
 The tap cell and its DAC are drawn with the kit's npn13G2 cells and KLayout PCells by
 layout/gilbert.py and layout/dac.py (``make layout``). Each passes the kit's DRC deck and matches
 its schematic unit for unit in LVS in its own configuration (signoff/gilbert.toml and
-signoff/dac.toml, CI run of commit 52a668d, extracted).
+signoff/dac.toml; gilbert from ``signoff run`` at commit e53dde2, dac from the CI run of commit
+52a668d, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +196,7 @@ signoff/dac.toml, CI run of commit 52a668d, extracted).
    * - gilbert
      - 168.8 x 115.4 um
      - tap bandwidth, tap node voltage to output current, at least 7 GHz
-     - 29.7 GHz at slow_hot
+     - 29.5 GHz at slow_hot
    * - dac
      - 69.7 x 167.0 um
      - difference current at the end of the wake window against final, at most 1%

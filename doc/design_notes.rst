@@ -296,3 +296,16 @@ Supply detector rising early on a 1 us ramp
    wcs passives and 786 ns at fs; with it at 1029 ns and 1279 ns, after the ramp, and at slow 19
    ns later than before (bias block alone, 1 us ramp). With 2 us and 5 us ramps kn keeps up
    without the MIM. The MIM passes no DC, so the trip is unchanged.
+   The early rise had hidden the detector's slowness near its trip. In the next full run the
+   startup bench at slow_hot saw no ready within the 300 ns that its ramp case left after the
+   ramp's end: the detector sees 3.135 V about 200 ns after the ramp, and the sequencer needs
+   170 ns more. The ramp case now runs to 600 ns past the ramp's end; ready comes 368 ns after it
+   at slow_hot with a bias error of 0.070%, where the early rise had given 0.92% (signoff sim
+   startup, extracted core). The slowness itself, from the comparison's 0.5 uA at the trip, is not
+   mended.
+
+Reference bench stopped at fast
+   After the ladders were changed, the reference bench at fast stopped at 22 ns with a timestep
+   too small in a quad HBT as the taps powered down; a maximum step of 1 ns and a second-order
+   gear did not help, and 1 Tohm from every node to ground (3 pA at vcc) did (signoff sim
+   reference, fast: 0.063% gain error at ready).

@@ -179,10 +179,13 @@ was reproduced by recomputation or a short run.
        at which the taps keep their gain at three corners.
      - high
      - The comparator is 32 and 4 separate units compared at an 8:1 current ratio, with wide
-       resistors and longer mirrors, and its trip sits at 3.03 to 3.07 V. The headroom bench
-       measures the window's lower edge at each corner.
+       resistors and longer mirrors. Its trip is centred between the slow corner's headroom and
+       the 3.135 V floor at slow MOS with fast passives: over 20 samples 3.037 to 3.105 V at slow,
+       3.017 to 3.082 V at typical, 3.032 to 3.100 V at slow_hot and 3.001 to 3.068 V at fast,
+       against headroom edges of 3.017, 2.888, 2.964 and 2.684 V (signoff run, extracted core).
+       A MIM from vcc to the 4 I1 copy's gate stops the early rise on a 1 us ramp.
      - detector bench (20 samples at each corner) and headroom bench, own rows
-       detector_window_* and headroom_*
+       detector_window_* and headroom_*; startup bench; make crossed
    * - D3
      - LVS could not match the plan's Nx = 2 devices to the kit's single-emitter cell, and
        shorted dummies stall the self-heating model.

@@ -37,7 +37,7 @@ def filter_pulses(corner="typical"):
     axis.set_xlim(-0.3, 1.5)
     axis.set_xlabel("time from the bit's start (ns)")
     axis.set_ylabel("single-bit response (normalised)")
-    axis.set_title(f"filter bench, {corner}, schematic")
+    axis.set_title(f"filter bench, {corner}, gilbert and dac extracted")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
