@@ -309,3 +309,33 @@ Reference bench stopped at fast
    too small in a quad HBT as the taps powered down; a maximum step of 1 ns and a second-order
    gear did not help, and 1 Tohm from every node to ground (3 pA at vcc) did (signoff sim
    reference, fast: 0.063% gain error at ready).
+
+Crossed corners
+   make crossed runs each block's shortest bench once, outside CI, at ss with 3.465 V and 0 C
+   (slow_high), ff with 3.135 V and 85 C (fast_low), ff MOS and HBTs with wcs passives
+   (fast_wcs, 3.465 V, 85 C), ss MOS and HBTs with bcs passives (slow_bcs, 3.135 V, 0 C), and sf
+   and fs for the DAC and level shifters, with the drawn cells extracted; its record is "Crossed
+   corners". The detector and headroom benches' rows name the locked corners' edges, so signoff
+   marks them missed there; each crossed trip is read against the same corner's headroom. After
+   the mends above:
+
+   - compress: -0.030 to -0.053 dB, met.
+   - vce: at most 1.4885 V at slow_high (the quad at release), 11.5 mV under 1.5 V; the detector's
+     units stay far below it.
+   - wake: ready 173 ns and a gain error of at most 0.071% at every crossed corner.
+   - startup: bias error at most 0.022% and gain error at most 0.072%. Before the kn MIM ready
+     came during the ramp with 4.30% bias error at fast_wcs and 1.48% at fs; ready now comes 374
+     and 451 ns after the ramp's end at fast_low and fs, the detector's slowness at the supply
+     floor, which stays listed.
+   - detector against headroom (2 samples): slow_high 3.068 to 3.078 V against 3.017 V, fast_low
+     3.028 to 3.049 V against 2.684 V, fast_wcs 2.997 to 3.017 V against 2.899 V, slow_bcs 3.088 to
+     3.099 V against 2.850 V, sf 3.049 to 3.060 V against 2.908 V, fs 3.036 to 3.057 V against
+     2.836 V. At slow_bcs 20 samples first reached 3.139 V, over the 3.135 V floor, which the 16 mV
+     lower trip mended (3.062 to 3.122 V).
+   - filter: 4.984 to 4.986 dB in and 0.14 to 0.20 dB out at fast_low, slow_bcs, sf and fs. At
+     slow_high and fast_wcs the AC found every operating point and fitted the codes (0.30 and
+     0.35 dB predicted), but the transient stopped 1 to 5 ns into the pattern with a timestep too
+     small at tap 0's output probe. A 1 Tohm shunt, gmin 1e-11, a second-order gear and a 0.1 ns
+     maximum step did not help; the same deck with trapezoidal integration ran through at
+     fast_wcs, 4.996 dB in and 0.32 dB out (ngspice, by hand). The bench keeps gear, which every
+     locked corner runs, and the two corners stay listed.
