@@ -39,8 +39,8 @@ def code_params(codes):
 
 
 # The operating points start from the feedthrough bench's guesses: the plain levels of macro.inc
-# and the DAC's latches set (benches/latches.inc, added in main), with gmin from 1e-11 in steps of
-# 100 and the transient fallback off. With the plain guesses alone the zero-code point at
+# and the DAC's latches set (benches/latches.inc, which main puts before this body), with gmin
+# from 1e-11 in steps of 100 and the transient fallback off. With the plain guesses alone the zero-code point at
 # slow_hot failed every stepping, the fallback too, once the ladders ended in rppd; with the tap
 # bench's corner-fitted levels tap 0 at +31 failed at slow MOS with 3.465 V and 0 C.
 AC_BODY = """.param code0=0 code1=0 code2=0 code3=0
@@ -80,27 +80,30 @@ end
 """
 
 
-def source_waveform(sigma, bits):
-    """One period of the channel's output for the bit pattern, on the 2 ps grid."""
-    points = bits.size * SAMPLES
-    grid = np.fft.rfftfreq(points, STEP)
+def channel_period(sigma, bits, step, lines=False):
+    """One period of the channel's output for the bit pattern, every step.
+
+    With lines, the spectrum is divided by sinc^2(f step), the low-pass of straight lines between
+    the points, so that a PWL through the points is the channel's output.
+    """
+    points = int(round(bits.size * UI / step))
+    grid = np.fft.rfftfreq(points, step)
     pattern = np.fft.fft(symbols(bits))[np.arange(grid.size) % bits.size]
     spectrum = channel.bit_spectrum(grid, UI, 20e-12) * channel.gaussian(grid, sigma) * pattern
+    if lines:
+        spectrum /= np.sinc(grid * step) ** 2
     return np.fft.irfft(spectrum * points / (bits.size * UI), points)
+
+
+def source_waveform(sigma, bits):
+    """One period of the channel's output for the bit pattern, on the 2 ps grid."""
+    return channel_period(sigma, bits, STEP)
 
 
 def source_points(sigma, bits):
-    """One period of the PWL source's points, every SOURCE_STEP.
-
-    The straight lines between the points low-pass the pattern by sinc^2(f SOURCE_STEP), so the
-    points carry the channel's spectrum divided by that, and the PWL then is the channel's output.
-    """
-    points = int(round(bits.size * UI / SOURCE_STEP))
-    grid = np.fft.rfftfreq(points, SOURCE_STEP)
-    pattern = np.fft.fft(symbols(bits))[np.arange(grid.size) % bits.size]
-    spectrum = channel.bit_spectrum(grid, UI, 20e-12) * channel.gaussian(grid, sigma) * pattern
-    spectrum /= np.sinc(grid * SOURCE_STEP) ** 2
-    return np.fft.irfft(spectrum * points / (bits.size * UI), points)
+    """One period of the PWL source's points, every SOURCE_STEP, which carry the channel's spectrum
+    divided by the straight lines' own low-pass."""
+    return channel_period(sigma, bits, SOURCE_STEP, lines=True)
 
 
 def transient_body(codes, sigma, bits):
