@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout
+.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout model fit eye
 
 all: filter
 
@@ -19,6 +19,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/sequencer.vvp
+
+# Verilog-A tap model
+build/model/tap.osdi: model/tap.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/tap.osdi
 
 # drawn cells
 DRAWN := $(filter gilbert dac,$(basename $(notdir $(wildcard layout/*.py))))
@@ -54,6 +61,15 @@ wake: $(PYTHON) rtl extracted
 filter: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
 
+# tap model fitted at CORNER, and the model's macro on the channel of tests/cases/CHANNEL.toml
+CHANNEL ?= mmf5db
+
+fit: $(PYTHON) model extracted
+	$(PYTHON) -m puctapline.model $(CORNER)
+
+eye: $(PYTHON) model extracted
+	$(PYTHON) -m puctapline.eye --channel $(CHANNEL) --corner $(CORNER)
+
 # crossed corners, once and outside CI; the record is doc/crossed-corners.md, and
 # CROSSED=bench runs that bench again and keeps the record's other sections
 crossed: $(PYTHON) rtl extracted
@@ -62,7 +78,7 @@ crossed: $(PYTHON) rtl extracted
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) rtl extracted
+signoff: $(PYTHON) rtl model extracted
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff

@@ -93,19 +93,8 @@ Xbe2 bias_en bias_en_b vddd 0 sg13g2_inv_4
 Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
 Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
 
-* line driver, 50 ohm per side, common mode taken from vti
-Edrvp drv_p vti sig 0 0.5
-Edrvn drv_n vti sig 0 -0.5
-Rdrvp drv_p in_p 50
-Rdrvn drv_n in_n 50
-
-* receiver, 50 ohm per side to vcc with its pin capacitance; sigout drives it as a source
-Eloadp load_p vcc sigout 0 0.5
-Eloadn load_n vcc sigout 0 -0.5
-Rloadp out_p load_p 50
-Rloadn out_n load_n 50
-Cloadp out_p 0 50f
-Cloadn out_n 0 50f
+* line driver and receiver, shared with the model macro
+.include $ROOT/benches/ports.inc
 
 Xdut in_p in_n out_p out_n vti iref bias_en tap_en bias_ok
 + w0_0 w0_1 w0_2 w0_3 w0_4 w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4 w3_0 w3_1 w3_2 w3_3 w3_4

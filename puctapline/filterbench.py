@@ -80,7 +80,7 @@ end
 """
 
 
-def channel_period(sigma, bits, step, lines=False):
+def channel_period(sigma, bits, step, lines=False, edge=20e-12):
     """One period of the channel's output for the bit pattern, every step.
 
     With lines, the spectrum is divided by sinc^2(f step), the low-pass of straight lines between
@@ -89,7 +89,7 @@ def channel_period(sigma, bits, step, lines=False):
     points = int(round(bits.size * UI / step))
     grid = np.fft.rfftfreq(points, step)
     pattern = np.fft.fft(symbols(bits))[np.arange(grid.size) % bits.size]
-    spectrum = channel.bit_spectrum(grid, UI, 20e-12) * channel.gaussian(grid, sigma) * pattern
+    spectrum = channel.bit_spectrum(grid, UI, edge) * channel.gaussian(grid, sigma) * pattern
     if lines:
         spectrum /= np.sinc(grid * step) ** 2
     return np.fft.irfft(spectrum * points / (bits.size * UI), points)
@@ -100,19 +100,24 @@ def source_waveform(sigma, bits):
     return channel_period(sigma, bits, STEP)
 
 
-def source_points(sigma, bits):
+def source_points(sigma, bits, edge=20e-12):
     """One period of the PWL source's points, every SOURCE_STEP, which carry the channel's spectrum
     divided by the straight lines' own low-pass."""
-    return channel_period(sigma, bits, SOURCE_STEP, lines=True)
+    return channel_period(sigma, bits, SOURCE_STEP, lines=True, edge=edge)
+
+
+def pattern_source(sigma, bits, start, edge=20e-12):
+    """PWL source of 1.5 periods of the pattern through the channel from start, and its last time."""
+    period = source_points(sigma, bits, edge)
+    index = np.arange(0, int(1.5 * period.size) + 1)
+    wave = AMPLITUDE * period[index % period.size]
+    times = start + SOURCE_STEP * index
+    rows = ["+ 0 0", f"+ {start - STEP:.6e} 0"] + [f"+ {t:.6e} {v:.6e}" for t, v in zip(times, wave)]
+    return "Vsig sig 0 pwl(\n" + "\n".join(rows) + "\n+ )", times[-1]
 
 
 def transient_body(codes, sigma, bits):
-    period = source_points(sigma, bits)
-    index = np.arange(0, int(1.5 * period.size) + 1)
-    wave = AMPLITUDE * period[index % period.size]
-    times = PRBS_START + SOURCE_STEP * index
-    rows = ["+ 0 0", f"+ {PRBS_START - STEP:.6e} 0"] + [f"+ {t:.6e} {v:.6e}" for t, v in zip(times, wave)]
-    source = "Vsig sig 0 pwl(\n" + "\n".join(rows) + "\n+ )"
+    source, end = pattern_source(sigma, bits, PRBS_START)
     return f""".param {code_params(codes)}
 Ven en_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {{vddd}})
 Ren en_src en 50
@@ -125,7 +130,7 @@ Vsigout sigout 0 0
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran {STEP} {times[-1]} 0 1n
+tran {STEP} {end} 0 1n
 let input = v(in_p) - v(in_n)
 let output = v(out_p) - v(out_n)
 wrdata transient.dat v(en) v(ready) v(vcc) v(vti) i(vcc) input output
@@ -133,19 +138,23 @@ wrdata transient.dat v(en) v(ready) v(vcc) v(vti) i(vcc) input output
 """
 
 
-def recovered_isi(time, signal, bits):
-    """ISI of the single-bit response recovered from the last whole period of the record.
+def recovered_pulse(time, signal, bits, start=PRBS_START):
+    """Single-bit response recovered from the last whole period of the record.
 
     The bits are aligned LEAD_BITS late, so that the response sits LEAD_BITS cursors into the
     window and the precursors of a response with little delay (the input pins) do not wrap onto
     its tail.
     """
-    start = PRBS_START + SETTLE_BITS * UI
-    grid = start + STEP * np.arange(bits.size * SAMPLES)
+    first = start + SETTLE_BITS * UI
+    grid = first + STEP * np.arange(bits.size * SAMPLES)
     if time[0] > grid[0] or time[-1] < grid[-1]:
         raise ValueError("the record does not cover the last whole period of the pattern")
-    pulse = recover_pulse(np.interp(grid, time, signal), np.roll(bits, -SETTLE_BITS - LEAD_BITS), SAMPLES)
-    return isi_db(pulse, SAMPLES)[0]
+    return recover_pulse(np.interp(grid, time, signal), np.roll(bits, -SETTLE_BITS - LEAD_BITS), SAMPLES)
+
+
+def recovered_isi(time, signal, bits, start=PRBS_START):
+    """ISI of the single-bit response recovered from the last whole period of the record."""
+    return isi_db(recovered_pulse(time, signal, bits, start), SAMPLES)[0]
 
 
 def main():
