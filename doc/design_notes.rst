@@ -339,3 +339,23 @@ Crossed corners
      maximum step did not help; the same deck with trapezoidal integration ran through at
      fast_wcs, 4.996 dB in and 0.32 dB out (ngspice, by hand). The bench keeps gear, which every
      locked corner runs, and the two corners stay listed.
+
+Tap model path with two real poles
+   The first model path had two real poles, fitted to the magnitude of one tap's transfer from
+   0.1 to 20 GHz. The poles ran off to 630 THz, because the tap driven from an ideal source rises
+   1.3 dB by 10 GHz and 2.2 dB by 16 GHz (emitter degeneration's own capacitance). The path is
+   now a second-order low-pass with a natural frequency and a quality factor, which reaches
+   complex poles. At typical the fit gave 22.0 GHz and Q 1.22, within 0.13 dB of the transfer
+   up to 10 GHz and 0.19 dB at 16 GHz (make fit, extracted tap).
+
+Model fit operating point at slow_hot
+   The fit deck's operating point at code 0 failed at slow_hot with the quad and follower
+   guesses alone (gmin and source stepping both failed). The DAC's level-shifter latches now get
+   guesses at the state that the code bits set, as in the macro benches, and every corner
+   converges on the first try (signoff sim eye, all four corners).
+
+Stale model card
+   ngspice passes over a .model parameter that the compiled Verilog-A model does not know. A card
+   written before the path changed ran with the new model's default natural frequency and
+   quality factor and gave no warning. make eye now refuses a card whose parameters are not
+   exactly the model's, and asks for make fit.

@@ -196,9 +196,12 @@ was reproduced by recomputation or a short run.
    * - D4
      - A model fault placed in gilbert or dac can't fail an eye row, because the fit absorbs it.
      - medium
-     - The model fault will be a slip outside the fitted block but inside the compared macro,
-       such as one tap's reference copy in bias halved. The model is not built yet.
-     - pending (the model and its fault)
+     - The model is fitted on tap 0 with its own reference copies, and model_agreement compares
+       tap 2 at +31 through the whole macro. The fault types tap 2's 100 uA reference mirror in
+       bias with 4 units for 8. In ``signoff sim signoff/puctapline.toml eye --corner typical``
+       with the patch applied (commit 6831178, extracted core) pulse_error_pct read 11.0%, against
+       0.13% without it.
+     - eye bench, row model_agreement; fault reference_copy_half
    * - D5
      - A logic fault where ready ignores a falling bias_ok hides inside a two-cycle check,
        because the synchroniser's clear sends the state machine to OFF within one cycle.
