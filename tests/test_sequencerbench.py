@@ -14,6 +14,11 @@ def test_passing_run():
     assert figures == {"failures": 0, "unknown_outputs": 0}
 
 
+def test_run_of_the_logic_fault():
+    figures = sequencerbench.read_figures((CASES / "sequencer_tb_fault.log").read_text())
+    assert figures == {"failures": 7, "unknown_outputs": 0}
+
+
 def test_run_that_stopped_early_fails():
     text = (CASES / "sequencer_tb.log").read_text().replace(sequencerbench.DONE, "")
     with pytest.raises(ValueError, match="end"):
