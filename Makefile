@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout
+.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout tb flow
 
 all: filter
 
@@ -58,6 +58,13 @@ filter: $(PYTHON) rtl extracted
 # CROSSED=bench runs that bench again and keeps the record's other sections
 crossed: $(PYTHON) rtl extracted
 	$(PYTHON) -m puctapline.crossed $(CROSSED)
+
+# sequencer bench in Icarus, and the sequencer through the stock OpenROAD flow into build/flow
+tb: $(PYTHON)
+	$(PYTHON) -m puctapline.sequencerbench
+
+flow: $(PYTHON)
+	flow/run.sh
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
