@@ -339,3 +339,27 @@ Crossed corners
      maximum step did not help; the same deck with trapezoidal integration ran through at
      fast_wcs, 4.996 dB in and 0.32 dB out (ngspice, by hand). The bench keeps gear, which every
      locked corner runs, and the two corners stay listed.
+
+bias_ok in the sequencer bench
+   The plan's model of the analog side let bias_ok follow bias_en after a settling delay. The
+   sequencer holds bias_en low until its synchronised bias_ok is high, so with that model neither
+   would ever rise. The bias block's detector runs from the always-on reference diodes and the
+   supply divider, not from bias_en, so the bench's model does the same: bias_ok rises 40 ns after
+   the reference current comes, 5 ns after a supply comparator with 20 mV of hysteresis trips, and
+   falls 2 ns after either goes. A 60 mV ripple on the supply ramps makes it fall and rise 3 to 12
+   times around the trip.
+
+Sequencer bench's first run
+   The first run counted 1812 failures on a correct RTL. In Icarus 13, $isunknown on a
+   concatenation of variables returns 1 even when every bit is 0 or 1, so the bench tests the
+   reduction XOR against X instead. The wake count was also read in the same step as the clock
+   edge, before the state machine's update, and came out one edge late; the bench now records
+   the edge at which ready rises.
+
+Sequencer flow's floorplan
+   At 30% utilization the core came out about 53 um wide, and the stock power grid stopped with
+   PDN-0185, because its TopMetal2 straps need more width. The flow now sets a 65 x 65 um core in a
+   100 x 100 um die. The kit's DRC deck then reports 15 items, all of them global density or fill
+   coverage rules, which a 100 um block without fill cannot meet and which the chip's fill
+   settles. The flow's violations count the detailed router's violations, the antenna nets and
+   every other item of the kit's deck, and leave these out.

@@ -203,6 +203,9 @@ was reproduced by recomputation or a short run.
      - A logic fault where ready ignores a falling bias_ok hides inside a two-cycle check,
        because the synchroniser's clear sends the state machine to OFF within one cycle.
      - medium
-     - The sequencer bench will require ready to fall before the next rising clock edge after
-       en or bias_ok falls. The bench is not built yet.
-     - pending (the sequencer bench and the logic fault)
+     - The sequencer bench checks ready 10 ps before the first rising clock edge after each fall
+       of en or bias_ok, and both enables before the second. The planted fault takes the
+       synchronised bias_ok out of ready, and the bench counts 7 failures with it, all at a fall
+       of bias_ok.
+     - sequencer bench, row sequencer_bench, and the fault ready_ignores_bias_ok (signoff sim
+       sequencer: 0 failures on the RTL, 7 with the patch applied to a copy)
