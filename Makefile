@@ -52,8 +52,9 @@ layout: gds $(foreach cell,$(DRAWN),doc/$(cell)-layout.png)
 size: $(PYTHON) extracted
 	$(PYTHON) -m puctapline.sizing
 
+# JOBS sets the number of ngspice runs at once, each on one thread (default: every core)
 tap: $(PYTHON) rtl extracted
-	$(PYTHON) -m puctapline.tapsweep $(CORNER)
+	$(PYTHON) -m puctapline.tapsweep $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 wake: $(PYTHON) rtl extracted
 	signoff sim signoff/puctapline.toml wake --corner $(CORNER)
