@@ -88,4 +88,4 @@ clean:
 	rm -rf build
 
 plots: $(PYTHON)
-	$(PYTHON) -m puctapline.plots typical
+	$(PYTHON) -m puctapline.plots

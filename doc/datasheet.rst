@@ -1,17 +1,107 @@
 puctapline datasheet
 ====================
 
-puctapline is a four-tap travelling-wave transversal equalizer in IHP SG13G2. The received signal
-runs down a 100 ohm differential LC ladder and is sampled every 25 ps by four Gilbert gain cells.
-Each cell's weight is (I1 - I2)/(I1 + I2), set by a constant-sum current DAC of 5 bits plus sign,
-and the cells add their currents into a second ladder that runs the other way, so tap k reaches
-the output k x 50 ps after tap 0. With the weights from a least-squares fit, the macro removes
-the intersymbol interference of a multimode-fiber channel at 10 Gb/s.
+puctapline is a four-tap travelling-wave transversal equalizer in IHP SG13G2 for the receive side
+of a 10 Gb/s multimode-fiber link. The received signal runs down a 100 ohm differential LC ladder
+and is picked off every 25 ps by four Gilbert gain cells. Each cell's weight is
+(I1 - I2)/(I1 + I2), set by a constant-sum current DAC of 5 bits plus sign, and the cells add their
+currents into a second ladder that runs the other way, so tap k reaches the output k x 50 ps after
+tap 0. With weights from a least-squares fit, the macro removes the intersymbol interference (ISI)
+of a multimode-fiber channel at 10 Gb/s. A bias block and a small sequencer power the macro down
+between bursts and raise ready once every tap gain has settled.
 
-The gilbert and dac cells are drawn, and every macro figure on this page comes from their
-extracted netlists (capacitance only, parallel MOS units folded) with the ladders and the bias
-block as schematic, in the run named beside it. The model figures of the specification are not
-built yet; signoff/pending lists them.
+The gilbert and dac cells are drawn and extracted with capacitance only, their parallel MOS units
+folded. The ladders, their terminations and the bias block are schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - in_p, in_n
+     - in
+     - line
+     - Input ladder, 100 ohm differential, common mode vti
+   * - out_p, out_n
+     - out
+     - line
+     - Output ladder, 100 ohm differential into 50 ohm per side to vcc
+   * - vti
+     - out
+     - 3.3 V
+     - Input termination voltage for the driver's common mode
+   * - iref
+     - in
+     - 3.3 V
+     - Reference current, 100 uA into the macro
+   * - en
+     - in
+     - 1.2 V
+     - 1 releases power-down, 0 powers down (asynchronous)
+   * - clk
+     - in
+     - 1.2 V
+     - Sequencer clock, 156.25 MHz
+   * - rst_n
+     - in
+     - 1.2 V
+     - Asynchronous reset of the sequencer, active low
+   * - w0..w3[4:0], s[3:0]
+     - in
+     - 1.2 V
+     - Weight magnitude and sign of each tap, static
+   * - ready
+     - out
+     - 1.2 V
+     - 1 when every tap gain is within 1% of final
+   * - vcc, vddd, gnd
+     - supply
+     -
+     - Analog supply, digital supply and common ground
+
+Weight coding
+-------------
+
+Tap k's weight is (-1)^s_k x w_k/32, where w_k is the 5-bit code (0 to 31), so full scale is
+31/32. The DAC keeps I1 + I2 constant and sets I1 - I2 to the weight times that sum. Code 0 of
+either sign gives equal DAC currents and closes a switch across the quad bases, which removes the
+DAC's and the diodes' mismatch from the zero weight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w_k[4:0]
+     - s_k
+     - Weight
+     - Gain of tap 1 at 1 GHz, port to port
+   * - 31
+     - 0
+     - +0.969
+     - -12.05 dB
+   * - 8
+     - 0
+     - +0.25
+     - -23.73 dB
+   * - 0
+     - 0 or 1
+     - 0
+     - feedthrough only
+   * - 8
+     - 1
+     - -0.25
+     - -23.73 dB
+   * - 31
+     - 1
+     - -0.969
+     - -12.05 dB
+
+The gains are from the tap sweep (make tap, extracted core, typical) described under Plots. A
+negative weight inverts the tap's contribution.
 
 Operating conditions
 --------------------
@@ -50,132 +140,411 @@ Operating conditions
      -
      - MHz
 
-Corners: typical (tt, 3.3 V, 27 C), slow (ss and wcs, 3.135 V, 0 C), slow_hot (ss and wcs,
-3.135 V, 85 C) and fast (ff and bcs, 3.465 V, 85 C).
-
-Performance
------------
-
-Every figure is from the sign-off run of commit c27739c (``signoff run signoff/puctapline.toml``,
-outside CI, gilbert and dac extracted), except the startup row, from ``signoff sim`` of the startup
-bench at commit 3460133; worst over the corners named.
+The figures below are held at four corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Corner
+     - MOS
+     - Passives and HBT
+     - vcc (V)
+     - vddd (V)
+     - Temperature (C)
+   * - typical
+     - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+   * - slow
+     - ss
+     - wcs
+     - 3.135
+     - 1.08
+     - 0
+   * - slow_hot
+     - ss
+     - wcs
+     - 3.135
+     - 1.08
+     - 85
+   * - fast
+     - ff
+     - bcs
+     - 3.465
+     - 1.32
+     - 85
+
+Connecting the macro
+--------------------
+
+You drive in_p and in_n from a 50 ohm per side source whose common mode is vti. vti sits about
+0.75 V under vcc in operation and rises to vcc in power-down. The input ladder ends in 45.5 ohm of
+rppd per side to vti, and the output ladder, one section past tap 3, in 50.5 ohm per side to vcc.
+These values balance the far-end echoes between slow_hot and fast, because rppd and the ladders'
+MIM move in opposite directions over the corners. You load out_p and out_n with 50 ohm per side
+to vcc. The benches add 50 fF per side and feed the input with 20 ps edges.
+
+Wake and power-down
+-------------------
+
+You release power-down by raising en. The sequencer synchronises en and bias_ok through two
+flip-flops each, raises bias_en, and counts 12 cycles with the reference present. It then raises
+tap_en, counts 12 more cycles and raises ready, 173 ns after en at 156.25 MHz. At that time every
+tap's gain is within 0.1% of its final value. ready falls at once when en or bias_ok falls,
+and both enables follow within two cycles. When en is low the macro draws 24 to 41.5 uA at 85 C
+(slow to fast), above the stretch goal of 10 uA.
+
+bias_ok is high when the reference current is present and vcc is above the supply detector's
+threshold. The threshold sits above the lowest supply at which every tap gain is within 1% of its
+value at 3.135 V, so ready never rises while the taps are short of headroom. The window is held at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest vcc for 1% gain (extracted)
+     - Window edge
+     - Detector trip, 20 samples (schematic)
+   * - typical
+     - 2.888 V
+     - 2.95 V
+     - 3.017 to 3.082 V
+   * - slow
+     - 3.017 V
+     - 3.025 V
+     - 3.037 to 3.105 V
+   * - slow_hot
+     - 2.964 V
+     - 2.99 V
+     - 3.032 to 3.100 V
+   * - fast
+     - 2.684 V
+     - 2.85 V
+     - 3.001 to 3.068 V
+
+Near its trip the detector's current comparison is slow. After a 1 us supply ramp to 3.135 V with
+en already high, the detector sees the supply up to about 200 ns after the ramp's end, so ready
+comes up to 368 ns after it (startup bench, slow_hot). If the reference current is lost,
+ready falls, and when the reference returns the wake starts again.
+
+Equalizing a channel
+--------------------
+
+The weights are static pins. You set tap k to code c with w_k[4:0] = abs(c) and s_k = 1 for a
+negative c. To equalize a channel, take the four single-tap responses from an AC of the macro,
+fit the weights to a single clean cursor by least squares and round them to codes, as the filter
+bench does (puctapline/filterbench.py). ISI here is 20 log10 of the main cursor over the main
+cursor less the summed magnitudes of the other cursors, at the best sampling phase.
+
+You can try another channel on the model first. Describe it in a channel file beside
+tests/cases/mmf5db.toml (a Gaussian channel with its ISI and edge time), fit the model at a
+corner with ``make fit CORNER=slow`` and run ``make eye CHANNEL=name CORNER=slow``, which prints
+the ISI before and after and draws the pulses into build/eye.
+
+Performance
+-----------
+
+Every figure is from the sign-off run of commit 6831178 (``signoff run signoff/puctapline.toml``,
+outside CI) unless the row says otherwise. The view says what was simulated:
+
+- extracted: the whole macro with the extracted gilbert and dac, and the ladders and the bias
+  block as schematic.
+- schematic: the bias block alone on its schematic.
+- model: the macro with four Verilog-A tap cells on the same ladders, each fitted to the extracted
+  tap at the corner of the run.
+
+"Worst" is the worst value over the four corners, and over the mismatch samples where the row has
+them. Every row of the analog macro is met except the stretch row on power-down current. The
+sequencer's rows are under Sequencer logic.
+
+In the run of commit 6831178 the tap bench did not finish within its 20 minutes at slow, slow_hot
+and fast, so the three rows of that bench (delay spread, bandwidth and ripple) have no figure there
+at those corners. Their figures at those corners are from the CI run of commit 4bcb54f, whose tap
+deck and cell netlists are identical to those of the run of commit 6831178. At typical both runs
+read the same three values. The run of commit 6831178 ended SIGNOFF FAIL because of those missing
+figures. Everything else that failed in it is listed in signoff/pending.
+
+Equalization
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
      - Limit
      - Worst
-     - Where
-     - Status
-   * - Residual ISI, 5 dB Gaussian channel, whole macro, typical
+     - Corner
+     - View
+   * - Residual ISI of the 5 dB Gaussian channel, whole circuit, typical
      - at most 2 dB
      - 0.18 dB
      - typical
-     - met
-   * - Residual ISI, whole macro, every corner
+     - extracted
+   * - Residual ISI, whole circuit
      - at most 2 dB
      - 0.22 dB
-     - slow_hot (0.16 to 0.22)
-     - met
+     - slow_hot
+     - extracted
    * - Channel ISI at the filter input
      - 4.95 to 5.05 dB
      - 4.985 dB
-     - fast (4.985 to 4.992)
-     - met
-   * - Group delay spread at 5 GHz, weights of a quarter scale and more
-     - at most 2 ps
-     - 0.91 ps
+     - fast
+     - extracted
+   * - Residual ISI on the model, PRBS7 at 10 Gb/s
+     - at most 2 dB
+     - 0.15 dB
+     - fast
+     - model
+   * - Channel ISI at the model input
+     - 4.95 to 5.05 dB
+     - 4.988 dB
+     - typical
+     - model
+   * - Single-tap pulse peak, model against extracted transistors
+     - at most 5%
+     - 0.84%
      - slow
-     - met
+     - model and extracted
+
+The weights are fitted at each corner, on the transistors for the filter bench and on the model for
+the eye bench. The model's pulse is compared with the transistors' for tap 2 at +31 through the
+whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, extracted
+     - ISI in, out (dB), extracted
+     - Codes, model
+     - ISI in, out (dB), model
+     - Pulse peak error
+   * - typical
+     - 1, -10, 31, -8
+     - 4.986, 0.181
+     - 1, -11, 31, -7
+     - 4.988, 0.105
+     - 0.13%
+   * - slow
+     - 1, -10, 31, -8
+     - 4.992, 0.186
+     - 0, -5, 31, -13
+     - 4.997, 0.105
+     - 0.84%
+   * - slow_hot
+     - -5, 31, -10, -3
+     - 4.991, 0.224
+     - -5, 31, -10, -3
+     - 4.998, 0.126
+     - 0.33%
+   * - fast
+     - 1, -10, 31, -4
+     - 4.985, 0.164
+     - 1, -10, 31, -4
+     - 4.994, 0.150
+     - 0.005%
+
+Tap cell
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - View
+   * - Group delay spread at 5 GHz, weights of at least a quarter of full scale, both signs
+     - at most 2 ps
+     - 0.91 ps (CI run of commit 4bcb54f)
+     - slow
+     - extracted
    * - Tap bandwidth into its ladder load
      - at least 7 GHz
-     - 29.3 GHz
+     - 29.3 GHz (CI run of commit 4bcb54f)
      - slow_hot
-     - met
-   * - Group delay ripple of any tap, 1 to 6 GHz (own row)
-     - at most 40 ps
-     - 36.9 ps
-     - slow_hot (11.3 to 36.9)
-     - met
-   * - Full-weight gain change at 400 mVppd, 1 GHz
+     - extracted
+   * - Full-weight gain at 400 mVppd and 1 GHz against small-signal gain
      - within 1 dB
      - -0.046 dB
      - fast
-     - met
-   * - Zero-weight feedthrough, 20 mismatch samples
+     - extracted
+   * - Zero-weight feedthrough from 1 to 5 GHz, 20 mismatch samples, before trim
      - at most -30 dB
      - -31.5 dB
-     - typical
-     - met
-   * - Largest npn13G2 V_CE at 3.465 V
+     - typical, sample 13
+     - extracted
+   * - Largest npn13G2 collector-emitter voltage at 3.465 V
      - at most 1.5 V
-     - 1.488 V
-     - slow (quad at release)
-     - met, 12 mV of margin
-   * - Largest port reflection, 0.1 to 100 GHz
+     - 1.4885 V
+     - slow at 3.465 V
+     - extracted
+   * - Largest port reflection from 0.1 to 100 GHz, at 0 and 85 C
      - at most 0 dB
      - -0.0096 dB
-     - fast, 0 C
-     - met
-   * - Ready after release
+     - fast at 0 C
+     - extracted
+   * - Group delay ripple of any tap's port transfer from 1 to 6 GHz (project row)
+     - at most 40 ps
+     - 36.9 ps (CI run of commit 4bcb54f)
+     - slow_hot
+     - extracted
+
+The largest V_CE is the quad's at release, 11.5 mV under the limit.
+
+Wake, bias and power
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - View
+   * - Ready after release of power-down
      - at most 200 ns
-     - 173 ns
+     - 173.0 ns
      - every corner
-     - met
+     - extracted
    * - Tap gain error at ready
      - at most 1%
      - 0.096%
      - slow_hot
-     - met
-   * - Bias error after a supply ramp and after release
+     - extracted
+   * - Bias currents after a supply ramp and after release
      - at most 1%
      - 0.070%
-     - slow_hot (ramp)
-     - met
+     - slow_hot
+     - extracted
+   * - Tap gain error at ready after a 1 us supply ramp (project row)
+     - at most 1%
+     - 0.095%
+     - slow_hot
+     - extracted
+   * - Tap gain error at ready, reference arriving 500 ns after release (project row)
+     - at most 1%
+     - 0.098%
+     - slow_hot
+     - extracted
+   * - Ready rising before the reference is back (project row)
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Lowest vcc with every tap gain within 1% of its value at 3.135 V (project rows)
+     - per corner, in Wake and power-down
+     - 3.017 V against 3.025 V
+     - slow
+     - extracted
+   * - Supply detector trip inside the window, 20 samples (project rows)
+     - per corner, in Wake and power-down
+     - 3.037 V against 3.025 V, 3.105 V against 3.135 V
+     - slow
+     - schematic
    * - Power, all taps at full weight
      - at most 150 mW
-     - 116 mW
+     - 116.3 mW
      - typical
+     - extracted
+
+Sequencer logic
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - View
+   * - Self-checking sequencer bench failures
+     - 0
+     - TBD-LOGIC
+     - TBD-LOGIC
+   * - Outputs unknown after reset
+     - 0
+     - TBD-LOGIC
+     - TBD-LOGIC
+   * - Routing and DRC violations of the sequencer layout
+     - 0
+     - TBD-LOGIC
+     - TBD-LOGIC
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - TBD-LOGIC
+     - TBD-LOGIC
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - TBD-LOGIC
+     - TBD-LOGIC
+
+Stretch rows
+~~~~~~~~~~~~
+
+Stretch rows are printed by the sign-off and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Goal
+     - Worst
+     - Corner
+     - View
+     - Status
+   * - Residual ISI on the model
+     - at most 1.5 dB
+     - 0.15 dB
+     - fast
+     - model
      - met
-   * - Power-down current at 85 C (stretch)
+   * - Supply current in power-down at 85 C
      - at most 10 uA
      - 41.5 uA
      - fast
-     - missed (stretch row, gates nothing)
+     - extracted
+     - missed
 
-.. image:: pulse-typical.png
+Plots
+-----
 
-The plot shows the single-bit responses at the input and output pins recovered from the filter
-bench's PRBS7 record at the typical corner (make plots, from the sign-off run of commit c27739c,
-gilbert and dac extracted). The output is sampled at the best phase, where its neighbours cross
-zero.
+``make plots`` (puctapline/plots.py) draws the pulse plots from the sign-off run of commit
+6831178, and the tap plot from the sweep that ``make tap`` recorded on the same circuit.
 
-Using the macro
----------------
+.. image:: filter-pulses.png
 
-You release power-down by raising en. The sequencer synchronises en and bias_ok, raises bias_en,
-counts 12 cycles with the reference present, raises tap_en, counts 12 more and raises ready,
-about 173 ns after en at 156.25 MHz. ready falls at once when en or bias_ok falls. bias_ok is
-high when the reference current is present and vcc is above the supply detector's threshold
-(3.00 to 3.11 V rising over 20 mismatch samples at each corner, detector bench, schematic
-bias block alone, sign-off run of commit c27739c). That trip sits above the lowest supply at which
-every tap gain is within 1% of its value at 3.135 V (2.68 V at fast to 3.02 V at slow, headroom
-bench, extracted core). After a 1 us supply ramp to 3.135 V the detector needs up to 200 ns past
-the ramp's end to see the supply, so ready then comes up to 370 ns after it (startup bench,
-slow_hot).
+The single-bit responses at the input and output pins of the whole macro at each corner (filter
+bench, extracted), recovered from its PRBS7 record and each scaled to its own peak. The output is
+sampled at the best phase, where its neighbours cross zero.
 
-The weights are static pins. You set tap k to code c with w_k[4:0] = |c| and s_k = 1 for a
-negative c. To equalize a channel, take the tap responses from an AC of the macro, fit the four
-weights to a single clean cursor by least squares and round them to codes, as the filter bench
-does (puctapline/filterbench.py).
+.. image:: eye-pulses.png
 
-vti sits about 0.75 V under vcc in operation (0.6 V across vec's resistor and 0.15 V from vec)
-and rises to vcc in power-down; it is meant as the driver's
-common mode. The input ladder ends in 45.5 ohm of rppd per side to vti, and the output ladder, one
-section past tap 3, in 50.5 ohm per side to vcc: rppd and the ladders' MIM move in opposite
-directions over the corners, and these values balance the far-end echoes between slow_hot and
-fast. You load out_p and out_n with 50 ohm per side to vcc.
+The same responses on the model's macro (eye bench, model), with the codes that the least-squares
+fit chose on the model.
+
+.. image:: tap-typical.png
+
+Gain at 1 GHz and group delay at 5 GHz of tap 1 at every code with the other taps at zero, port to
+port with the code-0 transfer taken off (``make tap CORNER=typical``, extracted, recorded in
+doc/tap-typical.csv). The grey band marks the codes under a quarter of full scale, which the delay
+spread row leaves out. Over those codes tap 1's delay moves by 0.02 ps, and its gain at
+400 mVppd changes by at most 0.047 dB at any code.
+
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) is a small state machine on clk that steps through the wake
+sequence under Wake and power-down. rst_n clears it asynchronously. Its outputs pass through level shifters in the bias block before they reach the
+3.3 V switches. In the transistor benches the RTL runs in Icarus, co-simulated with ngspice. Its
+own self-checking Icarus bench and reset test, and its layout through the kit's stock OpenROAD
+flow at the slow and fast corners with a 5% derate, give the rows under Sequencer logic
+(TBD-LOGIC).
 
 Drawn cells
 -----------
@@ -183,8 +552,8 @@ Drawn cells
 The tap cell and its DAC are drawn with the kit's npn13G2 cells and KLayout PCells by
 layout/gilbert.py and layout/dac.py (``make layout``). Each passes the kit's DRC deck and matches
 its schematic unit for unit in LVS in its own configuration (signoff/gilbert.toml and
-signoff/dac.toml; gilbert from ``signoff run`` at commit e53dde2, dac from the CI run of commit
-52a668d, extracted).
+signoff/dac.toml). The gilbert's figures are from ``signoff run signoff/gilbert.toml`` at commit
+e53dde2 and the dac's from the CI run of commit 52a668d, both extracted.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +577,23 @@ signoff/dac.toml; gilbert from ``signoff run`` at commit e53dde2, dac from the C
 
 The pictures come from ``make layout`` (layout/png.py on the built GDS). In a 20-sample mismatch
 run of the extracted dac at typical, I1 - I2 at full scale spreads by 0.15% (1 sigma) and code 0
-by 0.48% of full scale, and no sample is more than 1% of full scale from its ideal; the zero
+by 0.48% of full scale, and no sample is more than 1% of full scale from its ideal. The zero
 switch in the tap removes the code 0 error (dacmatch bench, extracted).
 
+Open items
+----------
+
+These items stand in signoff/pending, which the sign-off prints:
+
+- The supply detector is slow near its trip. After a 1 us ramp ready comes up to 451 ns after the
+  ramp's end at the crossed corner fs, 85 C (make crossed). Every row is met.
+- At the crossed corners slow_high and fast_wcs (3.465 V with wcs passives) the filter bench's
+  transient stops 1 to 5 ns into the pattern with a timestep too small. The same deck with
+  trapezoidal integration ran through at fast_wcs with 0.32 dB of residual ISI. The crossed
+  corners are in the record "Crossed corners".
+- The planted fault degeneration_width no longer reaches its row since the gilbert was drawn, and
+  stays as a listed miss. The fault reference_diode_units covers the same row.
+- The sequencer's own bench, reset test and flow (TBD-LOGIC).
+
+Outside that list, the tap bench did not finish within its 20 minutes at slow, slow_hot and fast
+in the sign-off run of commit 6831178, as Performance says.
