@@ -227,7 +227,8 @@ each corner.
 
 Near its trip the detector's current comparison is slow. After a 1 us supply ramp to 3.135 V with
 en already high, the detector sees the supply up to about 200 ns after the ramp's end, so ready
-comes up to 368 ns after it (startup bench, slow_hot). If the reference current is lost,
+comes up to 368 ns after it (startup bench, slow_hot), and up to 451 ns after it at the crossed
+corner fs with 3.135 V and 85 C (make crossed). Every row is met. If the reference current is lost,
 ready falls, and when the reference returns the wake starts again.
 
 Equalizing a channel
@@ -260,8 +261,8 @@ outside CI) unless the row says otherwise. The view says what was simulated:
 them. Every row of the analog macro is met except the stretch row on power-down current. The
 sequencer's rows are under Sequencer logic.
 
-In the run of commit 6831178 the tap bench did not finish within its 20 minutes at slow, slow_hot
-and fast, so the three rows of that bench (delay spread, bandwidth and ripple) have no figure there
+In the run of commit 6831178, which shared the machine with other simulations, the tap bench did
+not finish within its 20 minutes at slow, slow_hot and fast, so the three rows of that bench (delay spread, bandwidth and ripple) have no figure there
 at those corners. Their figures at those corners are from the CI run of commit 4bcb54f, whose tap
 deck and cell netlists are identical to those of the run of commit 6831178. At typical both runs
 read the same three values. The run of commit 6831178 ended SIGNOFF FAIL because of those missing
@@ -465,24 +466,24 @@ Sequencer logic
      - View
    * - Self-checking sequencer bench failures
      - 0
-     - TBD-LOGIC
-     - TBD-LOGIC
+     - 0
+     - RTL in Icarus (signoff sim sequencer, commit f4d6c7f)
    * - Outputs unknown after reset
      - 0
-     - TBD-LOGIC
-     - TBD-LOGIC
+     - 0
+     - RTL in Icarus (signoff sim sequencer, commit f4d6c7f)
    * - Routing and DRC violations of the sequencer layout
      - 0
-     - TBD-LOGIC
-     - TBD-LOGIC
+     - 0 (router 0, antenna nets 0, kit DRC items 0; global density and fill coverage left to the chip's fill)
+     - routed layout (signoff sim flow, commit f4d6c7f)
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - TBD-LOGIC
-     - TBD-LOGIC
+     - 3.62 ns at slow (4.46 ns at fast)
+     - routed layout with extracted parasitics, slow and fast Liberty
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - TBD-LOGIC
-     - TBD-LOGIC
+     - 0.092 ns at fast (0.372 ns at slow)
+     - routed layout with extracted parasitics, slow and fast Liberty
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -543,8 +544,43 @@ The sequencer (rtl/sequencer.sv) is a small state machine on clk that steps thro
 sequence under Wake and power-down. rst_n clears it asynchronously. Its outputs pass through level shifters in the bias block before they reach the
 3.3 V switches. In the transistor benches the RTL runs in Icarus, co-simulated with ngspice. Its
 own self-checking Icarus bench and reset test, and its layout through the kit's stock OpenROAD
-flow at the slow and fast corners with a 5% derate, give the rows under Sequencer logic
-(TBD-LOGIC).
+flow at the slow and fast corners with a 5% derate, give the rows under Sequencer logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Timing
+   * - bias_en after en, reference present
+     - 3 rising clock edges (2 synchroniser stages and 1 state step)
+   * - tap_en after bias_en
+     - 12 cycles (N_BIAS)
+   * - ready after tap_en
+     - 12 cycles (N_TAP)
+   * - ready after en
+     - 27 rising edges, 167.3 to 172.5 ns with the phase of en
+   * - ready after en or bias_ok falls
+     - at once, through the synchronisers' asynchronous clear, before the next rising edge
+   * - bias_en and tap_en after en or bias_ok falls
+     - low from the next rising edge, within two cycles
+   * - ready after bias_ok rises again
+     - at least 24 cycles with en and bias_ok high
+
+These timings are from the Icarus bench (tb/sequencer_tb.sv, ``make tb``), which runs the
+sequencer against a model of the bias block: bias_ok rises 40 ns after the reference current
+comes and 5 ns after a supply comparator with 20 mV of hysteresis trips, falls 2 ns after either
+goes, and chatters on a supply ramp with 60 mV of ripple. The bench also holds rst_n low with
+every input at 0 and then at 1, releases it, and finds no output at X or Z.
+
+The layout comes from ``make flow`` (flow/run.sh), which runs the kit's stock OpenROAD flow with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% derate on every delay
+and the 156.25 MHz clock, then the kit's DRC deck and a timing run on the routed layout with
+extracted parasitics, one corner at a time. The outputs have a budget of a fifth of the period.
+en, bias_ok and rst_n are not timed against the clock, because they reach only the
+synchronisers' clear pins or release a state that stays put for two cycles. The block has 11
+flip-flops and 49 other cells (1032 um2) in a 65 x 65 um core of a 100 x 100 um die. The kit's
+DRC deck reports 15 global density and fill coverage items on this bare block, which the chip's
+fill settles. The violation count leaves them out, and signoff/pending lists that.
 
 Drawn cells
 -----------
@@ -585,15 +621,17 @@ Open items
 
 These items stand in signoff/pending, which the sign-off prints:
 
-- The supply detector is slow near its trip. After a 1 us ramp ready comes up to 451 ns after the
-  ramp's end at the crossed corner fs, 85 C (make crossed). Every row is met.
 - At the crossed corners slow_high and fast_wcs (3.465 V with wcs passives) the filter bench's
   transient stops 1 to 5 ns into the pattern with a timestep too small. The same deck with
   trapezoidal integration ran through at fast_wcs with 0.32 dB of residual ISI. The crossed
   corners are in the record "Crossed corners".
-- The planted fault degeneration_width no longer reaches its row since the gilbert was drawn, and
-  stays as a listed miss. The fault reference_diode_units covers the same row.
-- The sequencer's own bench, reset test and flow (TBD-LOGIC).
+- The planted fault degeneration_width is a listed miss. Drawn consistently, a degeneration
+  resistor ten times too wide (12 ohm) still leaves the gain change at 400 mVppd inside the 1 dB
+  limit (-0.92 dB at fast), so the compression row can't catch it. The fault
+  reference_diode_units covers the same row.
+- The flow's violation count leaves out the kit's 15 global density and fill coverage items on
+  the bare sequencer block, which the chip's fill settles.
 
 Outside that list, the tap bench did not finish within its 20 minutes at slow, slow_hot and fast
-in the sign-off run of commit 6831178, as Performance says.
+in the sign-off run of commit 6831178, on a machine shared with other simulations, as Performance
+says.

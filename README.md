@@ -29,10 +29,12 @@ the operating conditions and every row of the specification are in the puctaplin
 
 Every figure below is from the sign-off run of commit 6831178 (`signoff run
 signoff/puctapline.toml`, run outside CI on this machine), except the delay spread and the
-bandwidth at slow, slow_hot and fast. In that run the tap bench did not finish within its 20
-minutes at those three corners, so the run ended SIGNOFF FAIL. Everything else that failed in it
+bandwidth at slow, slow_hot and fast and the sequencer's rows. In that run, which shared the
+machine with other simulations, the tap bench did not finish within its 20 minutes at those three
+corners, so the run ended SIGNOFF FAIL. Everything else that failed in it
 is listed in signoff/pending. The figures at those corners are from the CI run of commit 4bcb54f,
-whose tap deck and cell netlists are identical. "Extracted" is the whole macro with the extracted
+whose tap deck and cell netlists are identical. The sequencer's rows are from `signoff sim` of
+its benches at commit f4d6c7f. "Extracted" is the whole macro with the extracted
 gilbert and dac, and "model" the macro with Verilog-A tap cells in their place, both on the
 schematic ladders. "Worst" is the worst value over the corners, and over the mismatch samples
 where the row has them.
@@ -50,12 +52,14 @@ where the row has them.
 | Tap gain error at ready | at most 1% | 0.096% | slow_hot | extracted | met |
 | Power, all taps at full weight | at most 150 mW | 116 mW | typical | extracted | met |
 | Power-down current at 85 C (stretch) | at most 10 uA | 41.5 uA | fast | extracted | missed (stretch, gates nothing) |
-| Sequencer bench, reset test and flow | no failures, no negative slack | TBD-LOGIC | TBD-LOGIC | TBD-LOGIC | TBD-LOGIC |
+| Sequencer bench failures, unknown outputs after reset | none | 0, 0 | Icarus | RTL | met |
+| Sequencer layout: violations, setup and hold slack, 5% derate | 0, at least 0 ns | 0, 3.62 ns, 0.092 ns | slow and fast Liberty | routed | met |
 
 The datasheet lists the remaining rows (port reflection, V_CE, bias after a supply ramp, the
 supply detector's window and the project's own rows). What stays open is listed in
-signoff/pending, which `signoff run` prints: the supply detector's slowness near its trip, the
-filter transient at two crossed corners, and a planted fault that no longer reaches its row.
+signoff/pending, which `signoff run` prints: the filter transient at two crossed corners, the
+kit's density and fill coverage rules on the bare sequencer block, and a planted fault whose row
+can't catch it.
 
 ## Getting started
 
