@@ -383,3 +383,20 @@ Sequencer flow's floorplan
    coverage rules, which a 100 um block without fill cannot meet and which the chip's fill
    settles. The flow's violations count the detailed router's violations, the antenna nets and
    every other item of the kit's deck, and leave these out.
+
+Degeneration fault inside its limit
+   The planted fault degeneration_width widens the pair's degeneration resistor ten times in the
+   schematic. Since the gilbert is drawn, the macro benches simulate its extraction, so the fault
+   run stops on the mismatch between schematic and layout, and a resistor widened in place in the
+   layout script shorts outn, i1 and i2 to the substrate. A third try drew the 40 um resistor in the
+   free space left of the pair, where LVS matched (12 ohm for 120). The extracted macro then
+   compressed by 0.81 dB at typical, 0.69 at slow, 0.64 at slow_hot and 0.92 dB at fast
+   (signoff sim compress on a patched copy of commit 6831178), inside the 1 dB limit. The tail and
+   followers keep the crest small enough that even 12 ohm passes, so the row can't catch this slip
+   and the fault stays a listed miss.
+
+Density of the bare sequencer block
+   The kit's DRC deck reports 15 global density and fill coverage items on the flow's 100 x 100 um
+   sequencer. The kit's filler script (filler.py in KLayout batch mode) run on the flow's final GDS
+   added no shapes, and the deck read the same 15 items. They are left to the chip's fill and
+   listed.

@@ -199,8 +199,9 @@ was reproduced by recomputation or a short run.
      - The model is fitted on tap 0 with its own reference copies, and model_agreement compares
        tap 2 at +31 through the whole macro. The fault types tap 2's 100 uA reference mirror in
        bias with 4 units for 8. In ``signoff sim signoff/puctapline.toml eye --corner typical``
-       with the patch applied (commit 6831178, extracted core) pulse_error_pct read 11.0%, against
-       0.13% without it.
+       with the patch applied (before it was planted, extracted core) pulse_error_pct read 11.0%,
+       against 0.13% without it. Planted, it read 10.3 to 13.4% over the four corners in the
+       sign-off run of commit 6831178, against at most 0.84% without it.
      - eye bench, row model_agreement; fault reference_copy_half
    * - D5
      - A logic fault where ready ignores a falling bias_ok hides inside a two-cycle check,
