@@ -4,8 +4,9 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout model fit eye tb flow
+.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout model fit eye tb flow $(SIGNOFFS)
 
 all: filter
 
@@ -86,10 +87,16 @@ flow: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) rtl model extracted
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: $(SIGNOFFS)
 
-test: pytest signoff
+$(SIGNOFFS): signoff-%: $(PYTHON) rtl model extracted
+	signoff run signoff/$*.toml
+
+# Build first, one cell at a time, because the kit's PCells must be made one at a time; then the
+# configurations run side by side, so that the drawn cells' own sign-off overlaps the macro's.
+test: pytest
+	$(MAKE) --no-print-directory rtl model extracted
+	$(MAKE) --no-print-directory --output-sync=target -j 3 signoff
 
 clean:
 	rm -rf build

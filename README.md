@@ -78,13 +78,14 @@ listed in signoff/pending.
 | Target | What it does |
 |---|---|
 | `make filter` | the default target: the filter bench at `CORNER` (typical unless given), whole macro, extracted core |
-| `make test` | pytest (`make pytest` alone), then `signoff run` on each configuration in signoff/ |
+| `make test` | pytest (`make pytest` alone), then `signoff run` on each configuration in signoff/, three side by side (`make signoff-puctapline` runs one) |
 | `make tap CORNER=slow` | sweeps tap 1 over every code and both signs on the extracted core and writes doc/tap-CORNER.csv; `JOBS=2` limits the ngspice runs at once |
 | `make wake CORNER=slow` | runs the wake bench at one corner |
 | `make layout` | draws gilbert and dac (layout/*.py), signs each off in its own configuration (DRC, LVS, extraction and its row), and writes doc/gilbert-layout.png and doc/dac-layout.png |
 | `make fit CORNER=fast` | fits the Verilog-A tap model to the extracted tap at one corner, into build/model/CORNER |
 | `make eye CHANNEL=mmf5db CORNER=slow` | sends PRBS7 at 10 Gb/s through the named channel (tests/cases/CHANNEL.toml) and the model's macro, prints ISI before and after, and draws the pulses into build/eye/CORNER |
-| `make flow` | runs the sequencer through the kit's stock OpenROAD flow at the slow and fast corners with 5% derate |
+| `make tb` | runs the sequencer's self-checking Icarus bench and reset test (tb/sequencer_tb.sv) into build/sequencer and prints `failures` and `unknown_outputs` |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow (flow/run.sh: slow and fast Liberty corners, 5% derate, 156.25 MHz), then the kit's DRC deck and a timing run on the routed layout, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`; about two and a half minutes on 3 cores |
 | `make plots` | draws the datasheet's plots into doc/ from the last sign-off run in build/signoff and from doc/tap-*.csv |
 | `make extracted` | extracts the drawn cells and folds their parallel MOS units (build/folded), the netlists that the macro benches simulate |
 | `make size` | prints every device size with its reason, and writes spice/ladder_sizes.sp from the extracted gilbert's pin load |
@@ -98,6 +99,8 @@ listed in signoff/pending.
 | layout/ | gdstk scripts of the drawn cells, the kit-cell helpers, the netlist folding and the layout pictures |
 | model/ | the Verilog-A tap cell |
 | rtl/ | sequencer |
+| tb/ | the sequencer's self-checking Icarus bench |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, one per bench, and the shared macro fixtures |
 | puctapline/ | sizing, measurements, the filter and eye benches, the model fit and the plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
