@@ -400,3 +400,9 @@ Density of the bare sequencer block
    sequencer. The kit's filler script (filler.py in KLayout batch mode) run on the flow's final GDS
    added no shapes, and the deck read the same 15 items. They are left to the chip's fill and
    listed.
+
+Flow under a parallel make
+   Once make test ran the three sign-off configurations with -j 3, the flow bench failed at its
+   floorplan step: the stock flow's make took the caller's jobserver from MAKEFLAGS, ran its
+   steps in parallel and found no rule for an .sdc that another step had yet to write. flow/run.sh
+   now clears the calling make's flags before it starts the stock flow.

@@ -7,6 +7,10 @@ work=${SIGNOFF_DIR:-$root/build/flow}
 results=$work/results/ihp-sg13g2/sequencer/base
 start=$SECONDS
 
+# Drop the flags of a calling make, whose jobserver would run the stock flow's steps in parallel,
+# which its rules do not allow
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Start from an empty work folder
 mkdir -p "$work"
 rm -rf "$work"/{logs,objects,reports,results}
