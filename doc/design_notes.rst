@@ -397,9 +397,10 @@ Degeneration fault inside its limit
 
 Density of the bare sequencer block
    The kit's DRC deck reports 15 global density and fill coverage items on the flow's 100 x 100 um
-   sequencer. The kit's filler script (filler.py in KLayout batch mode) run on the flow's final GDS
-   added no shapes, and the deck read the same 15 items. They are left to the chip's fill and
-   listed.
+   sequencer. The kit's filler script (filler.py) run on the flow's final GDS in KLayout's batch
+   mode (-zz) added no shapes, and the deck read the same 15 items. With a hidden view (-z,
+   offscreen) its Metal fill waited at a modal dialog until it was stopped after 5 minutes. The
+   items are left to the chip's fill and listed.
 
 Flow under a parallel make
    Once make test ran the three sign-off configurations with -j 3, the flow bench failed at its
