@@ -162,32 +162,28 @@ def tap_plot(source, target, title):
     save(figure, target, source)
 
 
+def corner_pulses(folder, name, reader, title, target):
+    """One panel a corner of the pulses that a bench left in folder/CORNER/name."""
+    panels = {}
+    for corner in CORNERS:
+        source = folder / corner / name
+        log(f"reading {source}")
+        pulses = reader(source)
+        panels[corner] = {"input pins": pulses["input"], "output pins": pulses["output"]}
+    draw_corners(panels, title, target, folder)
+    log(f"wrote {target}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run folder")
     parser.add_argument("runs", nargs="?", type=Path, default=RUNS)
     arguments = parser.parse_args()
 
-    # draw the filter bench's pulses, whole macro on transistors
-    panels = {}
-    for corner in CORNERS:
-        source = arguments.runs / "filter" / corner / "transient.dat"
-        log(f"reading {source}")
-        pulses = filter_pulses(source)
-        panels[corner] = {"input pins": pulses["input"], "output pins": pulses["output"]}
-    target = DOC / "filter-pulses.png"
-    draw_corners(panels, "filter bench, gilbert and dac extracted", target, arguments.runs / "filter")
-    log(f"wrote {target}")
-
-    # draw the eye bench's pulses, the model's macro
-    panels = {}
-    for corner in CORNERS:
-        source = arguments.runs / "eye" / corner / "pulses.csv"
-        log(f"reading {source}")
-        pulses = read_pulses(source)
-        panels[corner] = {"input pins": pulses["input"], "output pins": pulses["output"]}
-    target = DOC / "eye-pulses.png"
-    draw_corners(panels, "eye bench, Verilog-A tap model", target, arguments.runs / "eye")
-    log(f"wrote {target}")
+    # draw the filter bench's pulses, whole macro on transistors, and the eye bench's, the model's macro
+    corner_pulses(arguments.runs / "filter", "transient.dat", filter_pulses,
+                  "filter bench, gilbert and dac extracted", DOC / "filter-pulses.png")
+    corner_pulses(arguments.runs / "eye", "pulses.csv", read_pulses,
+                  "eye bench, Verilog-A tap model", DOC / "eye-pulses.png")
 
     # draw each tap sweep that make tap recorded
     sweeps = sorted(DOC.glob("tap-*.csv"))
