@@ -126,21 +126,25 @@ def tap():
     report("ripple_ps", ripple * 1e12)
 
 
+LARGE_WINDOW = (2e-9, 3e-9)
+
+
 def compress():
-    gains = {}
-    for block in read_blocks(folder() / "compress.dat"):
-        time = block["time"]
-        grid = np.arange(2e-9, 4e-9 + 1e-15, 5e-12)
-        size_in = ac.fourier_amplitude(grid, np.interp(grid, time, block["input"]), 1e9)
-        size_out = ac.fourier_amplitude(grid, np.interp(grid, time, block["output"]), 1e9)
-        gains.setdefault(int(round(block["weight"][0])), []).append((size_in, size_out))
+    """Gain change at 1 GHz from the 400 mVppd transient against the AC point, worst code."""
+    small = {int(round(block["weight"][0].real)): block for block in read_blocks(folder() / "small.dat")}
+    large = {int(round(block["weight"][0].real)): block for block in read_blocks(folder() / "large.dat")}
+    if sorted(small) != [-31, 31] or sorted(large) != [-31, 31]:
+        raise ValueError("compress needs the AC point and the transient at codes +31 and -31")
+    grid = np.arange(LARGE_WINDOW[0], LARGE_WINDOW[1] + 1e-15, 5e-12)
     changes = []
-    for weight, runs in sorted(gains.items()):
-        if len(runs) != 2:
-            raise ValueError(f"code {weight} needs one large and one small run")
-        small, large = sorted(runs)
-        change = ac.gain_change_db(large[0], large[1], small[0], small[1])
-        print(f"* code {weight:+d}: {large[0] * 2e3:.0f} mVppd in, gain change {change:+.3f} dB")
+    for weight in (31, -31):
+        block = large[weight]
+        if block["time"][-1] < LARGE_WINDOW[1]:
+            raise ValueError(f"the transient at code {weight:+d} ends before {LARGE_WINDOW[1] * 1e9:g} ns")
+        size_in = ac.fourier_amplitude(grid, np.interp(grid, block["time"], block["input"]), 1e9)
+        size_out = ac.fourier_amplitude(grid, np.interp(grid, block["time"], block["output"]), 1e9)
+        change = ac.gain_change_db(size_in, size_out, abs(small[weight]["input"][0]), abs(small[weight]["output"][0]))
+        print(f"* code {weight:+d}: {size_in * 2e3:.0f} mVppd in, gain change {change:+.3f} dB")
         changes.append(change)
     report("gain_change_db", worst_magnitude(changes))
 

@@ -271,3 +271,49 @@ def test_feedthrough_fails_on_a_missing_point(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="full-scale"):
         post.feedthrough()
 
+
+
+def compress_blocks(tmp_path, gains, stop=3e-9):
+    """AC points of gain 0.5 and transients at 400 mVppd whose gain is the given share of it, by code."""
+    small, large = [], []
+    time = np.arange(0, stop + 1e-15, 1e-12)
+    for weight, share in gains.items():
+        sign = np.sign(weight)
+        small.append({"frequency": np.array([1e9 + 0j]), "weight": np.array([weight + 0j]),
+                      "input": np.array([1 + 0j]), "output": np.array([0.5 * sign + 0j])})
+        wave = 0.2 * np.sin(2 * np.pi * 1e9 * time)
+        large.append({"time": time, "weight": np.full(time.size, float(weight)), "input": wave,
+                      "output": 0.5 * share * sign * wave + 0.01})
+    write_blocks(tmp_path / "small.dat", small)
+    write_blocks(tmp_path / "large.dat", large)
+
+
+def compress_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.compress()
+    lines = capsys.readouterr().out.splitlines()
+    return float(dict(line.split(" = ") for line in lines if " = " in line)["gain_change_db"])
+
+
+@pytest.mark.parametrize("worse", [31, -31])
+def test_compress_takes_the_worse_code(tmp_path, monkeypatch, capsys, worse):
+    other = -worse
+    compress_blocks(tmp_path, {worse: 0.5, other: 0.9})
+    assert compress_figure(tmp_path, monkeypatch, capsys) == pytest.approx(20 * np.log10(0.5), abs=1e-3)
+
+
+def test_compress_reads_a_gain_rise_with_its_sign(tmp_path, monkeypatch, capsys):
+    compress_blocks(tmp_path, {31: 1.1, -31: 0.99})
+    assert compress_figure(tmp_path, monkeypatch, capsys) == pytest.approx(20 * np.log10(1.1), abs=1e-3)
+
+
+def test_compress_fails_without_a_code(tmp_path, monkeypatch, capsys):
+    compress_blocks(tmp_path, {31: 0.9})
+    with pytest.raises(ValueError, match="codes"):
+        compress_figure(tmp_path, monkeypatch, capsys)
+
+
+def test_compress_fails_on_a_short_transient(tmp_path, monkeypatch, capsys):
+    compress_blocks(tmp_path, {31: 0.9, -31: 0.9}, stop=2.5e-9)
+    with pytest.raises(ValueError, match="ends before"):
+        compress_figure(tmp_path, monkeypatch, capsys)
