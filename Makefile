@@ -44,6 +44,10 @@ build/folded/%.spice: build/gds/%.gds layout/fold.py
 
 extracted: $(foreach cell,$(DRAWN),build/folded/$(cell).spice)
 
+# everything that the macro's configuration loads: the sequencer for d_cosim, the tap model and
+# the extracted cells
+MACRO := $(PYTHON) rtl model extracted
+
 doc/%-layout.png: build/gds/%.gds layout/png.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
@@ -54,27 +58,27 @@ size: $(PYTHON) extracted
 	$(PYTHON) -m puctapline.sizing
 
 # JOBS sets the number of ngspice runs at once, each on one thread (default: every core)
-tap: $(PYTHON) rtl extracted
+tap: $(MACRO)
 	$(PYTHON) -m puctapline.tapsweep $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
-wake: $(PYTHON) rtl extracted
+wake: $(MACRO)
 	signoff sim signoff/puctapline.toml wake --corner $(CORNER)
 
-filter: $(PYTHON) rtl extracted
+filter: $(MACRO)
 	signoff sim signoff/puctapline.toml filter --corner $(CORNER)
 
 # tap model fitted at CORNER, and the model's macro on the channel of tests/cases/CHANNEL.toml
 CHANNEL ?= mmf5db
 
-fit: $(PYTHON) model extracted
+fit: $(MACRO)
 	$(PYTHON) -m puctapline.model $(CORNER)
 
-eye: $(PYTHON) model extracted
+eye: $(MACRO)
 	$(PYTHON) -m puctapline.eye --channel $(CHANNEL) --corner $(CORNER)
 
 # crossed corners, once and outside CI; the record is doc/crossed-corners.md, and
 # CROSSED=bench runs that bench again and keeps the record's other sections
-crossed: $(PYTHON) rtl extracted
+crossed: $(MACRO)
 	$(PYTHON) -m puctapline.crossed $(CROSSED)
 
 # sequencer bench in Icarus, and the sequencer through the stock OpenROAD flow into build/flow
@@ -89,7 +93,7 @@ pytest: $(PYTHON)
 
 signoff: $(SIGNOFFS)
 
-$(SIGNOFFS): signoff-%: $(PYTHON) rtl model extracted
+$(SIGNOFFS): signoff-%: $(MACRO)
 	signoff run signoff/$*.toml
 
 # Build first, one cell at a time, because the kit's PCells must be made one at a time; then the
