@@ -1,13 +1,18 @@
 // Sequencer bench
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    // Gate-level runs set the netlist's longest delay from a clock edge or a fall to the outputs
+    parameter realtime OUTPUT_DELAY = 0.0
+);
 
   localparam int N_BIAS = 12;
   localparam int N_TAP = 12;
+  localparam int WAKE_EDGES = 3 + N_BIAS + N_TAP;
   localparam realtime PERIOD = 6.4;
   localparam realtime GUARD = 0.01;
-  localparam realtime WAKE_MAX = (3 + N_BIAS + N_TAP) * PERIOD;
+  localparam realtime STEP = 0.001;
+  localparam realtime WAKE_MAX = WAKE_EDGES * PERIOD;
 
   logic clk, rst_n, en, bias_ok;
   logic bias_en, tap_en, ready;
@@ -24,25 +29,28 @@ module sequencer_tb;
 
   int failures = 0;
   int unknown_outputs = 0;
+  int glitches = 0;
   bit checking = 0;
   bit reset_test = 0;
 
+  // Print the first failures and glitches, and count the rest
+  localparam int PRINTED = 100;
+
   task automatic fail(input string message);
     failures++;
-    $display("FAIL %0.3f ns: %s", $realtime, message);
+    if (failures <= PRINTED) $display("FAIL %0.3f ns: %s", $realtime, message);
+    if (failures == PRINTED) $display("* further failures are counted but not printed");
   endtask
 
   // Drive the clock
   // The reset test drives clk by hand, so the free-running clock starts only when it is done.
   bit clock_on = 0;
-  realtime last_rise = 0;
   int edges = 0;
 
   initial begin
     wait (clock_on);
     forever begin
       #(PERIOD / 2) clk = 1;
-      last_rise = $realtime;
       edges++;
       #(PERIOD / 2) clk = 0;
     end
@@ -74,6 +82,17 @@ module sequencer_tb;
 
   always @(reference_ok, supply_ok) if (!reset_test) bias_ok = reference_ok & supply_ok;
 
+  // Note the last fall of a reset input
+  // The outputs of a netlist may still be high for OUTPUT_DELAY after it, and a high pulse that
+  // it cuts short is expected.
+  realtime last_fall = -1.0e6;
+
+  always @(negedge en or negedge bias_ok or negedge rst_n) last_fall = $realtime;
+
+  function automatic bit settling();
+    return $realtime - last_fall < OUTPUT_DELAY + GUARD;
+  endfunction
+
   // Count edges
   int ok_edges = 0;
   int bias_en_edge = 0;
@@ -87,7 +106,7 @@ module sequencer_tb;
   // Check the order and the counts
   always @(posedge bias_en) begin
     bias_en_edge = edges;
-    if (checking && !(en && bias_ok)) fail("bias_en rose with en or bias_ok low");
+    if (checking && !(en && bias_ok) && !settling()) fail("bias_en rose with en or bias_ok low");
   end
 
   always @(posedge tap_en) begin
@@ -108,8 +127,11 @@ module sequencer_tb;
   end
 
   // Check the levels between edges
+  // The check waits GUARD after the falling edge, so that a fall of en or bias_ok on that edge
+  // has cleared the outputs first.
   always @(negedge clk) begin
-    if (checking) begin
+    #(GUARD);
+    if (checking && !settling()) begin
       if ((^{bias_en, tap_en, ready}) === 1'bx) fail("an output is X or Z");
       if (ready && !(en && bias_ok)) fail("ready high with en or bias_ok low");
       if (tap_en && !bias_en) fail("tap_en high with bias_en low");
@@ -118,21 +140,50 @@ module sequencer_tb;
   end
 
   // Check the power-down after a fall
-  // ready must be low before the next rising clock edge, because the state machine itself
-  // leaves READY on that edge and a later check would not see a ready that ignores the fall.
+  // Every output must be low OUTPUT_DELAY after the fall, which for the RTL is at once and so
+  // before the next rising clock edge, whatever the phase of the fall.
+  realtime longest_clear = 0.0;
+
   task automatic check_fall(input string source);
-    realtime first_edge, second_edge;
-    first_edge = last_rise + PERIOD;
-    second_edge = first_edge + PERIOD;
-    #(first_edge - $realtime - GUARD);
-    if (ready !== 1'b0) fail($sformatf("ready still high at the first clock edge after %s fell", source));
-    #(second_edge - $realtime - GUARD);
+    realtime start;
+    start = $realtime;
+    while ({bias_en, tap_en, ready} !== 3'b000 && $realtime - start < OUTPUT_DELAY + GUARD) #(STEP);
+    if ($realtime - start > longest_clear) longest_clear = $realtime - start;
+    if (ready !== 1'b0) fail($sformatf("ready still high %0.2f ns after %s fell", OUTPUT_DELAY + GUARD, source));
     if (bias_en !== 1'b0 || tap_en !== 1'b0)
-      fail($sformatf("an enable still high two cycles after %s fell", source));
+      fail($sformatf("an enable still high %0.2f ns after %s fell", OUTPUT_DELAY + GUARD, source));
   endtask
 
   always @(negedge en) if (checking) fork check_fall("en"); join_none
   always @(negedge bias_ok) if (checking) fork check_fall("bias_ok"); join_none
+
+  // Count pulses shorter than a period
+  // After a fall the release takes two edges, so a short low pulse is always a glitch, and a
+  // short high pulse is one unless a fall of en, bias_ok or rst_n cut it.
+  wire [2:0] outputs = {bias_en, tap_en, ready};
+  string output_names[3] = '{"ready", "tap_en", "bias_en"};
+  logic [2:0] last_outputs = 3'bxxx;
+  realtime output_edges[3] = '{0.0, 0.0, 0.0};
+  realtime width;
+  string level;
+
+  always @(outputs) begin
+    foreach (outputs[k]) begin
+      if (outputs[k] !== last_outputs[k]) begin
+        width = $realtime - output_edges[k];
+        if ((^{outputs[k], last_outputs[k]}) !== 1'bx && width < PERIOD &&
+            (outputs[k] || last_fall < output_edges[k] - OUTPUT_DELAY)) begin
+          glitches++;
+          if (outputs[k]) level = "low";
+          else level = "high";
+          if (glitches <= PRINTED)
+            $display("GLITCH %0.3f ns: %s %s for %0.3f ns", $realtime, output_names[k], level, width);
+        end
+        last_outputs[k] = outputs[k];
+        output_edges[k] = $realtime;
+      end
+    end
+  end
 
   // Step the stimulus
   task automatic at_phase(input realtime phase);
@@ -143,8 +194,6 @@ module sequencer_tb;
   task automatic cycles(input int count);
     repeat (count) @(posedge clk);
   endtask
-
-  wire [2:0] outputs = {bias_en, tap_en, ready};
 
   task automatic count_unknown(input string when);
     int count = 0;
@@ -193,6 +242,52 @@ module sequencer_tb;
     end
   endtask
 
+  // Drop en or bias_ok during a wake
+  // The drop comes in the middle of a count or of ready, where no output is due to change.
+  string stage_names[3] = '{"bias count", "tap count", "ready"};
+  realtime sweep_widths[4] = '{0.5, 2.1, 4.3, 6.3};
+  realtime sweep_phases[$];
+
+  task automatic drop(input bit on_en, input int stage, input realtime phase, input realtime width);
+    string source;
+    int return_edge;
+    realtime fall_time;
+    source = on_en ? "en" : "bias_ok";
+
+    // Wake to the stage
+    at_phase(3.0);
+    en = 1;
+    case (stage)
+      0: @(posedge bias_en);
+      1: @(posedge tap_en);
+      default: @(posedge ready);
+    endcase
+    cycles(4);
+
+    // Drop the input
+    at_phase(phase);
+    fall_time = $realtime;
+    if (on_en) en = 0;
+    else bias_ok = 0;
+    #(width);
+    if (on_en) en = 1;
+    else bias_ok = 1;
+    return_edge = edges;
+
+    // Check the wake after the release
+    // A netlist's outputs may fall after a short pulse has ended, so the wait for ready starts
+    // once they must be low. A release close to a clock edge may be taken at the next one.
+    if (fall_time + OUTPUT_DELAY + GUARD > $realtime) #(fall_time + OUTPUT_DELAY + GUARD - $realtime);
+    wait_ready(WAKE_EDGES + 4, $sformatf("wake after %s dropped in the %s", source, stage_names[stage]));
+    if (ready_edge - return_edge != WAKE_EDGES && ready_edge - return_edge != WAKE_EDGES + 1)
+      fail($sformatf("ready came %0d edges after %s returned in the %s, not %0d or %0d",
+                     ready_edge - return_edge, source, stage_names[stage], WAKE_EDGES, WAKE_EDGES + 1));
+    cycles(2);
+    at_phase(3.0);
+    en = 0;
+    cycles(3);
+  endtask
+
   realtime en_time;
   string count_name;
   int en_edge;
@@ -228,9 +323,9 @@ module sequencer_tb;
       en_time = $realtime;
       en_edge = edges;
       wait_ready(40, "wake from en");
-      if (ready_edge - en_edge != 3 + N_BIAS + N_TAP)
-        fail($sformatf("ready came %0d edges after en, not %0d", ready_edge - en_edge, 3 + N_BIAS + N_TAP));
-      if (ready_time - en_time > WAKE_MAX)
+      if (ready_edge - en_edge != WAKE_EDGES)
+        fail($sformatf("ready came %0d edges after en, not %0d", ready_edge - en_edge, WAKE_EDGES));
+      if (ready_time - en_time > WAKE_MAX + OUTPUT_DELAY)
         fail($sformatf("ready came %0.1f ns after en", ready_time - en_time));
       $display("  ready %0.1f ns after en", ready_time - en_time);
       cycles(5);
@@ -337,17 +432,35 @@ module sequencer_tb;
     en = 0;
     cycles(10);
 
+    // Sweep drops of en and bias_ok across one period, the edge and 1 ps either side included
+    sweep_phases = '{0.0, 0.001};
+    for (int step = 1; step < 32; step++) sweep_phases.push_back(0.2 * step);
+    sweep_phases.push_back(PERIOD - 0.001);
+    $display("* drops of en and bias_ok at %0d phases, held for 3 periods or as pulses of %0.1f to %0.1f ns",
+             sweep_phases.size(), sweep_widths[0], sweep_widths[3]);
+    foreach (sweep_phases[p]) begin
+      for (int stage = 0; stage < 3; stage++) begin
+        for (int on_en = 0; on_en < 2; on_en++) begin
+          drop(on_en, stage, sweep_phases[p], 3 * PERIOD);
+          foreach (sweep_widths[w]) drop(on_en, stage, sweep_phases[p], sweep_widths[w]);
+        end
+      end
+      $display("  phase %0.3f ns done, %0d failures and %0d glitches so far", sweep_phases[p], failures, glitches);
+    end
+
     checking = 0;
     #(4 * PERIOD);
+    $display("* longest delay from a fall to every output low: %0.3f ns", longest_clear);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("glitches = %0d", glitches);
     $display("sequencer bench done");
     $finish;
   end
 
   // Stop a stuck bench
   initial begin
-    #100000;
+    #1000000;
     $display("sequencer bench timed out");
     $fatal(1);
   end
