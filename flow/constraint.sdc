@@ -9,9 +9,9 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# en and bias_ok reach only the synchronisers' clear pins, and rst_n's release leaves every
-# register but the synchronisers' first stages at its reset value for two more cycles, so none
-# of the three inputs is timed against the clock.
+# rst_n, en and bias_ok reach only the reset synchroniser's clear pins, whose release its two
+# flip-flops take, so the three inputs are not timed against the clock. The synchroniser's
+# output clears every other flip-flop and keeps its recovery and removal checks.
 set_false_path -from [get_ports {rst_n en bias_ok}]
 
 # Budget the outputs a fifth of the period

@@ -13,3 +13,14 @@ foreach corner {slow fast} {
     puts "slack $corner $check [format %.4f [sta::worst_slack -corner $corner -$kind]]"
   }
 }
+
+# Print the worst recovery and removal slack of the released reset
+# A reset that is not timed prints nothing, which fails the flow report.
+foreach corner {slow fast} {
+  foreach {check kind} {recovery max removal min} {
+    set ends [find_timing_paths -corner $corner -path_delay $kind -to [get_pins -hierarchical */RESET_B]]
+    if {[llength $ends] > 0} {
+      puts "slack $corner $check [format %.4f [get_property [lindex $ends 0] slack]]"
+    }
+  }
+}

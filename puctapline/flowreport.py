@@ -1,6 +1,7 @@
 """Sequencer flow figures."""
 
 import math
+import os
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -8,8 +9,17 @@ from pathlib import Path
 
 DESIGN = Path("ihp-sg13g2") / "sequencer" / "base"
 CORNERS = ("slow", "fast")
-CHECKS = ("setup", "hold")
-DENSITY_WORDS = ("density", "coverage ratio")
+CHECKS = ("setup", "hold", "recovery", "removal")
+DECK = Path("platforms") / "ihp-sg13g2" / "drc" / "sg13g2_minimal.lydrc"
+
+# Global fill-density rules of the kit's deck, which the chip's fill settles. Every other rule is
+# counted, LBE.i among them, because fill does not change it.
+FILL_DENSITY = (
+    "AFil.g/g1", "AFil.g2/g3", "GFil.g",
+    "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
+    "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k",
+    "TM1.c/d", "TM2.c/d",
+)
 
 
 def log(text):
@@ -38,33 +48,47 @@ def antenna_violations(route_log):
                       "antenna check after detailed routing")
 
 
-def kit_drc_items(lyrdb):
-    """Items of the kit's DRC deck, split into rule items and global density items."""
+def deck_rules(deck):
+    """Names of the rules that a KLayout DRC deck reports."""
+    rules = set(re.findall(r"""\.output\(\s*["']([^"']+)["']""", deck.read_text()))
+    if not rules:
+        raise ValueError(f"no rules in the DRC deck {deck}")
+    return rules
+
+
+def same_deck(script, deck):
+    if script.is_absolute():
+        return script.resolve() == deck.resolve()
+    return script.name == deck.name
+
+
+def kit_drc_items(lyrdb, deck, left_out=FILL_DENSITY):
+    """Items of the kit's DRC deck, split into counted items and items of the left-out rules."""
+    missing = sorted(set(left_out) - deck_rules(deck))
+    if missing:
+        raise ValueError(f"left-out rules not in the deck {deck.name}: {', '.join(missing)}")
     try:
         root = ElementTree.parse(lyrdb).getroot()
     except ElementTree.ParseError as error:
         raise ValueError(f"unreadable DRC database {lyrdb}: {error}") from error
     if root.tag != "report-database" or root.find("items") is None:
         raise ValueError(f"{lyrdb} is not a DRC database with items")
+    generator = root.findtext("generator") or ""
+    script = re.search(r"script='([^']+)'", generator)
+    if script is None or not same_deck(Path(script.group(1)), deck):
+        raise ValueError(f"{lyrdb} was not written by the deck {deck}: {generator!r}")
 
-    # Sort the rules by their descriptions
-    density = set()
-    for category in root.iter("category"):
-        description = (category.findtext("description") or "").lower()
-        if any(word in description for word in DENSITY_WORDS):
-            density.add(category.findtext("name"))
-
-    rules = 0
-    density_items = 0
+    counted = 0
+    left = 0
     for item in root.find("items").iter("item"):
-        name = (item.findtext("category") or "").split(".'")[0].strip("'")
+        name = (item.findtext("category") or "").strip().split(".'")[0].strip("'")
         if not name:
             raise ValueError(f"an item without a rule in {lyrdb}")
-        if name in density:
-            density_items += 1
+        if name in left_out:
+            left += 1
         else:
-            rules += 1
-    return rules, density_items
+            counted += 1
+    return counted, left
 
 
 def read_slacks(text):
@@ -88,11 +112,11 @@ def read_slacks(text):
     return slacks
 
 
-def worst(slacks, check):
-    return min(slacks[corner, check] for corner in CORNERS)
+def worst(slacks, *checks):
+    return min(slacks[corner, check] for corner in CORNERS for check in checks)
 
 
-def main(work):
+def main(work, flow_home):
     reports = work / "reports" / DESIGN
     route_log = work / "logs" / DESIGN / "5_2_route.log"
 
@@ -101,8 +125,9 @@ def main(work):
     log(f"detailed routing: {routing} violations")
     antenna = antenna_violations(route_log)
     log(f"antenna check: {antenna} nets")
-    rules, density_items = kit_drc_items(reports / "6_drc.lyrdb")
-    log(f"kit DRC deck: {rules} items, and {density_items} items of global density rules left to the chip's fill")
+    rules, density_items = kit_drc_items(reports / "6_drc.lyrdb", flow_home / DECK)
+    log(f"kit DRC deck: {rules} items counted, {density_items} items of its {len(FILL_DENSITY)} "
+        "fill-density rules left to the chip's fill")
 
     # Take the worst slack of the two corners
     slacks = read_slacks((work / "timing.log").read_text())
@@ -110,12 +135,14 @@ def main(work):
         log(f"{corner} {check} slack {value:.4f} ns")
 
     print(f"violations = {routing + antenna + rules}")
-    print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
-    print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
+    print(f"setup_slack_ns = {worst(slacks, 'setup', 'recovery'):.4f}")
+    print(f"hold_slack_ns = {worst(slacks, 'hold', 'removal'):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]))
+        if not os.environ.get("FLOW_HOME"):
+            raise ValueError("FLOW_HOME is not set")
+        main(Path(sys.argv[1]), Path(os.environ["FLOW_HOME"]))
     except (IndexError, OSError, ValueError) as error:
         sys.exit(f"flow report failed: {error}")
