@@ -407,3 +407,39 @@ Flow under a parallel make
    floorplan step: the stock flow's make took the caller's jobserver from MAKEFLAGS, ran its
    steps in parallel and found no rule for an .sdc that another step had yet to write. flow/run.sh
    now clears the calling make's flags before it starts the stock flow.
+
+Falls of en on the falling clock edge
+   The first run of the sweep of falls counted 10 failures on a correct RTL, all with en dropped
+   3.2 ns after a rising edge. The level check ran on the falling edge in the same time step as
+   the fall and saw ready before the clear. The check now waits 10 ps after the falling edge.
+
+Short pulses on the netlist
+   On the synthesised netlist with the slow delays, 68 drops in the ready stage read ready a few
+   edges after the release. A 0.5 ns pulse had ended before the clear reached the outputs
+   (about 1.2 ns), so the wait for the new rise found the old ready still high. The bench now
+   waits until the outputs must be low before it waits for ready.
+
+Delays for the glitch run
+   The kit's cell models carry zero delays, so the glitch run annotates delays that OpenSTA
+   writes from the Liberty corners. Three things stood in the way. Icarus 13 with -gspecify
+   stops with "ifnone with an edge-sensitive path is not supported" on the kit's cell models, so
+   the bench writes a copy into its run folder without those paths. Icarus' SDF reader rejects
+   the COND paths, the header's min::max triples and the interconnect entries, so the bench keeps
+   only the plain IOPATH lines (written with -include_typ). OpenSTA writes 0 ns for every
+   flip-flop clear arc unless sta_preset_clear_arcs_enabled is set, which hid the clear path
+   (1.16 ns at slow, 0.49 ns at fast from a fall to every output low). OpenROAD's read_verilog
+   also needs the kit's LEF files before link_design.
+
+Glitch run on the former state machine
+   The glitch run was tried on the netlist of the former binary-coded state machine, in which
+   bias_en is an OR of the two state bits. It counted no glitch at either corner, because the
+   bit that falls leads the bit that rises by 31 ps at slow and 14 ps at fast, and the OR gate
+   (0.16 to 0.23 ns at slow) swallows a pulse that much shorter than its own delay.
+   A test RTL whose ready was ORed with a parity check of the count showed 3446 pulses of
+   0.20 ns at slow and 0.09 ns at fast in the same run and none in the RTL run. The run sees
+   pulses wider than a gate's delay only.
+
+Deck path in the DRC report
+   The first flow report on the new rule names stopped because the DRC database names the deck
+   by its full path in the flow's platform, not by its file name. The report now compares the
+   path when it is absolute and reads that deck's rule names.
