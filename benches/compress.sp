@@ -9,9 +9,9 @@ Vsigout sigout 0 0
 .option method=gear klu
 .save in_p in_n out_p out_n
 .control
-* Try plain Newton before gmin and source stepping, with the transient fallback off (a step of
-* 0): from the starting guesses it reaches the same operating point in a third fewer iterations
-* than stepping alone. reset restores the deck's options, so optran is set again after it.
+* Start gmin stepping at once (optran's first entry 0), because the plain Newton pass before it
+* failed after its 100 iterations at every point, and keep the transient fallback off (a step of
+* 0). reset restores the deck's options, so optran is set again after it.
 optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames

@@ -9,10 +9,11 @@ Vsigout sigout 0 dc 0 ac {drive_out}
 .option klu gmin=1e-11
 .save in_p in_n out_p out_n xdut.a0p xdut.a0n xdut.a1p xdut.a1n xdut.a2p xdut.a2n xdut.a3p xdut.a3n
 .control
-* Newton, gmin and source stepping from the fixture's code-aware starting guesses, with the
-* transient fallback off (a step size of 0) and gmin at 1e-11. A 300 ns transient alone, used
-* before those guesses existed, failed at typical and at fast with 85 C.
-optran 1 1 1 0 1n 0
+* Gmin and source stepping from the fixture's code-aware starting guesses, with the transient
+* fallback off (a step size of 0) and gmin at 1e-11. The plain Newton pass is skipped (optran's
+* first entry 0), because it failed after its 100 iterations at every point. A 300 ns transient
+* alone, used before those guesses existed, failed at typical and at fast with 85 C.
+optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -27,7 +28,7 @@ while point < 2
   alterparam drive_in = 1
   alterparam drive_out = 0
   reset
-  optran 1 1 1 0 1n 0
+  optran 0 1 1 0 1n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(in_p) - v(in_n)) - 1
   let node0 = v(xdut.a0p) - v(xdut.a0n)
@@ -38,7 +39,7 @@ while point < 2
   alterparam drive_in = 0
   alterparam drive_out = 1
   reset
-  optran 1 1 1 0 1n 0
+  optran 0 1 1 0 1n 0
   ac dec 40 100meg 100g
   let reflection = 2 * (v(out_p) - v(out_n)) - 1
   wrdata output.dat reflection

@@ -20,9 +20,12 @@ Vsigout sigout 0 0
 .control
 * A failed operating point leaves the previous plot current, so each point's plot name is
 * checked against the last one written, and a point that fails writes nothing (the post then
-* misses it). The transient fallback is off (a step size of 0): from the failed state it crawled
-* for many minutes. reset restores the deck's options, so it is set again after each reset.
-optran 1 1 1 0 1n 0
+* misses it). Gmin stepping starts at once (optran's first entry 0): the plain Newton pass before
+* it failed after its 100 iterations at every point, and skipping it cut each point from 13.7 to
+* 8.6 s at typical with the same response. The transient fallback is off (a step size of 0): from
+* the failed state it crawled for many minutes. reset restores the deck's options, so optran is
+* set again after each reset.
+optran 0 1 1 0 1n 0
 alterparam temperature = $temp
 set wr_singlescale
 set wr_vecnames
@@ -49,7 +52,7 @@ while point < count
   let value = k3_list[point]
   alterparam code3 = $&value
   reset
-  optran 1 1 1 0 1n 0
+  optran 0 1 1 0 1n 0
   ac dec 40 100meg 40g
   strcmp same "$curplot" "$previous"
   if $same = 0

@@ -22,10 +22,14 @@ Vsigout sigout 0 0
 * Four runs: 1 GHz, 5 GHz, and 100 MHz through power-down and release, each on its own operating
 * point, then the supply ramp from zero node voltages (uic), as a power-up. A transient whose
 * operating point fails leaves an empty plot and writes nothing (the post then misses its run).
-* An empty time vector makes the length test invalid, which ngspice takes as false. The
-* transient fallback is off (a step size of 0). reset restores the deck's options, so it is set
-* again after each reset.
-optran 1 1 1 0 1n 0
+* An empty time vector makes the length test invalid, which ngspice takes as false. Gmin stepping
+* starts at once, without the plain Newton pass that failed after its 100 iterations, and the
+* transient fallback is off (a step size of 0). reset restores the deck's options, so optran is
+* set again after each reset. The largest steps keep 200 points a period at 1 GHz and 100 at
+* 5 GHz, so a crest sampled half a step off reads at most 0.05% of its swing low. The runs
+* through release and the ramp, which set the figure at slow, keep 40 points a period of their
+* 100 MHz.
+optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -33,9 +37,9 @@ compose trial_list values 1 5 0 2
 compose frequency_list values 1e9 5e9 1e8 1e8
 compose steady_list values 1 1 0 1
 compose start_list values 1 1 1 0
-compose step_list values 1e-12 1e-12 1e-10 0.5e-9
+compose step_list values 5e-12 2e-12 1e-10 0.5e-9
 compose stop_list values 2e-9 2e-9 450e-9 1.2e-6
-compose largest_list values 2e-12 1e-12 0.25e-9 0.5e-9
+compose largest_list values 5e-12 2e-12 0.25e-9 0.5e-9
 let run = 0
 let value = 0
 let step = 0
@@ -52,7 +56,7 @@ while run < 4
   let stop = stop_list[run]
   let largest = largest_list[run]
   reset
-  optran 1 1 1 0 1n 0
+  optran 0 1 1 0 1n 0
   if start_list[run] > 0
     tran $&step $&stop 0 $&largest
   else
