@@ -19,8 +19,10 @@ Vsigout sigout 0 0
 * with the transient fallback off (a step size of 0); reset restores the deck's options, so
 * optran is set again after each reset. In mismatch sample 1 at typical every stepping failed
 * from the tap bench's corner-fitted levels, and from any guesses with the enable latches set;
-* without the DAC latches set, the full-scale point failed in 5 of 20 samples.
-optran 1 1 1 0 1n 0
+* without the DAC latches set, the full-scale point failed in 5 of 20 samples. The plain Newton
+* pass is skipped (optran's first entry 0): it failed after its 100 iterations at both points of
+* every sample, and samples 1 and 19 gave the same responses without it in two thirds of the time.
+optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -32,7 +34,7 @@ while point < 2
   let code = point * 31
   alterparam code1 = $&code
   reset
-  optran 1 1 1 0 1n 0
+  optran 0 1 1 0 1n 0
   ac lin 9 1g 5g
   strcmp same "$curplot" "$previous"
   if $same = 0
