@@ -10,8 +10,8 @@ Vsigout sigout 0 0
 .save in_p in_n out_p out_n
 .control
 * Start gmin stepping at once (optran's first entry 0), because the plain Newton pass before it
-* failed after its 100 iterations at every point, and keep the transient fallback off (a step of
-* 0). reset restores the deck's options, so optran is set again after it.
+* failed at every point, and keep the transient fallback off (a step of 0). reset restores the
+* deck's options, so optran is set again after it.
 optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames

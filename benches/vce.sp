@@ -23,7 +23,7 @@ Vsigout sigout 0 0
 * point, then the supply ramp from zero node voltages (uic), as a power-up. A transient whose
 * operating point fails leaves an empty plot and writes nothing (the post then misses its run).
 * An empty time vector makes the length test invalid, which ngspice takes as false. Gmin stepping
-* starts at once, without the plain Newton pass that failed after its 100 iterations, and the
+* starts at once, without the plain Newton pass, which failed at every operating point, and the
 * transient fallback is off (a step size of 0). reset restores the deck's options, so optran is
 * set again after each reset. The largest steps keep 200 points a period at 1 GHz and 100 at
 * 5 GHz, so a crest sampled half a step off reads at most 0.05% of its swing low. The runs
