@@ -11,8 +11,8 @@ Vsigout sigout 0 dc 0 ac {drive_out}
 .control
 * Gmin and source stepping from the fixture's code-aware starting guesses, with the transient
 * fallback off (a step size of 0) and gmin at 1e-11. The plain Newton pass is skipped (optran's
-* first entry 0), because it failed at every point. A 300 ns transient
-* alone, used before those guesses existed, failed at typical and at fast with 85 C.
+* first entry 0), because it failed at every point. A 300 ns transient alone, used before those
+* guesses existed, failed at typical and at fast with 85 C.
 optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
