@@ -16,6 +16,7 @@ FULL_WEIGHT = 31 / 32
 AMPLITUDE = 0.2
 TONE = 1e9
 BAND = (0.1e9, 20e9)
+DELAY_POINTS = (1e9, 5e9, 10e9)
 LARGEST_VL = 100.0
 OSDI = ROOT / "build" / "model" / "tap.osdi"
 
@@ -46,25 +47,22 @@ ac dec 20 100meg 20g
 let output = (i(voutp) - i(voutn)) / (v(outp) - v(outn))
 wrdata tapfit.dat output
 
-* zero-weight transfer
+* 400 mVppd at 1 GHz, +31
+tran 5p 4n 0 5p
+let large = i(voutp) - i(voutn)
+wrdata tapfit.dat large
+
+* zero-weight transfer, last because alterparam and reset read the whole deck again
 alterparam code = 0
 reset
 optran 1 1 1 0 1n 0
 ac dec 20 100meg 20g
 let feedthrough = (i(voutp) - i(voutn)) / (v(inp) - v(inn))
 wrdata tapfit.dat feedthrough
-
-* 400 mVppd at 1 GHz, +31
-alterparam code = 31
-reset
-optran 1 1 1 0 1n 0
-tran 2p 6n 0 2p
-let large = i(voutp) - i(voutn)
-wrdata tapfit.dat large
 .endc
 """
 
-PARAMETERS = ("g", "vl", "fn", "q", "gf", "cin", "cout", "icm")
+PARAMETERS = ("g", "vl", "fn", "q", "fz", "tau", "gf", "cin", "cout", "icm")
 
 
 def log(text):
@@ -78,32 +76,60 @@ def capacitance(freq, admittance):
     return float(np.dot(omega, susceptance) / np.dot(omega, omega))
 
 
-def path(freq, gain, natural, quality):
-    """Second-order low-pass path of natural frequency and quality factor, times a gain."""
-    s = 1j * np.asarray(freq) / natural
-    return gain / (1 + s / quality + s * s)
+def path(freq, gain, natural, quality, zero=np.inf, delay=0.0):
+    """The model's path: a second-order low-pass of natural frequency and quality factor, a zero,
+    and a first-order all-pass of the delay at low frequency, times a gain."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    wn = 2 * np.pi * natural
+    wz = 2 * np.pi * zero
+    lowpass = 1 / (1 + s / (quality * wn) + (s / wn) ** 2)
+    allpass = (1 - s * delay / 2) / (1 + s * delay / 2)
+    return gain * (1 + s / wz) * lowpass * allpass
+
+
+def group_delay(freq, response):
+    """Group delay of a transfer, from the slope of its unwrapped phase."""
+    return -np.gradient(np.unwrap(np.angle(response)), 2 * np.pi * np.asarray(freq, dtype=float))
+
+
+# natural frequency, quality factor, zero and delay, fitted as logarithms
+SHAPE_LOW = np.log([1e9, 0.1, 1e9, 1e-15])
+SHAPE_HIGH = np.log([1e12, 10.0, 1e13, 100e-12])
 
 
 def fit_path(freq, response):
-    """Gain, natural frequency and quality factor that fit the magnitude of a transfer in dB.
+    """Gain, natural frequency, quality factor, zero and delay that fit a transfer's gain and
+    group delay.
 
-    The phase is left out: the tap's own delay is more than a second-order path gives at its
-    bandwidth, and a delay common to every tap moves neither the pulse peak nor the ISI.
+    Gain errors count in nepers and delay errors as the phase that they make at their frequency
+    (radians), so that the tap's slow delay term below 1 GHz, which carries under a degree of
+    phase, does not pull the fit.
     """
     freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
     magnitude = np.abs(response)
-    if freq.size < 8 or np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
-        raise ValueError("need a finite transfer at eight or more frequencies")
+    if (freq.size < 8 or freq.shape != response.shape or np.any(magnitude <= 0)
+            or not np.all(np.isfinite(response)) or np.any(np.diff(freq) <= 0)):
+        raise ValueError("need a finite transfer at eight or more rising frequencies")
+    omega = 2 * np.pi * freq
+    delay = group_delay(freq, response)
+
+    def shape(x):
+        return path(freq, 1.0, *np.exp(x))
+
+    def best_gain(model):
+        return np.exp(np.mean(np.log(magnitude / np.abs(model))))
 
     def error(x):
-        model = np.abs(path(freq, np.exp(x[0]), np.exp(x[1]), np.exp(x[2])))
-        return 20 * np.log10(model / magnitude)
+        model = shape(x)
+        return np.concatenate([np.log(best_gain(model) * np.abs(model) / magnitude),
+                               omega * (group_delay(freq, model) - delay)])
 
-    start = [np.log(magnitude[0]), np.log(2 * freq[-1]), np.log(0.7)]
-    result = least_squares(error, start)
-    gain, natural, quality = np.exp(result.x)
-    sign = np.sign(np.real(response[0]))
-    return float(sign * gain), float(natural), float(quality)
+    start = np.log([2 * freq[-1], 0.7, 2 * freq[-1], 1e-12])
+    result = least_squares(error, start, bounds=(SHAPE_LOW, SHAPE_HIGH))
+    natural, quality, zero, tau = np.exp(result.x)
+    gain = np.sign(np.real(response[0])) * best_gain(shape(result.x))
+    return float(gain), float(natural), float(quality), float(zero), float(tau)
 
 
 def fundamental(time, signal, tone, cycles=2):
@@ -133,27 +159,37 @@ def limit_voltage(amplitude, ratio):
 
 def fit(blocks):
     """Model parameters from the fit deck's five blocks."""
-    names = ["common", "forward", "output", "feedthrough", "large"]
+    names = ["common", "forward", "output", "large", "feedthrough"]
     if [next(key for key in block if key in names) for block in blocks] != names:
         raise ValueError("the fit record does not hold its five blocks in order")
-    operating, forward, output, zero, large = blocks
+    operating, forward, output, large, zero_weight = blocks
     freq = forward["frequency"].real
     band = (freq >= BAND[0]) & (freq <= BAND[1])
-    gain, natural, quality = fit_path(freq[band], forward["forward"][band] / FULL_WEIGHT)
+    gain, natural, quality, zero, delay = fit_path(freq[band], forward["forward"][band] / FULL_WEIGHT)
     small = abs(np.interp(TONE, freq, np.abs(forward["forward"])))
     ratio = fundamental(large["time"], large["large"], TONE) / (AMPLITUDE * small)
-    swing = AMPLITUDE * abs(path(TONE, 1.0, natural, quality))
+    swing = AMPLITUDE * abs(path(TONE, 1.0, natural, quality, zero, delay))
     parameters = {
         "g": gain,
         "vl": limit_voltage(swing, ratio),
         "fn": natural,
         "q": quality,
-        "gf": float(np.real(zero["feedthrough"][0])),
+        "fz": zero,
+        "tau": delay,
+        "gf": float(np.real(zero_weight["feedthrough"][0])),
         "cin": capacitance(freq[band], forward["input"][band]),
         "cout": capacitance(freq[band], output["output"][band]),
         "icm": float(operating["common"][0].real),
     }
     return parameters, float(operating["level"][0].real), 20 * np.log10(ratio)
+
+
+def path_delays(forward, parameters):
+    """Group delay of the tap's forward transfer and of the fitted path at the delay points."""
+    freq = forward["frequency"].real
+    fitted = path(freq, 1.0, parameters["fn"], parameters["q"], parameters["fz"], parameters["tau"])
+    return (np.interp(DELAY_POINTS, freq, group_delay(freq, forward["forward"])),
+            np.interp(DELAY_POINTS, freq, group_delay(freq, fitted)))
 
 
 def model_card(parameters, level, corner):
@@ -183,11 +219,17 @@ def fit_corner(corner, folder, models=None, cells=None):
     text = (ROOT / "benches" / "tapfit.inc").read_text()
     (folder / "tapfit.dat").unlink(missing_ok=True)
     run_text("tapfit", "tap model fit", text + FIT_BODY, folder, models, cells)
-    parameters, level, compression = fit(read_blocks(folder / "tapfit.dat"))
+    blocks = read_blocks(folder / "tapfit.dat")
+    parameters, level, compression = fit(blocks)
     log(f"G {parameters['g'] * 1e3:.3f} mS, f_n {parameters['fn'] / 1e9:.2f} GHz, Q {parameters['q']:.3f}, "
+        f"f_z {parameters['fz'] / 1e9:.2f} GHz, tau {parameters['tau'] * 1e12:.3f} ps, "
         f"V_L {parameters['vl']:.3f} V from {compression:.3f} dB, C_in {parameters['cin'] * 1e15:.1f} fF, "
         f"C_out {parameters['cout'] * 1e15:.1f} fF, I_cm {parameters['icm'] * 1e3:.3f} mA, "
         f"g_f {parameters['gf'] * 1e6:.2f} uS")
+    tap, fitted = path_delays(blocks[1], parameters)
+    log(f"group delay at {', '.join(f'{point / 1e9:g}' for point in DELAY_POINTS)} GHz: "
+        f"tap {', '.join(f'{value * 1e12:.2f}' for value in tap)} ps, "
+        f"path {', '.join(f'{value * 1e12:.2f}' for value in fitted)} ps")
     card = folder / "tapmodel.inc"
     card.write_text(model_card(parameters, level, corner))
     return card, parameters
