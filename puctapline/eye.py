@@ -18,7 +18,12 @@ from puctapline.wrdata import read_blocks
 
 CHANNELS = ROOT / "tests" / "cases"
 PATTERN_START = 2e-9
-COMPARED_TAP = 2
+TAPS = 4
+
+# The transistors' AC stops at the model sweep's 400th point (20 GHz), where the channel leaves
+# under 1e-6 of the pulse; the full sweep to 50 GHz took 2.5 times as long.
+COMPARE_POINTS = 400
+LARGEST_CUT = 1e-4
 
 
 def log(text):
@@ -63,36 +68,77 @@ wrdata eye.dat input output
 """
 
 
-COMPARE_BODY = f""".param code0=0 code1=0 code2=0 code3=0
-.param code{COMPARED_TAP}=31
+def compare_body(stop):
+    """AC deck of the transistor macro with each tap at +31 alone, one block a tap, on
+    COMPARE_POINTS of the model's sweep up to stop."""
+    points = []
+    for tap in range(TAPS):
+        step = "" if tap == 0 else f"alterparam code{tap - 1} = 0\nalterparam code{tap} = 31\nreset\n"
+        points.append(f"""* tap {tap} at +31 alone
+{step}optran 1 1 1 0 1n 0
+ac lin {COMPARE_POINTS} 10meg {stop:.9e}
+let output = v(out_p) - v(out_n)
+wrdata compare.dat output
+""")
+    return f""".param code0=31 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
 .option klu gmin=1e-11 gminfactor=100
-.save in_p in_n out_p out_n
+.save out_p out_n
 .control
-optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
-ac lin 1000 10meg 50g
-let input = v(in_p) - v(in_n)
-let output = v(out_p) - v(out_n)
-wrdata compare.dat input output
-.endc
+set appendwrite
+{"".join(points)}.endc
 """
 
 
-def peak(freq, response, sigma, edge):
-    """The single-bit response's value of largest magnitude, with its sign."""
-    pulse = channel.pulse(freq, response, sigma, edge=edge)
-    return float(pulse[np.argmax(np.abs(pulse))])
+def transistor_responses(blocks, freq):
+    """The four output responses of the transistor AC run, checked against the model's sweep."""
+    if len(blocks) != TAPS:
+        raise RuntimeError(f"the transistor AC run gave {len(blocks)} responses, not {TAPS}")
+    responses = []
+    for tap, block in enumerate(blocks):
+        if "output" not in block or "frequency" not in block:
+            raise RuntimeError(f"the transistor response of tap {tap} has no output or frequency column")
+        if block["frequency"].shape != np.shape(freq) or not np.allclose(block["frequency"].real, freq):
+            raise RuntimeError(f"the transistor sweep of tap {tap} differs from the model's")
+        responses.append(block["output"])
+    return responses
 
 
 def pulse_error(freq, model_response, transistor_response, sigma, edge):
-    """Peak of the model's single-bit response against the transistors', in percent."""
-    reference = peak(freq, transistor_response, sigma, edge)
-    if reference == 0:
+    """The model's single-bit response against the transistors', both at the transistors' peak,
+    in percent."""
+    reference = channel.pulse(freq, transistor_response, sigma, edge=edge)
+    candidate = channel.pulse(freq, model_response, sigma, edge=edge)
+    peak = int(np.argmax(np.abs(reference)))
+    if reference[peak] == 0:
         raise ValueError("the transistor macro's pulse is zero")
-    return abs(peak(freq, model_response, sigma, edge) / reference - 1) * 100
+    return float(abs(candidate[peak] / reference[peak] - 1) * 100)
+
+
+def peak_shift(freq, model_response, transistor_response, sigma, edge, step=2e-12):
+    """Time of the model's pulse peak less the transistors', on the pulse's own time step."""
+    reference = channel.pulse(freq, transistor_response, sigma, edge=edge)
+    candidate = channel.pulse(freq, model_response, sigma, edge=edge)
+    return step * float(np.argmax(np.abs(candidate)) - np.argmax(np.abs(reference)))
+
+
+def pulse_errors(freq, model_responses, transistor_responses, sigma, edge):
+    """pulse_error of every tap, in tap order."""
+    if len(model_responses) != TAPS or len(transistor_responses) != TAPS:
+        raise ValueError(f"need {TAPS} model and {TAPS} transistor responses")
+    return [pulse_error(freq, model_response, transistor_response, sigma, edge)
+            for model_response, transistor_response in zip(model_responses, transistor_responses)]
+
+
+def worst_tap(errors):
+    """Index of the largest error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != TAPS or not np.all(np.isfinite(errors)):
+        raise ValueError(f"need {TAPS} finite errors")
+    return int(np.argmax(errors))
 
 
 def equalize(card, folder, models, channel_name):
@@ -154,15 +200,21 @@ def main():
     print(f"isi_db = {isi_db(after, SAMPLES)[0]:.4f}", flush=True)
 
     if bench:
-        log(f"transistors: tap {COMPARED_TAP} at +31 through the macro, from AC")
+        log("transistors: each tap at +31 alone through the macro, from AC")
         latches = (ROOT / "benches" / "latches.inc").read_text()
-        run("compare", "eye bench, one tap on transistors", "static.inc", latches + COMPARE_BODY, folder)
-        (transistors,) = read_blocks(folder / "compare.dat")
-        freq = blocks[0]["frequency"].real
-        if not np.allclose(transistors["frequency"].real, freq):
-            raise RuntimeError("the transistor and model sweeps differ")
-        error = pulse_error(freq, blocks[1 + COMPARED_TAP]["output"], transistors["output"], sigma, edge)
-        print(f"pulse_error_pct = {error:.3f}", flush=True)
+        (folder / "compare.dat").unlink(missing_ok=True)
+        freq = blocks[0]["frequency"].real[:COMPARE_POINTS]
+        if channel.gaussian(freq[-1], sigma) > LARGEST_CUT:
+            raise RuntimeError(f"the channel passes more than {LARGEST_CUT:g} at the compared sweep's "
+                               f"end ({freq[-1] / 1e9:.1f} GHz)")
+        run("compare", "eye bench, each tap on transistors", "static.inc", latches + compare_body(freq[-1]), folder)
+        transistors = transistor_responses(read_blocks(folder / "compare.dat"), freq)
+        responses = [block["output"][:COMPARE_POINTS] for block in blocks[1:]]
+        errors = pulse_errors(freq, responses, transistors, sigma, edge)
+        for tap, (error, model_response, transistor_response) in enumerate(zip(errors, responses, transistors)):
+            shift = peak_shift(freq, model_response, transistor_response, sigma, edge)
+            log(f"tap {tap}: {error:.3f} %, model peak {shift * 1e12:+.0f} ps from the transistors'")
+        print(f"pulse_error_pct = {errors[worst_tap(errors)]:.3f}", flush=True)
     else:
         from puctapline.plots import pulse_plot
         picture = folder / "pulses.png"
