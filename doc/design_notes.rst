@@ -407,3 +407,24 @@ Flow under a parallel make
    floorplan step: the stock flow's make took the caller's jobserver from MAKEFLAGS, ran its
    steps in parallel and found no rule for an .sdc that another step had yet to write. flow/run.sh
    now clears the calling make's flags before it starts the stock flow.
+
+Model path that missed the tap's delay
+   The second-order low-pass, fitted to the magnitude of the tap's transfer alone, put 6.0 ps of
+   group delay at 1 GHz where the extracted tap has 1.2 ps (typical, signoff sim eye before the
+   change). The row compared only tap 2's peak height, each pulse at its own peak, so a pulse 50 ps
+   late read 0.00003% (Design review of the architecture, third round, T10). The tap's gain rises
+   2.4 dB by 18 GHz while its delay grows only from 1.2 to 7.5 ps, which a pair of poles can't
+   give. The path now has a zero and a first-order all-pass behind the low-pass, and the fit takes
+   the gain and the group delay from 0.1 to 20 GHz. The fitted path's delay is within 0.01 ps of
+   the tap's at 1, 5 and 10 GHz at typical and within 0.07 ps at slow (signoff sim eye, extracted
+   tap). Below 1 GHz the tap's delay climbs to 10 ps at 100 MHz with under 0.4 degrees of phase, so
+   the fit counts a delay error as the phase that it makes at its frequency. The row now compares
+   all four taps at the transistors' peak. With the typical card's delay raised by 25 ps the four
+   taps read 8.0 to 8.7% (the bench's model deck run by hand against its transistor responses).
+
+All-pass in OpenVAF
+   The all-pass was first written as twice a first-order low-pass of its input less the input,
+   on one internal node. OpenVAF compiled it with the right operating point and transient, but
+   its AC transfer lost the path's gain (0.05 uS against 10.9 mS at 100 MHz in a one-tap deck).
+   Written as one equation on its own node, (1 + s tau / 2) v_x = (1 - s tau / 2) y, the AC
+   transfer is within 1e-8 of the path's equations.
