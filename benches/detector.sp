@@ -29,7 +29,9 @@ Xdut vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 62u 0 20n
+* Steps of up to 50 ns are 0.5 mV of the ramp: against 20 ns, slow sample 20 moved its trip by
+* 0.01 mV in half the time.
+tran 10n 62u 0 50n
 wrdata detector.dat v(vcc) v(bias_ok)
 .endc
 .end
