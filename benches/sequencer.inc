@@ -5,8 +5,16 @@
 .model to_logic adc_bridge(in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=10p fall_delay=10p)
 .model to_level dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 
-* 156.25 MHz bench clock through 50 ohm
-Vclk clk_src 0 pulse(0 {vddd} 3.2n 50p 50p 3.15n 6.4n)
+* 156.25 MHz bench clock through 50 ohm, rising near 3.2 ns and every 6.4 ns after
+* The 50 ps edges come from a digital oscillator through a bridge, not from a pulse source: after
+* each corner of a pulse source, a breakpoint, ngspice cuts the step tenfold, and the wake bench
+* at typical took 3063 steps with one against 1542 with the bridge's ramps.
+Vclk_control clk_control 0 0
+Aclk clk_control clk_phase clock_phase
+.model clock_phase d_osc(cntl_array=[-1 1] freq_array=[156.25e6 156.25e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p)
+Aclk_out [clk_phase] [clk_src] to_clock
+.model to_clock dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 5n 0 5.05n {vddd})
 Rrst rst_src rst_n 50
