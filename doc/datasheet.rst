@@ -189,11 +189,11 @@ to vcc. The benches add 50 fF per side and feed the input with 20 ps edges.
 Wake and power-down
 -------------------
 
-You release power-down by raising en. The sequencer synchronises en and bias_ok through two
-flip-flops each, raises bias_en, and counts 12 cycles with the reference present. It then raises
-tap_en, counts 12 more cycles and raises ready, 173 ns after en at 156.25 MHz. At that time every
-tap's gain is within 0.1% of its final value. ready falls at once when en or bias_ok falls,
-and both enables follow within two cycles. When en is low the macro draws 24 to 41.5 uA at 85 C
+You release power-down by raising en. With en and bias_ok high, the sequencer's reset is
+released through two flip-flops, bias_en rises on the third clock edge, and the sequencer counts
+12 cycles with the reference present. It then raises tap_en, counts 12 more cycles and raises
+ready, 173 ns after en at 156.25 MHz. At that time every tap's gain is within 0.1% of its final
+value. ready, tap_en and bias_en fall together, without a clock, when en or bias_ok falls. When en is low the macro draws 24 to 41.5 uA at 85 C
 (slow to fast), above the stretch goal of 10 uA.
 
 bias_ok is high when the reference current is present and vcc is above the supply detector's
@@ -311,8 +311,10 @@ Equalization
      - model and extracted
 
 The weights are fitted at each corner, on the transistors for the filter bench and on the model for
-the eye bench. The model's pulse is compared with the transistors' for tap 2 at +31 through the
-whole macro.
+the eye bench. The model's single-bit response is compared with the transistors' for each tap at
++31 through the whole macro, sampled at the time of the transistors' peak, and the row reads the
+worst of the four taps. The model's path is fitted to the tap's gain and group delay, so a model
+that is late reads as an error (a pulse 25 ps late reads 8 to 9%).
 
 .. list-table::
    :header-rows: 1
@@ -540,11 +542,15 @@ spread row leaves out. Over those codes tap 1's delay moves by 0.02 ps, and its 
 Sequencer
 ---------
 
-The sequencer (rtl/sequencer.sv) is a small state machine on clk that steps through the wake
-sequence under Wake and power-down. rst_n clears it asynchronously. Its outputs pass through level shifters in the bias block before they reach the
-3.3 V switches. In the transistor benches the RTL runs in Icarus, co-simulated with ngspice. Its
-own self-checking Icarus bench and reset test, and its layout through the kit's stock OpenROAD
-flow at the slow and fast corners with a 5% derate, give the rows under Sequencer logic.
+The sequencer (rtl/sequencer.sv) steps through the wake sequence under Wake and power-down. rst_n,
+en and bias_ok form one clear, which resets the two flip-flops of a reset synchroniser at once.
+Their output, released through both stages, resets the count and the three output flip-flops,
+which hold the wake state themselves. Every flip-flop has an asynchronous reset, and no output is
+decoded from state bits, so none can glitch on a state change. Its outputs pass through level
+shifters in the bias block before they reach the 3.3 V switches. In the transistor benches the
+RTL runs in Icarus, co-simulated with ngspice. Its own self-checking Icarus bench and reset test,
+and its layout through the kit's stock OpenROAD flow at the slow and fast corners with a 5%
+derate, give the rows under Sequencer logic.
 
 .. list-table::
    :header-rows: 1
@@ -552,33 +558,35 @@ flow at the slow and fast corners with a 5% derate, give the rows under Sequence
    * - Event
      - Timing
    * - bias_en after en, reference present
-     - 3 rising clock edges (2 synchroniser stages and 1 state step)
+     - 3 rising clock edges (2 reset synchroniser stages and 1 state step)
    * - tap_en after bias_en
      - 12 cycles (N_BIAS)
    * - ready after tap_en
      - 12 cycles (N_TAP)
    * - ready after en
-     - 27 rising edges, 167.3 to 172.5 ns with the phase of en
-   * - ready after en or bias_ok falls
-     - at once, through the synchronisers' asynchronous clear, before the next rising edge
-   * - bias_en and tap_en after en or bias_ok falls
-     - low from the next rising edge, within two cycles
+     - 27 rising edges, 173.1 ns in the transistor wake bench at typical
+   * - ready, tap_en and bias_en after en or bias_ok falls
+     - together and without a clock, within 1.16 ns on the synthesised netlist at slow
    * - ready after bias_ok rises again
      - at least 24 cycles with en and bias_ok high
 
 These timings are from the Icarus bench (tb/sequencer_tb.sv, ``make tb``), which runs the
 sequencer against a model of the bias block: bias_ok rises 40 ns after the reference current
 comes and 5 ns after a supply comparator with 20 mV of hysteresis trips, falls 2 ns after either
-goes, and chatters on a supply ramp with 60 mV of ripple. The bench also holds rst_n low with
-every input at 0 and then at 1, releases it, and finds no output at X or Z.
+goes, and chatters on a supply ramp with 60 mV of ripple. The bench drops en and bias_ok at 34
+phases of the clock, the edge included, held and as pulses shorter than a period, and checks that
+every output falls at once and rises cleanly again. It runs on the RTL and on the flow's
+synthesised netlist with the kit's cell models at slow and fast delays, and counts any output
+pulse shorter than a period as a failure. It also holds rst_n low with every input at 0 and then
+at 1, releases it, and finds no output at X or Z.
 
 The layout comes from ``make flow`` (flow/run.sh), which runs the kit's stock OpenROAD flow with
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% derate on every delay
 and the 156.25 MHz clock, then the kit's DRC deck and a timing run on the routed layout with
 extracted parasitics, one corner at a time. The outputs have a budget of a fifth of the period.
-en, bias_ok and rst_n are not timed against the clock, because they reach only the
-synchronisers' clear pins or release a state that stays put for two cycles. The block has 11
-flip-flops and 49 other cells (1032 um2) in a 65 x 65 um core of a 100 x 100 um die. The kit's
+en, bias_ok and rst_n reach only the reset synchroniser's clear pins and are not timed against
+the clock; the released reset is timed like any other path, with recovery and removal checks.
+The block has 10 flip-flops in a 65 x 65 um core of a 100 x 100 um die. The kit's
 DRC deck reports 15 global density and fill coverage items on this bare block, which the chip's
 fill settles. The violation count leaves them out, and signoff/pending lists that.
 
