@@ -75,7 +75,7 @@ def compare_body(stop):
     for tap in range(TAPS):
         step = "" if tap == 0 else f"alterparam code{tap - 1} = 0\nalterparam code{tap} = 31\nreset\n"
         points.append(f"""* tap {tap} at +31 alone
-{step}optran 1 1 1 0 1n 0
+{step}optran 0 1 1 0 1n 0
 ac lin {COMPARE_POINTS} 10meg {stop:.9e}
 let output = v(out_p) - v(out_n)
 wrdata compare.dat output
@@ -86,6 +86,7 @@ Vsigout sigout 0 0
 .option klu gmin=1e-11 gminfactor=100
 .save out_p out_n
 .control
+* gmin stepping at once: the plain Newton pass failed at every operating point of the macro
 set wr_singlescale
 set wr_vecnames
 set appendwrite

@@ -25,7 +25,8 @@ Vsigout sigout 0 dc 0 ac 0
 .option klu gmin=1e-11
 .save vti inp inn outp outn i(vinp) i(vinn) i(voutp) i(voutn)
 .control
-optran 1 1 1 0 1n 0
+* gmin stepping at once: the plain Newton pass failed at every operating point of the tap
+optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -55,7 +56,7 @@ wrdata tapfit.dat large
 * zero-weight transfer, last because alterparam and reset read the whole deck again
 alterparam code = 0
 reset
-optran 1 1 1 0 1n 0
+optran 0 1 1 0 1n 0
 ac dec 20 100meg 20g
 let feedthrough = (i(voutp) - i(voutn)) / (v(inp) - v(inn))
 wrdata tapfit.dat feedthrough

@@ -190,4 +190,4 @@ def test_compare_deck_sets_each_tap_alone():
         assert body.index(f"alterparam code{tap} = 31") < body.index(f"* tap {tap + 1}" if tap < 3 else ".endc")
         assert body.index(f"alterparam code{tap - 1} = 0") < body.index(f"alterparam code{tap} = 31")
     assert "alterparam code3 = 0" not in body
-    assert "gmin=1e-11" in body and "optran 1 1 1 0 1n 0" in body
+    assert "gmin=1e-11" in body and "optran 0 1 1 0 1n 0" in body
