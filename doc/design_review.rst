@@ -213,3 +213,71 @@ was reproduced by recomputation or a short run.
        of bias_ok.
      - sequencer bench, row sequencer_bench, and the fault ready_ignores_bias_ok (signoff sim
        sequencer: 0 failures on the RTL, 7 with the patch applied to a copy)
+
+Third round
+-----------
+
+The landed design was read again as a design review reads it: the netlists and their
+extraction, the layout scripts and their drawn cells, the model, the sequencer and its flow, and
+the documents. The changed plan was then given, with the specification, to one reviewer who had
+no part in it. The findings below are those that the run time, the model, the sequencer and the
+main job's channels answer; each was reproduced by a short run or by recomputation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T10
+     - pulse_error_pct compared only tap 2's peak height, each pulse at its own peak time, and the
+       fit took the magnitude alone, so a model pulse 50 ps late read 0.00003%. A slip in tap 1's
+       or tap 3's reference copy could not move the row.
+     - medium
+     - The model's path has a zero and a first-order all-pass behind its second-order low-pass,
+       and the fit takes the gain and the group delay of one tap from 0.1 to 20 GHz. The row
+       compares every tap's single-bit response at +31 through the whole macro, sampled at the
+       time of the transistors' peak, and reads the worst tap. At typical the four taps read 0.09
+       to 0.19%; with the model's delay raised by 25 ps they read 8.0 to 8.7% (signoff sim eye,
+       extracted core). The model fault still fails at 10.4% at typical.
+     - eye bench, row model_agreement; fault reference_copy_half; tests/test_eye.py (a response
+       25 ps late and one with 10% less gain each read over 5%)
+   * - T11
+     - The flow report dropped every kit DRC rule whose description held "density" or
+       "coverage ratio", LBE.i among them, so a report with 30 such items read 0 violations.
+     - medium
+     - The report leaves out only the 15 fill-density rules of the deck that wrote it, listed by
+       name, counts every other item, LBE.i included, and fails when a listed rule is missing from
+       that deck.
+     - flow bench, row flow_violations; tests/test_flowreport.py on a made-up report with items
+       of each kind
+   * - T12
+     - The asynchronously cleared synchroniser outputs fed the 2-bit state and the 5-bit count
+       directly, and the constraints false-pathed them, so a fall of en or bias_ok near a clock
+       edge could split the state for a cycle.
+     - medium
+     - rst_n, en and bias_ok form one clear of a two-stage reset synchroniser, whose released
+       output resets the count and the three output flip-flops. The release is timed with
+       recovery and removal checks (at least 5.47 and 0.17 ns of slack).
+     - sequencer bench: falls and short low pulses of en and bias_ok at 34 phases of the clock,
+       the edge included, on the RTL and on the synthesised netlist (0 failures)
+   * - T13
+     - bias_en was decoded as state[0] or state[1], and BIAS to TAP changed both bits, so bias_en
+       could glitch low to the analog enables.
+     - medium
+     - bias_en, tap_en and ready are the state's own flip-flops, and each step sets one of them.
+     - glitch run of the sequencer bench: the flow's synthesised netlist with the kit's cell
+       models at slow and fast delays counts output pulses shorter than a clock period (0)
+   * - P3
+     - Plain synchronisers made bias_en and tap_en fall two to three cycles after en, a short low
+       pulse of en could step a Gray-coded state through a third value, and a synchroniser
+       without rst_n left the state unknown in Icarus.
+     - high
+     - As T12 and T13: every flip-flop has the combined reset, and ready, tap_en and bias_en fall
+       together within 1.16 ns of the fall on the netlist at slow. The logic fault drops
+       bias_ok from the reset term and is caught with 2613 failures.
+     - sequencer bench (failures, glitches and the reset test); fault ready_ignores_bias_ok;
+       flow bench at slow and fast (0 violations, 4.15 ns setup and 0.092 ns hold slack)

@@ -68,7 +68,7 @@ the kit's PCells, Magic and netgen (which signoff runs), Icarus Verilog 13, Open
 sequencer's flow, and Python 3.11. pip brings numpy, scipy, gdstk, matplotlib and pytest into
 .venv. On a fresh machine two commands do all the work:
 
-    make filter    # the main job: draws and extracts the core, equalizes the 5 dB channel at typical
+    make filter    # the main job: builds the core, the tap model and the sequencer, equalizes the 5 dB channel at typical
     make test      # pytest, then signoff run on each configuration in signoff/
 
 `signoff` is a required tool. It is the project's sign-off, and the last line of its output
@@ -84,7 +84,7 @@ listed in signoff/pending.
 | `make layout` | draws gilbert and dac (layout/*.py), signs each off in its own configuration (DRC, LVS, extraction and its row), and writes doc/gilbert-layout.png and doc/dac-layout.png |
 | `make fit CORNER=fast` | fits the Verilog-A tap model to the extracted tap at one corner, into build/model/CORNER |
 | `make eye CHANNEL=mmf5db CORNER=slow` | sends PRBS7 at 10 Gb/s through the named channel (tests/cases/CHANNEL.toml) and the model's macro, prints ISI before and after, and draws the pulses into build/eye/CORNER |
-| `make tb` | runs the sequencer's self-checking Icarus bench and reset test (tb/sequencer_tb.sv) into build/sequencer and prints `failures` and `unknown_outputs` |
+| `make tb` | runs the sequencer's self-checking Icarus bench and reset test (tb/sequencer_tb.sv) on the RTL, then on the netlist of the flow's synthesis with the kit's cell models at slow and fast delays, into build/sequencer, and prints `failures` (short output pulses included) and `unknown_outputs` |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow (flow/run.sh: slow and fast Liberty corners, 5% derate, 156.25 MHz), then the kit's DRC deck and a timing run on the routed layout, and prints `violations`, `setup_slack_ns` and `hold_slack_ns`; about two and a half minutes on 3 cores |
 | `make plots` | draws the datasheet's plots into doc/ from the last sign-off run in build/signoff and from doc/tap-*.csv |
 | `make extracted` | extracts the drawn cells and folds their parallel MOS units (build/folded), the netlists that the macro benches simulate |
