@@ -32,11 +32,13 @@ set wr_vecnames
 set appendwrite
 
 * operating points
-compose under_list values (-1) (-1) (-1) (-1) (-1) 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 3 3 3 3
-compose k0_list values 0 0 31 31 31 0 0 0 0 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31
-compose k1_list values 0 31 0 31 31 16 (-16) 24 (-24) 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31
-compose k2_list values 0 31 31 0 31 0 0 0 0 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31
-compose k3_list values 0 31 31 31 0 0 0 0 0 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 0 0 0 0 31 31 31 31 8 (-8) 31 (-31) 8 (-8) 31 (-31)
+compose under_list values (-1) (-1) (-1) (-1) (-1) 1 1 1 1 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 0 0 0 1 1 1 2 2 2 3 3 3 0 1 2 3
+compose k0_list values 0 0 31 31 31 0 0 0 0 8 (-8) 31 (-31) 0 0 0 0 0 0 0 0 0 0 0 0 8 (-8) (-31) 31 31 31 31 31 31 31 31 31 31 31 31 31
+compose k1_list values 0 31 0 31 31 16 (-16) 24 (-24) 0 0 0 0 8 (-8) 31 (-31) 0 0 0 0 0 0 0 0 31 31 31 8 (-8) (-31) 31 31 31 31 31 31 31 31 31 31
+compose k2_list values 0 31 31 0 31 0 0 0 0 0 0 0 0 0 0 0 0 8 (-8) 31 (-31) 0 0 0 0 31 31 31 31 31 31 8 (-8) (-31) 31 31 31 31 31 31 31
+compose k3_list values 0 31 31 31 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 8 (-8) 31 (-31) 31 31 31 31 31 31 31 31 31 8 (-8) (-31) 31 31 31 31
+* every tap at +31 is one operating point, solved once and written for each tap in turn
+compose repeat_list values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 
 * sweep every point
 let count = length(under_list)
@@ -51,16 +53,18 @@ while point < count
   alterparam code2 = $&value
   let value = k3_list[point]
   alterparam code3 = $&value
-  reset
-  optran 0 1 1 0 1n 0
-  ac dec 40 100meg 40g
-  strcmp same "$curplot" "$previous"
-  if $same = 0
-    echo "tap bench: point $&point gave no operating point; nothing written"
-    let point = point + 1
-    continue
+  if repeat_list[point] = 0
+    reset
+    optran 0 1 1 0 1n 0
+    ac dec 40 100meg 40g
+    strcmp same "$curplot" "$previous"
+    if $same = 0
+      echo "tap bench: point $&point gave no operating point; nothing written"
+      let point = point + 1
+      continue
+    end
+    set previous = "$curplot"
   end
-  set previous = "$curplot"
   let under = 0 * frequency + under_list[point]
   let weight0 = 0 * frequency + k0_list[point]
   let weight1 = 0 * frequency + k1_list[point]
