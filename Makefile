@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all size tap wake filter crossed test pytest signoff rtl plots clean gds extracted layout model fit eye tb flow $(SIGNOFFS)
+.PHONY: all size tap wake filter crossed robust test pytest signoff rtl plots clean gds extracted layout model fit eye tb flow $(SIGNOFFS)
 
 all: filter
 
@@ -76,6 +76,11 @@ eye: $(PYTHON) model extracted
 # CROSSED=bench runs that bench again and keeps the record's other sections
 crossed: $(PYTHON) rtl extracted
 	$(PYTHON) -m puctapline.crossed $(CROSSED)
+
+# filter bench at typical over Gaussian channels of 2 to 9 dB, with fitted and seeded random codes,
+# once and outside CI; the record is doc/robust.md, and JOBS sets the ngspice runs at once (default 2)
+robust: $(PYTHON) rtl model extracted
+	$(PYTHON) -m puctapline.robust $(if $(JOBS),--jobs $(JOBS))
 
 # sequencer bench in Icarus, and the sequencer through the stock OpenROAD flow into build/flow
 tb: $(PYTHON)

@@ -5,6 +5,7 @@ figures from one transient: a running macro powered down at 5 ns, a wake by the 
 100 ns with the input idle, then 1.5 periods of PRBS7 through the channel.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from puctapline import channel
-from puctapline.fit import STEPS, fit_codes
+from puctapline.fit import FULL_CODE, STEPS, combine, fit_codes
 from puctapline.isi import isi_db
 from puctapline.post import check_powered_down
 from puctapline.prbs import prbs7, recover_pulse, symbols
@@ -157,7 +158,26 @@ def recovered_isi(time, signal, bits, start=PRBS_START):
     return isi_db(recovered_pulse(time, signal, bits, start), SAMPLES)[0]
 
 
-def main():
+def parse_codes(text):
+    """Four signed codes from a comma-separated list, each within -31..31."""
+    try:
+        codes = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"codes {text!r} are not four integers separated by commas") from None
+    if len(codes) != 4 or any(abs(code) > FULL_CODE for code in codes):
+        raise argparse.ArgumentTypeError(f"codes {text!r} are not four codes within -31..31")
+    return codes
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="puctapline.filterbench", description=__doc__.splitlines()[0])
+    parser.add_argument("--isi", type=float, default=5.0, help="ISI of the channel at the input port, in dB")
+    parser.add_argument("--codes", type=parse_codes, help="four signed codes, such as -4,31,-7,-1, in place of the fit")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: single-tap responses from AC")
     latches = (ROOT / "benches" / "latches.inc").read_text()
@@ -166,14 +186,18 @@ def main():
     if len(blocks) != 5:
         raise RuntimeError("the AC run did not give five responses")
     freq = blocks[0]["frequency"].real
-    sigma = channel.solve_sigma(freq, blocks[0]["input"])
-    log(f"channel sigma {sigma * 1e12:.2f} ps puts 5.00 dB on the input port")
+    sigma = channel.solve_sigma(freq, blocks[0]["input"], target_db=options.isi)
+    log(f"channel sigma {sigma * 1e12:.2f} ps puts {options.isi:.2f} dB on the input port")
 
     zero = blocks[0]["output"]
     taps = [channel.pulse(freq, (block["output"] - zero) * STEPS / 31, sigma) for block in blocks[1:]]
     offset = channel.pulse(freq, zero, sigma)
     codes, predicted = fit_codes(taps, SAMPLES, offset)
-    log(f"codes {codes}, predicted ISI {predicted:.2f} dB")
+    log(f"fitted codes {codes}, predicted ISI {predicted:.2f} dB")
+    if options.codes is not None:
+        codes = options.codes
+        predicted = isi_db(combine(taps, codes, offset), SAMPLES)[0]
+        log(f"given codes {codes}, predicted ISI {predicted:.2f} dB")
 
     bits = prbs7()
     log("transient: wake by the sequencer, then 1.5 periods of PRBS7")

@@ -1,0 +1,181 @@
+"""Parsing and judging of the filter bench runs over channels and code sets."""
+
+import argparse
+
+import pytest
+
+from puctapline import filterbench, robust
+
+FITTED_LOG = """* corner typical: single-tap responses from AC
+* channel sigma 37.79 ps puts 3.00 dB on the input port
+* fitted codes [-4, 31, -7, -1], predicted ISI 0.27 dB
+* transient: wake by the sequencer, then 1.5 periods of PRBS7
+* ready 73.0 ns after release
+isi_in_db = 3.0012
+isi_db = 0.2500
+"""
+
+GIVEN_LOG = FITTED_LOG.replace(
+    "* transient:", "* given codes [12, -31, 0, 5], predicted ISI 4.10 dB\n* transient:")
+
+STALLED = """doAnalyses: TRAN:  Timestep too small; time = 3.15e-07, timestep = 1.25e-21: trouble with node "v.xdut.vtap0n#branch"
+tran simulation(s) aborted
+"""
+
+
+def outcome(name="case", isi=3.0, codes=None):
+    return robust.Outcome(robust.Case(name, isi, codes))
+
+
+def test_fitted_codes_and_figures():
+    codes, figures = robust.parse_bench_log(FITTED_LOG)
+    assert codes == [-4, 31, -7, -1]
+    assert figures == {"isi_in_db": 3.0012, "isi_db": 0.25}
+
+
+def test_closed_eye_is_a_finished_run_with_infinite_isi():
+    result = robust.judge(outcome(), 0, FITTED_LOG.replace("isi_db = 0.2500", "isi_db = inf"), [])
+    assert result.finished
+    assert result.figures["isi_db"] == float("inf")
+    assert "| inf (closed eye) |" in robust.record([result])
+
+
+def test_closed_eye_is_the_worst_in_both_orders():
+    open_eye = robust.judge(outcome("open"), 0, FITTED_LOG, [])
+    closed = robust.judge(outcome("closed"), 0, FITTED_LOG.replace("isi_db = 0.2500", "isi_db = inf"), [])
+    assert robust.worst([open_eye, closed]).case.name == "closed"
+    assert robust.worst([closed, open_eye]).case.name == "closed"
+
+
+def test_given_codes_win_over_the_fit():
+    codes, _ = robust.parse_bench_log(GIVEN_LOG)
+    assert codes == [12, -31, 0, 5]
+
+
+@pytest.mark.parametrize("line", ["isi_db = 0.2x5", "isi_db = ", "isi_db 0.25", "isi_in_db = nan dB", "isi_db = nan", "isi_db = -inf"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(ValueError, match="unparsed figure line"):
+        robust.parse_bench_log(FITTED_LOG.replace("isi_db = 0.2500", line))
+
+
+def test_garbled_codes_fail():
+    with pytest.raises(ValueError, match="unparsed codes line"):
+        robust.parse_bench_log(FITTED_LOG.replace("[-4, 31, -7, -1]", "[-4, 31, seven, -1]"))
+
+
+def test_finished_run():
+    result = robust.judge(outcome(), 0, FITTED_LOG, ["no trouble\n"])
+    assert result.finished
+    assert result.figures["isi_db"] == 0.25
+    assert result.reason == ""
+
+
+def test_stalled_run_names_time_and_probe():
+    bench_log = FITTED_LOG.split("isi_in_db")[0] + (
+        "filter bench failed: ngspice run transient failed; see transient.log\n")
+    result = robust.judge(outcome(), 1, bench_log, [STALLED])
+    assert not result.finished
+    assert result.codes == [-4, 31, -7, -1]
+    assert "exited with 1" in result.reason
+    assert "no isi_in_db and no isi_db" in result.reason
+    assert "timestep too small at 315.000 ns" in result.reason
+    assert "v.xdut.vtap0n#branch" in result.reason
+    assert "filter bench failed" in result.reason
+
+
+def test_stall_in_a_log_fails_even_with_exit_zero_and_figures():
+    result = robust.judge(outcome(), 0, FITTED_LOG, [STALLED])
+    assert not result.finished
+    assert "timestep too small at 315.000 ns" in result.reason
+
+
+def test_missing_figure_fails_with_exit_zero():
+    result = robust.judge(outcome(), 0, FITTED_LOG.replace("isi_db = 0.2500\n", ""), [])
+    assert not result.finished
+    assert result.reason == "no isi_db"
+
+
+def test_empty_log_fails():
+    result = robust.judge(outcome(), 0, "", [])
+    assert not result.finished
+    assert result.codes is None
+
+
+def test_stall_parse():
+    time, step, trouble = robust.stall(STALLED)
+    assert time == pytest.approx(315.0)
+    assert step == pytest.approx(1.25e-21)
+    assert robust.stall("Note: Simulation executed\n") is None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_isi_in_both_orders(order):
+    low = robust.judge(outcome("low"), 0, FITTED_LOG, [])
+    high = robust.judge(outcome("high"), 0, FITTED_LOG.replace("isi_db = 0.2500", "isi_db = 0.6100"), [])
+    pair = [low, high]
+    assert robust.worst([pair[order[0]], pair[order[1]]]).case.name == "high"
+
+
+def test_worst_skips_unfinished_runs():
+    stalled = robust.judge(outcome("stalled"), 1, "", [STALLED])
+    stalled.figures = {"isi_db": 9.0}
+    finished = robust.judge(outcome("finished"), 0, FITTED_LOG, [])
+    assert robust.worst([stalled, finished]).case.name == "finished"
+    assert robust.worst([stalled]) is None
+
+
+def test_record_lists_failures_with_reasons():
+    finished = robust.judge(outcome("fit3db"), 0, FITTED_LOG, [])
+    stalled = robust.judge(outcome("random5db", 5.0, [12, -31, 0, 5]), 1, GIVEN_LOG.split("isi_in_db")[0], [STALLED])
+    finished.seconds, stalled.seconds = 540.0, 330.0
+    text = robust.record([finished, stalled])
+    assert "Generated by `make robust`" in text
+    assert "| fit3db | 3 | -4, 31, -7, -1 | fit | 3.001 | 0.250 | 540 | yes |" in text
+    assert "| random5db | 5 | 12, -31, 0, 5 | seed 7 | - | - | 330 | no |" in text
+    assert "1 of 2 runs finished, in 14.5 CPU-minutes in all." in text
+    assert "- random5db: exited with 1" in text
+
+
+def test_cases_are_seeded_and_span_the_channels():
+    first, second = robust.cases(), robust.cases()
+    assert [case.codes for case in first] == [case.codes for case in second]
+    assert min(case.isi for case in first) == 2.0
+    assert max(case.isi for case in first) == 9.0
+    given = [case for case in first if case.codes is not None]
+    assert given and all(len(case.codes) == 4 and all(-31 <= code <= 31 for code in case.codes) for case in given)
+    assert any(case.codes is None for case in first)
+
+
+def test_command_passes_channel_and_codes():
+    command = robust.command(robust.Case("random5db", 5.0, [12, -31, 0, 5]))
+    assert command[:4] == ["signoff", "sim", robust.CONFIG, robust.BENCH]
+    assert "isi=5" in command
+    assert "codes=--codes=12,-31,0,5" in command
+    assert command[-1].endswith("build/robust/random5db")
+    fitted = robust.command(robust.Case("fit3db", 3.0))
+    assert not any(part.startswith("codes=") for part in fitted)
+
+
+def test_bench_defaults_are_the_sign_off_channel():
+    options = filterbench.arguments([])
+    assert options.isi == 5.0
+    assert options.codes is None
+
+
+def test_bench_takes_channel_and_codes():
+    options = filterbench.arguments(["--isi", "3", "--codes=-4,31,-7,-1"])
+    assert options.isi == 3.0
+    assert options.codes == [-4, 31, -7, -1]
+
+
+@pytest.mark.parametrize("text", ["-4,31,-7", "-4,31,-7,-1,0", "-4,32,-7,-1", "-4,31,x,-1", ""])
+def test_bench_refuses_bad_codes(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        filterbench.parse_codes(text)
+
+
+def test_failure_reason_names_paths_from_the_project_root():
+    bench_log = f"filter bench failed: ngspice run transient failed; see {robust.ROOT}/build/robust/x/transient.log\n"
+    result = robust.judge(outcome(), 1, bench_log, [])
+    assert "see build/robust/x/transient.log" in result.reason
+    assert str(robust.ROOT) not in result.reason
