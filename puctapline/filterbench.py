@@ -120,6 +120,9 @@ def pattern_source(sigma, bits, start, edge=20e-12):
 def transient_body(codes, sigma, bits):
     source, end = pattern_source(sigma, bits, PRBS_START)
     return f""".param {code_params(codes)}
+* Tie the tap outputs to their ladder nodes, because this bench reads no tap current and the
+* probes' branch currents stalled its steps. This .param overrides the one in spice/filter.sp.
+.param tap_probes=0
 Ven en_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 50e-12} {{vddd}})
 Ren en_src en 50
 * Every point of the pattern is a breakpoint, which holds the steps near 1 ps while it runs.
