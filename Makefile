@@ -83,7 +83,7 @@ crossed: $(MACRO)
 
 # filter bench at typical over Gaussian channels of 2 to 9 dB, with fitted and seeded random codes,
 # once and outside CI; the record is doc/robust.md, and JOBS sets the ngspice runs at once (default 2)
-robust: $(PYTHON) rtl model extracted
+robust: $(MACRO)
 	$(PYTHON) -m puctapline.robust $(if $(JOBS),--jobs $(JOBS))
 
 # sequencer bench in Icarus, and the sequencer through the stock OpenROAD flow into build/flow
