@@ -89,6 +89,7 @@ listed in signoff/pending.
 | `make plots` | draws the datasheet's plots into doc/ from the last sign-off run in build/signoff and from doc/tap-*.csv |
 | `make extracted` | extracts the drawn cells and folds their parallel MOS units (build/folded), the netlists that the macro benches simulate |
 | `make size` | prints every device size with its reason, and writes spice/ladder_sizes.sp from the extracted gilbert's pin load |
+| `make robust` | runs the filter bench at typical over Gaussian channels of 2 to 9 dB with fitted and seeded random codes, outside CI, into doc/robust.md, failures too; `JOBS` sets the runs at once (2 unless given) |
 | `make crossed` | runs each block's shortest bench once at the crossed corners (benches/crossed.toml), outside CI, into doc/crossed-corners.md; `CROSSED=bench` runs one bench again |
 
 ## Layout of the project
