@@ -72,12 +72,17 @@ def test_largest_vce_finds_the_one_high_group():
     assert post.largest_vce(nets_block(1.45, 1.48), post.DETECTOR_NETS) == pytest.approx(1.48)
 
 
+def printed_figures(tmp_path, monkeypatch, capsys, bench):
+    """Run a bench's post in tmp_path and return the figures it printed."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench()
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
 def vce_figure(tmp_path, monkeypatch, capsys, blocks):
     write_blocks(tmp_path / "vce.dat", blocks)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.vce()
-    lines = capsys.readouterr().out.splitlines()
-    return float(dict(line.split(" = ") for line in lines if " = " in line)["max_vce_v"])
+    return printed_figures(tmp_path, monkeypatch, capsys, post.vce)["max_vce_v"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -171,10 +176,7 @@ def tap_figures(tmp_path, monkeypatch, capsys, echoes=None):
     delays, sweeps = tap_points(echoes)
     write_blocks(tmp_path / "delay.dat", delays)
     write_blocks(tmp_path / "wide.dat", sweeps)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.tap()
-    lines = capsys.readouterr().out.splitlines()
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+    return printed_figures(tmp_path, monkeypatch, capsys, post.tap)
 
 
 def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
@@ -289,10 +291,7 @@ def compress_blocks(tmp_path, gains, stop=3e-9):
 
 
 def compress_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.compress()
-    lines = capsys.readouterr().out.splitlines()
-    return float(dict(line.split(" = ") for line in lines if " = " in line)["gain_change_db"])
+    return printed_figures(tmp_path, monkeypatch, capsys, post.compress)["gain_change_db"]
 
 
 @pytest.mark.parametrize("worse", [31, -31])
