@@ -407,3 +407,28 @@ Flow under a parallel make
    floorplan step: the stock flow's make took the caller's jobserver from MAKEFLAGS, ran its
    steps in parallel and found no rule for an .sdc that another step had yet to write. flow/run.sh
    now clears the calling make's flags before it starts the stock flow.
+
+Filter transient stalled at tap 0's probe
+   On a Gaussian channel of 3 dB at the input, with its fitted codes (-4, 31, -7, -1), the filter
+   bench's transient at typical stopped at 315.0 ns, 15 ns into the pattern, with a timestep too
+   small (1.25e-21 s) at tap 0's negative output probe (v.xdut.vtap0n#branch). The crossed corners
+   slow_high and fast_wcs had stopped at the same probe on the 5 dB channel. The run's own deck,
+   run again by hand, stopped at the same point with 100 Newton iterations a step in place of 10.
+   No part of tap 0 was near a limit there. Over the pattern its quad kept 0.41 to 0.44 V and its
+   pair 0.16 to 0.28 V of base-collector reverse bias, its followers kept at least 0.94 V
+   collector-emitter, and the degeneration resistor's thermal node rose by 0.08 K. The same deck
+   ran through with the Sparse solver in place of KLU (12.1 CPU-minutes for the transient), with
+   the eight probes left out (8.3 CPU-minutes with KLU), and with only its maximum step raised
+   from 1 ns to 2 ms. The stop therefore follows the history of steps rather than one state of the
+   circuit, and the probe is where it shows. ngspice accepts a node voltage within 0.1% of its
+   value, 3 mV on the output ladder, but a branch current within 0.1% of the current, 2.8 uA at
+   tap 0. The 250 fF or so on the probe's nodes turns about 7 uV into 2.8 uA at a 0.6 ps step and
+   1 uV at 0.1 ps, so once the first step after a pattern breakpoint had failed, each shorter
+   retry made the probe's test stricter. The filter bench reads no tap current, and its transient
+   now sets tap_probes=0, which leaves the probes out of the macro and ties each tap output to its
+   ladder node. Every other bench keeps them, in the same place in the netlist. The 3 dB case then
+   read 2.984 dB in and 0.158 dB out, slow_high 4.992 dB and 0.215 dB, fast_wcs 4.992 dB and 0.348
+   dB, and the 5 dB channel at typical 4.986 dB and 0.181 dB (signoff sim, extracted core). make
+   robust ran 7 of its 8 runs through before the change and all 8 after it (record "Filter bench
+   over channels and code sets"). Its random code set (28, 8, 12, 25) closes the eye on the 3 dB
+   channel, which the bench prints as an ISI of inf.
