@@ -281,3 +281,26 @@ main job's channels answer; each was reproduced by a short run or by recomputati
        bias_ok from the reset term and is caught with 2613 failures.
      - sequencer bench (failures, glitches and the reset test); fault ready_ignores_bias_ok;
        flow bench at slow and fast (0 violations, 4.15 ns setup and 0.092 ns hold slack)
+   * - T16
+     - On a Gaussian channel of 3 dB at the input with its fitted codes (-4, 31, -7, -1), the
+       filter bench's transient at typical stopped 15 ns into the pattern with a timestep too
+       small at tap 0's negative output probe, and the same stop stood at two crossed corners.
+     - high
+     - The cause was the 0 V probe itself: its branch current must converge to 0.1% of the tap
+       current, which the capacitance on its nodes turns into microvolts as the step shrinks, so
+       each retry after a failed step made its test stricter. No device of tap 0 was near a
+       limit. The filter bench's transient, which reads no tap current, leaves the probes out,
+       and no tolerance was eased. The 3 dB case reads 2.984 dB in and 0.158 dB out, and the
+       crossed corners slow_high and fast_wcs 0.215 and 0.348 dB (signoff sim, extracted core).
+     - make robust: the filter bench at typical on channels of 2 to 9 dB with fitted and seeded
+       random codes, 8 of 8 runs finished (record "Filter bench over channels and code sets")
+   * - T17
+     - On a fresh clone with an empty HOME, make filter drew and extracted the core and then
+       stopped, because the configuration loads the tap model, which the filter target did not
+       build; CI hid it by building the model first.
+     - medium
+     - Every target that runs the macro's configuration builds the cells, the tap model and the
+       sequencer, and .ci/run runs the README's test command with no build step before it. make
+       filter on a fresh clone with an empty HOME ran through in 13.4 minutes (typical: 4.986 dB
+       in, 0.180 dB out).
+     - CI on a fresh clone; make filter on a fresh clone
