@@ -296,17 +296,18 @@ Equalization
      - extracted
    * - Residual ISI on the model, PRBS7 at 10 Gb/s
      - at most 2 dB
-     - 0.15 dB
-     - fast
+     - 0.17 dB (CI run of commit cff8df9)
+     - slow
      - model
    * - Channel ISI at the model input
      - 4.95 to 5.05 dB
      - 4.988 dB
      - typical
      - model
-   * - Single-tap pulse peak, model against extracted transistors
+   * - Single-bit response, model against extracted transistors, worst of four taps at the
+       transistors' peak
      - at most 5%
-     - 0.84%
+     - 0.89% (CI run of commit cff8df9)
      - slow
      - model and extracted
 
@@ -378,8 +379,8 @@ Tap cell
      - extracted
    * - Zero-weight feedthrough from 1 to 5 GHz, 20 mismatch samples, before trim
      - at most -30 dB
-     - -31.5 dB
-     - typical, sample 13
+     - -31.1 dB (CI run of commit cff8df9, whose 20 samples are drawn anew)
+     - typical, sample 18
      - extracted
    * - Largest npn13G2 collector-emitter voltage at 3.465 V
      - at most 1.5 V
@@ -469,22 +470,22 @@ Sequencer logic
    * - Self-checking sequencer bench failures
      - 0
      - 0
-     - RTL in Icarus (signoff sim sequencer, commit f4d6c7f)
+     - RTL and synthesised netlist in Icarus (CI run of commit cff8df9)
    * - Outputs unknown after reset
      - 0
      - 0
-     - RTL in Icarus (signoff sim sequencer, commit f4d6c7f)
+     - RTL and synthesised netlist in Icarus (CI run of commit cff8df9)
    * - Routing and DRC violations of the sequencer layout
      - 0
      - 0 (router 0, antenna nets 0, kit DRC items 0; global density and fill coverage left to the chip's fill)
-     - routed layout (signoff sim flow, commit f4d6c7f)
+     - routed layout (CI run of commit cff8df9)
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 3.62 ns at slow (4.46 ns at fast)
+     - 4.15 ns at slow (4.67 ns at fast; recovery at least 5.47 ns)
      - routed layout with extracted parasitics, slow and fast Liberty
    * - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.092 ns at fast (0.372 ns at slow)
+     - 0.092 ns at fast (0.371 ns at slow; removal at least 0.17 ns)
      - routed layout with extracted parasitics, slow and fast Liberty
 
 Stretch rows

@@ -489,3 +489,65 @@ Filter transient stalled at tap 0's probe
    robust ran 7 of its 8 runs through before the change and all 8 after it (record "Filter bench
    over channels and code sets"). Its random code set (28, 8, 12, 25) closes the eye on the 3 dB
    channel, which the bench prints as an ISI of inf.
+
+Sign-off run time
+   The CI run of commit b4805e0 took 48.4 minutes and 314 CPU-minutes on 8 cores, and its tap
+   runs took 858 to 1119 s against their 20-minute time-out. In a sign-off run of the same commit
+   on this machine beside other work (signoff run signoff/puctapline.toml, every ngspice run
+   timed by /usr/bin/time), all four tap runs passed the time-out and the run ended SIGNOFF FAIL.
+   Six things took the time. Every operating point began with a plain Newton pass that failed
+   after its 100 iterations, before gmin stepping started again from zero, so a tap point took
+   13.7 s where 8.6 s suffice. The decks now skip that pass (optran's first entry 0), which gave
+   the same responses to the last digit in the tap bench and in two feedthrough samples. The
+   bench clock was a pulse source, and after each of its four corners a period ngspice cut the
+   step tenfold, so the clock alone set the step in the wake, startup and reference benches and
+   in the filter bench's wake (3063 steps in 600 ns of the wake bench). It now comes from a
+   digital oscillator through a bridge with the same 50 ps ramps, whose corners only clip the
+   step (1542 steps). The compress bench ran a 20 mVppd transient for its small-signal gain,
+   which an AC point now gives, and reads its 400 mVppd transient over the third nanosecond
+   (0.0004 dB from the fourth). The vce bench's 1 and 5 GHz runs and the detector bench took
+   smaller steps than their waveforms need, the reference bench ran to 2000 ns with its
+   reference returning at 600 ns, and the tap bench solved its all-+31 point four times.
+
+   The table gives the CPU-minutes of each bench's ngspice runs, summed over its corners and
+   samples, before (that sign-off run; the tap bench from one signoff sim a corner, 693 to 915 s)
+   and in the CI run of commit cff8df9, with the longest single run of the latter. That CI run on
+   a clean clone took 29.5 minutes and 192.6 CPU-minutes (user and system time of .ci/run) on
+   8 cores, every row at every corner it names and 20 mismatch samples included.
+
+   ===========================  =====  ======  =====  =====  =========
+   Bench                        Runs   Before  Runs   After  Longest
+   ===========================  =====  ======  =====  =====  =========
+   tap                          4      54.0    4      35.3   11.7 min
+   filter (AC and transient)    8      42.4    8      34.7   7.2 min
+   vce                          4      30.0    4      21.4   5.6 min
+   startup                      4      29.7    4      15.5   3.9 min
+   reference                    4      29.3    4      12.2   3.2 min
+   feedthrough                  20     15.3    20     10.0   0.6 min
+   compress                     4      13.9    4      6.8    2.6 min
+   detector                     80     14.3    80     5.7    0.2 min
+   wake                         4      11.5    4      6.5    1.8 min
+   stability                    8      9.3     8      6.7    1.0 min
+   eye                          16     6.6     16     6.1    1.8 min
+   headroom                     4      4.3     4      3.3    1.1 min
+   power, powerdown             5      1.8     5      1.4    0.3 min
+   fault reference_diode_units  4      13.6    4      6.1    2.0 min
+   fault reference_copy_half    16     6.9     16     6.4    1.7 min
+   dac (dacwake)                4      4.3     4      3.7    1.6 min
+   gilbert (tapcell)            4      1.5     4      1.3    0.8 min
+   all ngspice runs                    288.7          182.8
+   ===========================  =====  ======  =====  =====  =========
+
+   The rest of the run is the build, pytest, the flow and the Icarus benches, about 10
+   CPU-minutes. The tap bench's runs at fast and slow_hot still take over ten minutes, because
+   each of its 38 operating points takes 500 to 1000 Newton iterations of gmin stepping; gmin
+   steps of at most 25 iterations growing up to 300 times cut fast to 396 CPU-s but left slow_hot
+   at 597 CPU-s, so they were not taken, and the pending list holds the case.
+
+Mismatch samples moved by the filter's conditional probes
+   Once spice/filter.sp chose its tap probes with .if and .else, every feedthrough sample read
+   another value at the same seed (sample 1 -36.78 dB against -36.88 dB, the worst of 20 now
+   -31.07 dB at sample 18 against -31.53 dB at sample 13). The same deck with the branches written
+   out as before gives the former -36.88 dB, so ngspice draws mismatch for the elements of the
+   branch that it leaves out, or in another order. The samples are still fixed by their seeds; they
+   are a new draw of the same distribution, and the row reads them as such.

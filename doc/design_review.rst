@@ -304,3 +304,16 @@ main job's channels answer; each was reproduced by a short run or by recomputati
        filter on a fresh clone with an empty HOME ran through in 13.4 minutes (typical: 4.986 dB
        in, 0.180 dB out).
      - CI on a fresh clone; make filter on a fresh clone
+   * - P4
+     - CI spent about 163 CPU-minutes on eight benches before the filter, the eye, the faults and
+       the build: every tap run passed the 10-minute cap (858 to 1119 s), and the whole run took
+       48.4 minutes and 314 CPU-minutes, so a 2-core machine would pass CI's 120-minute limit.
+     - high
+     - The decks skip the plain Newton pass that failed at every operating point, the bench clock
+       comes through a bridge whose ramps do not cut the step tenfold, compress takes its
+       small-signal gain from AC, and the vce, detector and reference benches take the steps and
+       the time that their figures need (design notes, "Sign-off run time"). The CI run of commit
+       cff8df9 on a clean clone took 29.5 minutes and 192.6 CPU-minutes on 8 cores. The tap
+       bench's runs at fast and slow_hot still take 11.7 and 10.5 minutes, which the pending list
+       holds.
+     - CI log of each landing; the per-bench table in the design notes

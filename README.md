@@ -27,39 +27,35 @@ the operating conditions and every row of the specification are in the puctaplin
 
 ## Results
 
-Every figure below is from the sign-off run of commit 6831178 (`signoff run
-signoff/puctapline.toml`, run outside CI on this machine), except the delay spread and the
-bandwidth at slow, slow_hot and fast and the sequencer's rows. In that run, which shared the
-machine with other simulations, the tap bench did not finish within its 20 minutes at those three
-corners, so the run ended SIGNOFF FAIL. Everything else that failed in it
-is listed in signoff/pending. The figures at those corners are from the CI run of commit 4bcb54f,
-whose tap deck and cell netlists are identical. The sequencer's rows are from `signoff sim` of
-its benches at commit f4d6c7f. "Extracted" is the whole macro with the extracted
-gilbert and dac, and "model" the macro with Verilog-A tap cells in their place, both on the
-schematic ladders. "Worst" is the worst value over the corners, and over the mismatch samples
-where the row has them.
+Every figure below is from the CI run of commit cff8df9 on a clean clone (`.ci/run`, which
+runs `make test`), in which gilbert and dac ended SIGNOFF PASS and puctapline SIGNOFF OPEN, with
+every specification row met and the one open item a planted fault listed in signoff/pending.
+"Extracted" is the whole macro with the extracted gilbert and dac, and "model" the macro with
+Verilog-A tap cells in their place, both on the schematic ladders. "Worst" is the worst value over
+the corners, and over the mismatch samples where the row has them.
 
 | Figure | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
 | Residual ISI, 5 dB Gaussian channel, whole macro | at most 2 dB | 0.22 dB | slow_hot | extracted | met |
-| Residual ISI on the model | at most 2 dB | 0.15 dB | fast | model | met |
-| Model's single-tap pulse peak against the transistors | at most 5% | 0.84% | slow | model and extracted | met |
+| Residual ISI on the model | at most 2 dB | 0.17 dB | slow | model | met |
+| Model's single-bit response against the transistors, worst of four taps at their peak | at most 5% | 0.89% | slow | model and extracted | met |
 | Group delay spread at 5 GHz, weights of a quarter scale and more | at most 2 ps | 0.91 ps | slow | extracted | met |
 | Tap bandwidth into its ladder load | at least 7 GHz | 29.3 GHz | slow_hot | extracted | met |
-| Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.046 dB | fast | extracted | met |
-| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -31.5 dB | typical | extracted | met |
+| Full-weight gain change at 400 mVppd, 1 GHz | within 1 dB | -0.045 dB | fast | extracted | met |
+| Zero-weight feedthrough, 20 mismatch samples | at most -30 dB | -31.1 dB | typical | extracted | met |
 | Ready after release | at most 200 ns | 173 ns | every corner | extracted | met |
 | Tap gain error at ready | at most 1% | 0.096% | slow_hot | extracted | met |
 | Power, all taps at full weight | at most 150 mW | 116 mW | typical | extracted | met |
 | Power-down current at 85 C (stretch) | at most 10 uA | 41.5 uA | fast | extracted | missed (stretch, gates nothing) |
-| Sequencer bench failures, unknown outputs after reset | none | 0, 0 | Icarus | RTL | met |
-| Sequencer layout: violations, setup and hold slack, 5% derate | 0, at least 0 ns | 0, 3.62 ns, 0.092 ns | slow and fast Liberty | routed | met |
+| Sequencer bench failures (glitches included), unknown outputs after reset | none | 0, 0 | Icarus | RTL and synthesised netlist | met |
+| Sequencer layout: violations, setup and hold slack, 5% derate | 0, at least 0 ns | 0, 4.15 ns, 0.092 ns | slow and fast Liberty | routed | met |
 
 The datasheet lists the remaining rows (port reflection, V_CE, bias after a supply ramp, the
 supply detector's window and the project's own rows). What stays open is listed in
-signoff/pending, which `signoff run` prints: the filter transient at two crossed corners, the
-kit's density and fill coverage rules on the bare sequencer block, and a planted fault whose row
-can't catch it.
+signoff/pending, which `signoff run` prints: the record of the crossed corners' filter runs,
+which predates their mend, the kit's density and fill coverage rules on the bare sequencer block,
+the tap bench's runs over ten minutes, a planted fault whose row can't catch it, and two finds for
+documents outside the project.
 
 ## Getting started
 
