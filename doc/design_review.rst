@@ -240,9 +240,10 @@ main job's channels answer; each was reproduced by a short run or by recomputati
      - The model's path has a zero and a first-order all-pass behind its second-order low-pass,
        and the fit takes the gain and the group delay of one tap from 0.1 to 20 GHz. The row
        compares every tap's single-bit response at +31 through the whole macro, sampled at the
-       time of the transistors' peak, and reads the worst tap. At typical the four taps read 0.09
-       to 0.19%; with the model's delay raised by 25 ps they read 8.0 to 8.7% (signoff sim eye,
-       extracted core). The model fault still fails at 10.4% at typical.
+       time of the transistors' peak, and reads the worst tap: 0.89% at worst (slow) in the CI run
+       of commit cff8df9. With the typical card's delay raised by 25 ps the four taps read 8.0 to
+       8.7% (the eye bench's model deck run by hand, extracted core), and the model fault fails at
+       10.4% at typical (signoff sim eye on a patched copy).
      - eye bench, row model_agreement; fault reference_copy_half; tests/test_eye.py (a response
        25 ps late and one with 10% less gain each read over 5%)
    * - T11
@@ -263,7 +264,8 @@ main job's channels answer; each was reproduced by a short run or by recomputati
        output resets the count and the three output flip-flops. The release is timed with
        recovery and removal checks (at least 5.47 and 0.17 ns of slack).
      - sequencer bench: falls and short low pulses of en and bias_ok at 34 phases of the clock,
-       the edge included, on the RTL and on the synthesised netlist (0 failures)
+       the edge included, on the RTL and on the synthesised netlist (0 failures in the CI run of
+       commit cff8df9)
    * - T13
      - bias_en was decoded as state[0] or state[1], and BIAS to TAP changed both bits, so bias_en
        could glitch low to the analog enables.
@@ -280,7 +282,8 @@ main job's channels answer; each was reproduced by a short run or by recomputati
        together within 1.16 ns of the fall on the netlist at slow. The logic fault drops
        bias_ok from the reset term and is caught with 2613 failures.
      - sequencer bench (failures, glitches and the reset test); fault ready_ignores_bias_ok;
-       flow bench at slow and fast (0 violations, 4.15 ns setup and 0.092 ns hold slack)
+       flow bench at slow and fast (0 violations, 4.15 ns setup and 0.092 ns hold slack in the
+       CI run of commit cff8df9)
    * - T16
      - On a Gaussian channel of 3 dB at the input with its fitted codes (-4, 31, -7, -1), the
        filter bench's transient at typical stopped 15 ns into the pattern with a timestep too
