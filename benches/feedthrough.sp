@@ -20,8 +20,8 @@ Vsigout sigout 0 0
 * optran is set again after each reset. In mismatch sample 1 at typical every stepping failed
 * from the tap bench's corner-fitted levels, and from any guesses with the enable latches set;
 * without the DAC latches set, the full-scale point failed in 5 of 20 samples. The plain Newton
-* pass is skipped (optran's first entry 0): it failed at both points of
-* every sample, and samples 1 and 19 gave the same responses without it in two thirds of the time.
+* pass is skipped (optran's first entry 0): it failed at both points of every sample, and samples
+* 1 and 19 gave the same responses without it in two thirds of the time.
 optran 0 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
