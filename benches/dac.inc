@@ -17,7 +17,7 @@ Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
 Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
 
 Xbias vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
-+ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
 * the other three DAC references and the four tap references see their own diodes
 XMD1 ibd1 ibd1 0 0 sg13_hv_nmos w=1.35u l=1u m=8 as=0.459p ad=0.459p ps=3.38u pd=3.38u
@@ -37,7 +37,7 @@ Vw3 w3 0 {vddd * bit(8)}
 Vw4 w4 0 {vddd * bit(16)}
 Vs s 0 {code < 0 ? vddd : 0}
 
-Xdut vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb dac1 dac2 nz dac
+Xdut vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb dac1 dac2 nz nb dac
 Vprobe1 i1 dac1 0
 Vprobe2 i2 dac2 0
 

@@ -22,7 +22,7 @@ XMD3 ibd3 ibd3 0 0 sg13_hv_nmos w=10.8u l=1u as=3.672p ad=3.672p ps=22.88u pd=22
 Cok bias_ok 0 20f
 
 Xdut vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
-+ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
 .option method=gear gmin=1e-11
 .save vcc bias_ok

@@ -22,7 +22,7 @@ Xbe2 bias_en bias_en_b vddd 0 sg13g2_inv_4
 Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
 Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
 Xbias vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
-+ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
 * follower current of the three absent taps
 * vec hangs from vcc through 75 ohm and sits 0.6 V under it only with all four taps' 2 mA of
@@ -55,8 +55,8 @@ XCb3p b3p 0 cap_cmim w=12.9u l=12.9u
 XCb3n b3n 0 cap_cmim w=12.9u l=12.9u
 
 * tap with its DAC, and 0 V probes between its outputs and the output ladder
-Xg vcc vec 0 a0p a0n c0p c0n i1 i2 nz ibt0 ten tenb gilbert
-Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz dac
+Xg vcc vec 0 a0p a0n c0p c0n i1 i2 nz ibt0 ten tenb nb gilbert
+Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz nb dac
 Vtapp b0p c0p 0
 Vtapn b0n c0n 0
 

@@ -18,7 +18,7 @@ Xbe2 bias_en bias_en_b vddd 0 sg13g2_inv_4
 Xte1 tap_en_b tap_en_src vddd 0 sg13g2_inv_1
 Xte2 tap_en tap_en_b vddd 0 sg13g2_inv_4
 Xbias vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
-+ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
 * follower current of the three absent taps
 * vec sits 0.6 V under vcc only with all four taps' follower current, so each absent tap's
@@ -31,8 +31,8 @@ XMR3 ibt3 ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 as=3.706p ad=2.071p ps=23.1
 XMF3 vec ibt3 0 0 sg13_hv_nmos w=10.9u l=0.45u ng=2 m=20 as=3.706p ad=2.071p ps=23.16u pd=11.66u
 
 * tap with its DAC
-Xg vcc vec 0 inp inn outp outn i1 i2 nz ibt0 ten tenb gilbert
-Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz dac
+Xg vcc vec 0 inp inn outp outn i1 i2 nz ibt0 ten tenb nb gilbert
+Xd vcc vddd 0 w0 w1 w2 w3 w4 s ibd0 ben benb i1 i2 nz nb dac
 
 * weight pins, magnitude bits LSB first and a sign bit
 .func codebit(code, weight) {floor(abs(code) / weight) - 2 * floor(abs(code) / (2 * weight))}

@@ -64,8 +64,9 @@ Vnz nz 0 {vdd}
 Iref vcc ibt 100u
 Vten ten 0 {vdd}
 Vtenb tenb 0 0
+Vnb nb 0 0
 .param drive_in=1 drive_out=0
-XT vcc vec 0 inp inn outp outn i1 i2 nz ibt ten tenb gilbert
+XT vcc vec 0 inp inn outp outn i1 i2 nz ibt ten tenb nb gilbert
 .control
 ac lin 1 5g 5g
 let c_in = imag(-i(vinp)) / (2 * pi * 5e9)

@@ -1,5 +1,5 @@
 * puctapline bias
-.subckt bias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3
+.subckt bias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb
 
 * reference diodes, always on
 XMNREF nref nref gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 100 uA at gm/ID 10
@@ -67,6 +67,13 @@ XMPTIE vti ten vec vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=4
 * vec, vcc - 0.6 V with the follower current
 XRVEC vcc vec gnd rppd w=40u l=11.3u sw_et=1 $ 75 ohm, 8 mA
 XCVEC vcc vec cap_cmim w=82u l=82u $ follower collector decoupling
+
+* bleed reference, on in every state
+* 2 uA from rhigh into 40 units sets about 50 nA in each of the 24 bleed units of the four taps
+XRNB1 vcc nbm vcc rhigh w=0.5u l=250u sw_et=1
+XRNB2 nbm nb gnd rhigh w=0.5u l=250u sw_et=1
+XMNB nb nb gnd gnd sg13_hv_nmos w=1u l=10u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cnb nb gnd 200f $ wire load, bleed bus to four taps
 
 * level shifter bias_en
 XMLIbP lbn bias_en vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.24p ad=0.24p ps=2.48u pd=2.48u $ complement on vddd

@@ -1,5 +1,5 @@
 * puctapline weight DAC
-.subckt dac vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz
+.subckt dac vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz nb
 
 * reference, 8 units under a cascode diode
 * unit at gm/ID 6 and 1 um so the 72-unit gate net settles inside 30 ns on 62.5 uA
@@ -48,11 +48,9 @@ XGP2 i2 xs plus gnd sg13_hv_nmos w=15.5u l=0.45u as=5.27p ad=5.27p ps=31.68u pd=
 XGM1 i1 xs minus gnd sg13_hv_nmos w=15.5u l=0.45u as=5.27p ad=5.27p ps=31.68u pd=31.68u
 
 * power-down trickle
-* 130 um long at minimum width gives about 0.75 uA with vcc on the gate, drawn as two 65 um halves
-XTR1A i1 benb t1 gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTR1B t1 benb gnd gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTR2A i2 benb t2 gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTR2B t2 benb gnd gnd sg13_hv_nmos w=0.3u l=65u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keeps the diodes on i1 and i2 off zero current, a copy of the bleed reference on nb
+XTR1 i1 nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR2 i2 nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * level shifters
 * minimum lv inverter. The 0.3/2 um keepers lose to 1.8 um pull-downs at vddd 1.08 V, slow, 0 C.

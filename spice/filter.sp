@@ -32,35 +32,35 @@ Xoutend b4p b4n vcc gnd termination length={out_term_l}
 
 * bias
 Xbias vcc vddd gnd iref bias_en tap_en bias_ok vti vec ben benb ten tenb
-+ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 bias
++ ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
 * taps, with 0 V probes between each tap output and its ladder node
 * A bench that reads no tap current sets tap_probes=0 to leave the probes out. Each probe's current
 * must converge to 0.1% of the tap current, and at steps under a picosecond the capacitance on its
 * nodes turns a few microvolts into that much, which stalled the filter bench's transient.
-Xg0 vcc vec gnd a0p a0n c0p c0n i1_0 i2_0 nz0 ibt0 ten tenb gilbert
-Xd0 vcc vddd gnd w0_0 w0_1 w0_2 w0_3 w0_4 s0 ibd0 ben benb i1_0 i2_0 nz0 dac
+Xg0 vcc vec gnd a0p a0n c0p c0n i1_0 i2_0 nz0 ibt0 ten tenb nb gilbert
+Xd0 vcc vddd gnd w0_0 w0_1 w0_2 w0_3 w0_4 s0 ibd0 ben benb i1_0 i2_0 nz0 nb dac
 .if (tap_probes == 1)
 Vtap0p b0p c0p 0
 Vtap0n b0n c0n 0
 .endif
 
-Xg1 vcc vec gnd a1p a1n c1p c1n i1_1 i2_1 nz1 ibt1 ten tenb gilbert
-Xd1 vcc vddd gnd w1_0 w1_1 w1_2 w1_3 w1_4 s1 ibd1 ben benb i1_1 i2_1 nz1 dac
+Xg1 vcc vec gnd a1p a1n c1p c1n i1_1 i2_1 nz1 ibt1 ten tenb nb gilbert
+Xd1 vcc vddd gnd w1_0 w1_1 w1_2 w1_3 w1_4 s1 ibd1 ben benb i1_1 i2_1 nz1 nb dac
 .if (tap_probes == 1)
 Vtap1p b1p c1p 0
 Vtap1n b1n c1n 0
 .endif
 
-Xg2 vcc vec gnd a2p a2n c2p c2n i1_2 i2_2 nz2 ibt2 ten tenb gilbert
-Xd2 vcc vddd gnd w2_0 w2_1 w2_2 w2_3 w2_4 s2 ibd2 ben benb i1_2 i2_2 nz2 dac
+Xg2 vcc vec gnd a2p a2n c2p c2n i1_2 i2_2 nz2 ibt2 ten tenb nb gilbert
+Xd2 vcc vddd gnd w2_0 w2_1 w2_2 w2_3 w2_4 s2 ibd2 ben benb i1_2 i2_2 nz2 nb dac
 .if (tap_probes == 1)
 Vtap2p b2p c2p 0
 Vtap2n b2n c2n 0
 .endif
 
-Xg3 vcc vec gnd a3p a3n c3p c3n i1_3 i2_3 nz3 ibt3 ten tenb gilbert
-Xd3 vcc vddd gnd w3_0 w3_1 w3_2 w3_3 w3_4 s3 ibd3 ben benb i1_3 i2_3 nz3 dac
+Xg3 vcc vec gnd a3p a3n c3p c3n i1_3 i2_3 nz3 ibt3 ten tenb nb gilbert
+Xd3 vcc vddd gnd w3_0 w3_1 w3_2 w3_3 w3_4 s3 ibd3 ben benb i1_3 i2_3 nz3 nb dac
 .if (tap_probes == 1)
 Vtap3p b3p c3p 0
 Vtap3n b3n c3n 0

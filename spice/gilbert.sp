@@ -1,5 +1,5 @@
 * gilbert tap cell
-.subckt gilbert vcc vec gnd inp inn outp outn i1 i2 nz ibt ten tenb
+.subckt gilbert vcc vec gnd inp inn outp outn i1 i2 nz ibt ten tenb nb
 
 * input followers, each two Nx = 1 units as drawn
 * Two emitters keep V_BE 0.1 V under one at 1 mA, so the follower V_CE stays under 1.5 V at 0 C
@@ -113,13 +113,12 @@ XMFP fp gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=10 as=3.706p ad=2.071p 
 XMFN fn gate gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=10 as=3.706p ad=2.071p ps=23.16u pd=11.66u
 
 * power-down bleed
-* Keep under 1 uA on every HBT branch in power-down, because a self-heating npn13G2 at zero
-* current stalls the simulator. Long NMOS switched by tenb: rhigh bleeds near vcc left the
-* macro's operating point without convergence, and these are off in operation.
-XMBFP fp tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
-XMBFN fn tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
-XMBEP ep tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
-XMBEN en tenb gnd gnd sg13_hv_nmos w=0.3u l=130u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ under 1 uA, only in power-down
+* A self-heating npn13G2 at zero current stalls the simulator, so each HBT branch keeps a copy of
+* the bias block's bleed reference on nb in every state, about 50 nA whatever the MOS corner.
+XMBFP fp nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBFN fn nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBEP ep nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBEN en nb gnd gnd sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends gilbert
 
