@@ -14,7 +14,7 @@ Vsigout sigout 0 0
 * slow_hot, both from the code-aware starting guesses. gminfactor 100 takes larger gmin steps,
 * which cut the bench at fast from 13 to 8.3 CPU-minutes with every point converged.
 .option klu gmin=1e-10 gminfactor=100
-.save v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 .control
@@ -71,7 +71,8 @@ while point < count
   let weight2 = 0 * frequency + k2_list[point]
   let weight3 = 0 * frequency + k3_list[point]
   let port = v(out_p) - v(out_n)
-  wrdata delay.dat under weight0 weight1 weight2 weight3 port
+  let input = v(in_p) - v(in_n)
+  wrdata delay.dat under weight0 weight1 weight2 weight3 port input
   let tap0 = (i(v.xdut.vtap0p) - i(v.xdut.vtap0n)) / (v(xdut.a0p) - v(xdut.a0n))
   let tap1 = (i(v.xdut.vtap1p) - i(v.xdut.vtap1n)) / (v(xdut.a1p) - v(xdut.a1n))
   let tap2 = (i(v.xdut.vtap2p) - i(v.xdut.vtap2n)) / (v(xdut.a2p) - v(xdut.a2n))

@@ -47,19 +47,39 @@ def lowest_supply(supply, gains, tolerance=0.01):
     return float(supply[last - 1] + share * (supply[last] - supply[last - 1]))
 
 
+PHASES = np.linspace(0, np.pi, 5)
+
+
+def swing_gain(phases, currents, voltages):
+    """Fundamental of the tap current over that of the tap node voltage, from sweeps at the
+    phases 0, pi / 4, ... pi of a swing whose input goes as cos(phase); currents and voltages map
+    each phase to its sweep. The trapezoid rule over the half period gives the fundamental."""
+    phases = sorted(phases)
+    if len(phases) != len(PHASES) or not np.allclose(phases, PHASES, atol=1e-4):
+        raise ValueError("headroom needs sweeps at the phases 0, pi / 4, pi / 2, 3 pi / 4 and pi")
+    weights = np.cos(PHASES) * np.array([0.5, 1, 1, 1, 0.5])
+    current = sum(weight * np.asarray(currents[phase], dtype=float) for weight, phase in zip(weights, phases))
+    voltage = sum(weight * np.asarray(voltages[phase], dtype=float) for weight, phase in zip(weights, phases))
+    if np.any(voltage == 0):
+        raise ValueError("the tap node has no swing")
+    return current / voltage
+
+
 def headroom():
-    blocks = {round(float(block["drive"][0].real), 3): block for block in read_blocks(folder() / "headroom.dat")}
-    if sorted(blocks) != [0.0, 0.04]:
-        raise ValueError("headroom needs the sweeps at zero and at +40 mV")
-    idle, driven = blocks[0.0], blocks[0.04]
-    supply = driven["v(vcc)"].real
-    if not np.allclose(idle["v(vcc)"].real, supply):
-        raise ValueError("the two sweeps hold different supply points")
+    rows = {}
+    for block in read_blocks(folder() / "headroom.dat"):
+        for index, phase in enumerate(block["v(phase)"].real):
+            rows.setdefault(round(float(phase), 4), []).append({name: values[index].real for name, values in block.items()})
+    supply = np.array([row["v(vcc)"] for row in next(iter(rows.values()))])
+    for sweep in rows.values():
+        if len(sweep) != supply.size or not np.allclose([row["v(vcc)"] for row in sweep], supply):
+            raise ValueError("the sweeps hold different supply points")
     gains = []
     for k in range(4):
-        current = driven[f"tap{k}"].real - idle[f"tap{k}"].real
-        voltage = driven[f"node{k}"].real - idle[f"node{k}"].real
-        gains.append(current / voltage)
+        gain = swing_gain(list(rows), {phase: [row[f"tap{k}"] for row in sweep] for phase, sweep in rows.items()},
+                          {phase: [row[f"node{k}"] for row in sweep] for phase, sweep in rows.items()})
+        print(f"* tap {k}: {abs(gain[0]) * 1e3:.3f} mS at {supply[0]:.3f} V", flush=True)
+        gains.append(gain)
     report("lowest_vcc_v", lowest_supply(supply, gains))
 
 

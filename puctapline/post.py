@@ -76,6 +76,31 @@ def largest_ripple(ripples):
     return tap_index, value
 
 
+def full_weight_gains(points, codes):
+    """{(tap, code): port-to-port gain at 1 GHz in dB} of each tap alone at +31 and -31, against
+    every tap at zero."""
+    zero = [block for block in points if codes(block) == (0, 0, 0, 0)]
+    if len(zero) != 1:
+        raise ValueError("the sweep needs exactly one point with every tap at zero")
+    (zero,) = zero
+    freq = zero["frequency"].real
+    low = int(np.argmin(abs(freq - 1e9)))
+    if abs(freq[low] / 1e9 - 1) > 0.05:
+        raise ValueError("the sweep has no point near 1 GHz")
+    base = zero["port"][low] / zero["input"][low]
+    gains = {}
+    for block in points:
+        under = int(round(block["under"][0].real))
+        weights = codes(block)
+        if under < 0 or abs(weights[under]) != 31 or any(code for index, code in enumerate(weights) if index != under):
+            continue
+        transfer = block["port"][low] / block["input"][low] - base
+        gains[(under, weights[under])] = float(20 * np.log10(abs(transfer)))
+    if len(gains) != 8:
+        raise ValueError("a tap alone at +31 or -31 has no gain")
+    return gains
+
+
 def tap():
     points = read_blocks(folder() / "delay.dat")
     sweeps = read_blocks(folder() / "wide.dat")
@@ -95,6 +120,7 @@ def tap():
             if (k, tuple(weights)) not in alone:
                 raise ValueError(f"tap {k} at code {code} with the others at 0 is missing")
     references = {codes(block): block["port"] for block in points if block["under"][0].real < 0}
+    gains = full_weight_gains(points, codes)
     delays = {k: [] for k in range(4)}
     ripples = {k: [] for k in range(4)}
     widths = []
@@ -124,6 +150,9 @@ def tap():
     report("delay_spread_ps", max(spreads) * 1e12)
     report("bandwidth_ghz", min(widths) / 1e9)
     report("ripple_ps", ripple * 1e12)
+    for (tap_index, code), gain in sorted(gains.items()):
+        print(f"* tap {tap_index} at {code:+d}: {gain:.2f} dB at 1 GHz", flush=True)
+        report("gain_db", gain)
 
 
 LARGE_WINDOW = (2e-9, 3e-9)

@@ -81,30 +81,81 @@ def test_trip_from_a_record(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.strip() == "trip_v = 2.995"
 
 
-def headroom_record(drives):
-    supply = np.linspace(3.135, 2.6, 108)
-    text = ""
-    for drive in drives:
-        text += "drive v(vcc) " + " ".join(f"tap{k}" for k in range(4)) + " " + " ".join(f"node{k}" for k in range(4)) + "\n"
+PHASES = np.linspace(0, np.pi, 5)
+
+
+def headroom_record(phases=PHASES, edge=2.85, supply=None):
+    """One nested sweep whose tap gain is 1 mS at 3.135 V and falls 10% a volt under the edge,
+    with the current compressed at the crest."""
+    supply = np.linspace(3.135, 2.495, 33) if supply is None else supply
+    text = "v-sweep v(phase) v(vcc) " + " ".join(f"tap{k}" for k in range(4)) + " " + " ".join(f"node{k}" for k in range(4)) + "\n"
+    for phase in phases:
         for vcc in supply:
-            gain = 1e-3 * (1 - 0.1 * max(0.0, 2.95 - vcc))
-            currents = [drive * gain * (1 if k % 2 == 0 else -1) for k in range(4)]
-            nodes = [drive * 0.5] * 4
-            text += " ".join(f"{value:.9g}" for value in [drive, vcc, *currents, *nodes]) + "\n"
+            gain = 1e-3 * (1 - 0.1 * max(0.0, edge - vcc))
+            node = 0.2 * np.cos(phase)
+            currents = [gain * 0.2 * np.tanh(node / 0.2) * (1 if k % 2 == 0 else -1) for k in range(4)]
+            text += " ".join(f"{value:.9g}" for value in [vcc, phase, vcc, *currents, *[node] * 4]) + "\n"
     return text
+
+
+def test_swing_gain_is_the_fundamental_ratio():
+    currents = {phase: np.array([3e-3 * np.cos(phase)]) for phase in PHASES}
+    voltages = {phase: np.array([0.5 * np.cos(phase)]) for phase in PHASES}
+    assert detector.swing_gain(list(PHASES), currents, voltages)[0] == pytest.approx(6e-3, rel=1e-9)
+
+    # a curve compressed at the crest reads its describing function, not its slope at zero
+    currents = {phase: np.array([0.4 * np.tanh(np.cos(phase))]) for phase in PHASES}
+    voltages = {phase: np.array([0.4 * np.cos(phase)]) for phase in PHASES}
+    grid = np.linspace(0, 2 * np.pi, 4001)[:-1]
+    exact = 2 * np.mean(0.4 * np.tanh(np.cos(grid)) * np.cos(grid)) / 0.4
+    assert detector.swing_gain(list(PHASES), currents, voltages)[0] == pytest.approx(exact, rel=0.01)
+    assert exact < 0.85
+
+
+def test_swing_gain_needs_every_phase():
+    table = {phase: np.array([np.cos(phase) + 0.1]) for phase in PHASES}
+    with pytest.raises(ValueError):
+        detector.swing_gain(list(PHASES[:4]), table, table)
+    shifted = [phase + 0.1 for phase in PHASES]
+    with pytest.raises(ValueError):
+        detector.swing_gain(shifted, dict(zip(shifted, table.values())), dict(zip(shifted, table.values())))
 
 
 def test_headroom_from_a_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "headroom.dat").write_text(headroom_record([0.0, 0.04]))
+    (tmp_path / "headroom.dat").write_text(headroom_record())
     detector.headroom()
-    name, value = capsys.readouterr().out.split(" = ")
+    name, value = capsys.readouterr().out.splitlines()[-1].split(" = ")
     assert name == "lowest_vcc_v"
-    assert float(value) == pytest.approx(2.85, abs=2e-3)
+    assert float(value) == pytest.approx(2.75, abs=2e-3)
 
 
-def test_headroom_needs_both_sweeps(tmp_path, monkeypatch):
+def test_headroom_picks_the_tap_that_leaves_first(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "headroom.dat").write_text(headroom_record([0.04]))
+    early = headroom_record(edge=2.95).splitlines(keepends=True)
+    late = headroom_record().splitlines(keepends=True)
+    for first, second in ((early, late), (late, early)):
+        # tap 2 from the second record, the others from the first
+        mixed = [first[0]]
+        for one, two in zip(first[1:], second[1:]):
+            left, right = one.split(), two.split()
+            left[5] = right[5]
+            mixed.append(" ".join(left) + "\n")
+        (tmp_path / "headroom.dat").write_text("".join(mixed))
+        detector.headroom()
+        value = float(capsys.readouterr().out.splitlines()[-1].split(" = ")[1])
+        assert value == pytest.approx(2.85, abs=2e-3)
+
+
+def test_headroom_needs_every_sweep(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "headroom.dat").write_text(headroom_record(PHASES[:4]))
     with pytest.raises(ValueError):
+        detector.headroom()
+    short = headroom_record().splitlines(keepends=True)
+    (tmp_path / "headroom.dat").write_text("".join(short[:-1]))
+    with pytest.raises(ValueError):
+        detector.headroom()
+    (tmp_path / "headroom.dat").write_text("v-sweep v(phase) v(vcc) tap0\n3.1 0 3.1\n")
+    with pytest.raises((ValueError, KeyError)):
         detector.headroom()

@@ -149,9 +149,11 @@ def tap_points(echoes=None):
         unique = 1e-3 * len(delays) if under < 0 else 0.0
         reference = (0.3 + unique) * np.exp(-2j * np.pi * freq * 50e-12) * echo(freq, 0.4, 80e-12)
         block["port"] = reference
+        block["input"] = np.full(freq.size, 0.25 * np.exp(-0.3j))
         if under >= 0:
             size = echoes.get((under, codes[under]), 0.0)
-            block["port"] = reference + 0.5 * np.exp(-2j * np.pi * freq * delay) * echo(freq, size, 200e-12)
+            size_at_code = 0.5 * (1 + 0.1 * under) if abs(codes[under]) == 31 else 0.5
+            block["port"] = reference + size_at_code * np.exp(-2j * np.pi * freq * delay) * echo(freq, size, 200e-12)
         delays.append(block)
         sweep = {"frequency": wide.astype(complex), "under": np.full(27, under + 0j)}
         for k in range(4):
@@ -184,6 +186,33 @@ def test_tap_figures_from_known_delays(tmp_path, monkeypatch, capsys):
     assert figures["delay_spread_ps"] == pytest.approx(3.02, abs=0.01)
     assert figures["bandwidth_ghz"] == pytest.approx(9.0, rel=0.03)
     assert figures["ripple_ps"] < 0.05
+
+
+def test_tap_gains_of_each_tap_at_full_weight(tmp_path, monkeypatch, capsys):
+    delays, sweeps = tap_points()
+    write_blocks(tmp_path / "delay.dat", delays)
+    write_blocks(tmp_path / "wide.dat", sweeps)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.tap()
+    gains = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("gain_db = ")]
+    # each tap adds 0.5 (1 + 0.1 k) against an input of 0.25
+    expected = sorted(20 * np.log10(2 * (1 + 0.1 * k)) for k in range(4) for _ in (31, -31))
+    assert sorted(gains) == pytest.approx(expected, abs=0.01)
+
+
+def test_tap_gain_needs_the_zero_point_and_the_input(tmp_path, monkeypatch):
+    delays, sweeps = tap_points()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_blocks(tmp_path / "delay.dat", delays[1:])
+    write_blocks(tmp_path / "wide.dat", sweeps[1:])
+    with pytest.raises(ValueError):
+        post.tap()
+    for block in delays:
+        del block["input"]
+    write_blocks(tmp_path / "delay.dat", delays)
+    write_blocks(tmp_path / "wide.dat", sweeps)
+    with pytest.raises(KeyError):
+        post.tap()
 
 
 @pytest.mark.parametrize("large, small", [((2, 31), (0, -8)), ((0, -8), (2, 31))])
