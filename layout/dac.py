@@ -14,6 +14,15 @@ NWELL, THICK_OXIDE = (31, 0), (44, 0)
 PIN3, TEXT3 = (30, 2), (30, 25)
 PITCH = 0.41
 TAP = 0.78
+# Current density (process specification, Maximum Current Densities): a stub of the sign switches
+# carries the whole sum of up to 0.49 mA, over the 0.36 mA of 0.16 um Metal1 and the 0.4 mA of one
+# Via1 cut, so those terminals get 0.5 um of Metal1 and two cuts. The spines that carry the sum or
+# the ground return are 0.7 um wide with two Via2 cuts at every track.
+WIDE_STUB, WIDE_GAP = 0.5, 0.6
+SPINE_WIDTH = {"i1": 0.7, "i2": 0.7, "gnd": 0.7}
+CUT, CUT_SPACE = 0.19, 0.22
+# Metal3 beside a wide line with a long parallel run needs 0.24 um (M3.e)
+SPINE_SPACE, WIDE_SPACE = 0.21, 0.24
 
 PORTS = "vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz nb".split()
 PROBES = ["ref", "plus", "minus"]
@@ -82,7 +91,11 @@ def pack(items, gap=0.35, tap_gap=0.6):
     placed, x = [], 0.0
     for index, item in enumerate(items):
         if index:
-            x += tap_gap if "net" in item or "net" in items[index - 1] else gap
+            previous = items[index - 1]
+            if "net" in item or "net" in previous:
+                x += tap_gap
+            else:
+                x += WIDE_GAP if item.get("wide") or previous.get("wide") else gap
         placed.append((x, item))
         x += device(item)[3]
     return placed
@@ -108,10 +121,9 @@ for k, w in enumerate(["0.5u", "0.5u", "1u", "1.95u", "3.85u"]):
     bit_switches += [mos("nmosHV", w, "0.45u", "plus", f"x{k}", f"b{k}"),
                      mos("nmosHV", w, "0.45u", "minus", f"xb{k}", f"b{k}")]
 balance = mos("nmosHV", "7.8u", "0.45u", "plus", "vcc", "bp")
-sign_switches = [mos("nmosHV", "15.5u", "0.45u", "i1", "xbs", "plus"),
-                 mos("nmosHV", "15.5u", "0.45u", "i2", "xbs", "minus"),
-                 mos("nmosHV", "15.5u", "0.45u", "i2", "xs", "plus"),
-                 mos("nmosHV", "15.5u", "0.45u", "i1", "xs", "minus")]
+sign_switches = [dict(mos("nmosHV", "15.5u", "0.45u", drain, gate, source), wide=True)
+                 for drain, gate, source in (("i1", "xbs", "plus"), ("i2", "xbs", "minus"),
+                                             ("i2", "xs", "plus"), ("i1", "xs", "minus"))]
 
 # rows from the bottom; only the first two are thin oxide
 ground, supply = tap("gnd"), tap("vcc")
@@ -143,6 +155,12 @@ for line in ARRAY.split():
         cascodes.append((x + offset, dict(cascode, s=source, d=OUTPUT.get(group, f"b{group}"))))
     rows += [dict(items=taps + sources), dict(items=cascodes)]
 rows.append(dict(items=taps + [(x, dummy) for x in columns]))
+
+
+def cut_row(centre, count):
+    """Centres of a row of via cuts at minimum spacing."""
+    return [centre + (k - (count - 1) / 2) * (CUT + CUT_SPACE) for k in range(count)]
+
 
 # stack the rows, each with its gate channel below and its source and drain channel above
 tracks = defaultdict(list)
@@ -178,10 +196,14 @@ for number, row in enumerate(rows):
                 box(METAL1, centre - 0.08, track - 0.145, centre + 0.08, base + y1)
             else:
                 track = drain_y[net]
-                box(METAL1, centre - 0.08, base + y0, centre + 0.08, track + 0.145)
-            box(METAL1, centre - 0.105, track - 0.145, centre + 0.105, track + 0.145)
-            box(VIA1, centre - 0.095, track - 0.095, centre + 0.095, track + 0.095)
-            vias[(net, track)].append(centre)
+                half = WIDE_STUB / 2 if item.get("wide") else 0.08
+                box(METAL1, centre - half, base + y0, centre + half, track + 0.145)
+            cuts = cut_row(centre, 2 if item.get("wide") and name != "g" else 1)
+            offset = cuts[-1] - centre
+            box(METAL1, centre - offset - 0.105, track - 0.145, centre + offset + 0.105, track + 0.145)
+            for cut in cuts:
+                box(VIA1, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
+            vias[(net, track)] += [centre - offset - 0.145, centre + offset + 0.145]
     for (net, track), xs in vias.items():
         tracks[net].append((track, xs))
 
@@ -201,22 +223,29 @@ box(THICK_OXIDE, min(b[0] for b in thick), thick[0][1], max(b[2] for b in thick)
 edge = max(x + device(item)[3] for x, item in rows[-1]["items"]) + 1.0
 spines = [net for net in tracks if net in PORTS or len(tracks[net]) > 1]
 spines = sorted(spines, key=lambda net: -max(track for track, _ in tracks[net])) + ["ben"]
+spine = edge
 for index, net in enumerate(spines):
-    spine = edge + PITCH * index
+    width = SPINE_WIDTH.get(net, 0.2)
+    if index:
+        neighbour = SPINE_WIDTH.get(spines[index - 1], 0.2)
+        spine += (neighbour + width) / 2 + (WIDE_SPACE if max(neighbour, width) > 0.2 else SPINE_SPACE)
     levels = [track for track, _ in tracks[net]] or [y]
     low, high = min(levels), max(max(levels), min(levels) + 1.0)
-    box(METAL3, spine - 0.1, low - 0.145, spine + 0.1, high + 0.145)
+    box(METAL3, spine - width / 2, low - 0.145, spine + width / 2, high + 0.145)
+    cuts = cut_row(spine, 2 if width > 0.2 else 1)
+    reach = cuts[-1] - spine + 0.145
     for track, xs in tracks[net]:
-        box(METAL2, min(xs + [spine]) - 0.145, track - 0.1, max(xs + [spine]) + 0.145, track + 0.1)
-        box(VIA2, spine - 0.095, track - 0.095, spine + 0.095, track + 0.095)
+        box(METAL2, min(xs + [spine - reach]), track - 0.1, max(xs + [spine + reach]), track + 0.1)
+        for cut in cuts:
+            box(VIA2, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
     if net in PORTS:
-        box(PIN3, spine - 0.1, high - 0.855, spine + 0.1, high + 0.145)
+        box(PIN3, spine - width / 2, high - 0.855, spine + width / 2, high + 0.145)
     if net in PORTS or net in PROBES:
         top.add(gdstk.Label(net, (spine, high - 0.355), layer=TEXT3[0], texttype=TEXT3[1]))
 for net, levels in tracks.items():
     if net not in spines:
         for track, xs in levels:
-            box(METAL2, min(xs) - 0.145, track - 0.1, max(xs) + 0.145, track + 0.1)
+            box(METAL2, min(xs), track - 0.1, max(xs), track + 0.1)
 
 library = gdstk.Library()
 library.add(top)
