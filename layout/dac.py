@@ -41,6 +41,10 @@ P4P3PRRP3P4P
 """
 SOURCE = {"R": "ref", "P": "sp", "M": "sm"}
 OUTPUT = {"R": "ibd", "P": "bp", "M": "minus"}
+UNITS = {"R": 8, "P": 32, "M": 1, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
+# Centroids are in unit pitches of the map. 0 and M are one unit each, so only their pair is
+# held to the centre: M must sit at the point reflection of 0.
+CENTROID_TOLERANCE = 0.01
 
 top = gdstk.Cell("dac")
 _devices = {}
@@ -101,60 +105,32 @@ def pack(items, gap=0.35, tap_gap=0.6):
     return placed
 
 
-# level shifters and nonzero flag
-lv_n = [mos("nmos", "0.3u", "0.13u", f"wl{b}", pin, "gnd") for b, pin in BITS.items()]
-lv_p = [mos("pmos", "0.6u", "0.13u", f"wl{b}", pin, "vddd") for b, pin in BITS.items()]
-pulldowns, keepers = [], []
-for b, pin in BITS.items():
-    pulldowns += [mos("nmosHV", "1.8u", "0.45u", f"xb{b}", pin, "gnd"),
-                  mos("nmosHV", "1.8u", "0.45u", f"x{b}", f"wl{b}", "gnd")]
-    keepers += [mos("pmosHV", "0.3u", "2u", f"x{b}", f"xb{b}", "vcc"),
-                mos("pmosHV", "0.3u", "2u", f"xb{b}", f"x{b}", "vcc")]
-chain = ["nz", "z1", "z2", "z3", "z4", "gnd"]
-nand_n = [mos("nmosHV", "0.5u", "0.45u", chain[k], f"xb{k}", chain[k + 1]) for k in range(5)]
-nand_p = [mos("pmosHV", "0.3u", "0.45u", "nz", f"xb{k}", "vcc") for k in range(5)]
-cutoff = mos("nmosHV", "0.5u", "0.45u", "ibd", "benb", "gnd")
+def check_map(text):
+    """Problems of a source map: unit counts per group and each group's centroid against the centre."""
+    rows = text.split()
+    if not rows or len({len(row) for row in rows}) != 1:
+        return ["the map is not a rectangle"]
+    units = defaultdict(list)
+    for row, line in enumerate(rows):
+        for column, group in enumerate(line):
+            units[group].append((column, row))
+    problems = [f"unknown group {group!r}" for group in units if group not in UNITS]
+    for group, count in UNITS.items():
+        if len(units[group]) != count:
+            problems.append(f"group {group} has {len(units[group])} units, {count} wanted")
+    centre = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
 
-# steering switches
-bit_switches = []
-for k, w in enumerate(["0.5u", "0.5u", "1u", "1.95u", "3.85u"]):
-    bit_switches += [mos("nmosHV", w, "0.45u", "plus", f"x{k}", f"b{k}"),
-                     mos("nmosHV", w, "0.45u", "minus", f"xb{k}", f"b{k}")]
-balance = mos("nmosHV", "7.8u", "0.45u", "plus", "vcc", "bp")
-sign_switches = [dict(mos("nmosHV", "15.5u", "0.45u", drain, gate, source), wide=True)
-                 for drain, gate, source in (("i1", "xbs", "plus"), ("i2", "xbs", "minus"),
-                                             ("i2", "xs", "plus"), ("i1", "xs", "minus"))]
-
-# rows from the bottom; only the first two are thin oxide
-ground, supply = tap("gnd"), tap("vcc")
-rows = [dict(items=pack([ground] + lv_n + [ground])),
-        dict(items=pack([tap("vddd")] + lv_p + [tap("vddd")]), well=0.31)]
-trickle = [mos("nmosHV", "1u", "10u", f"i{side}", "nb", "gnd") for side in ("1", "2")]
-rows.append(dict(items=pack([ground, trickle[0], ground, trickle[1], ground])))
-rows += [dict(items=pack([ground] + pulldowns[:6] + [ground] + pulldowns[6:] + [ground] + nand_n
-                         + [cutoff, ground])),
-         dict(items=pack([supply] + keepers[:6] + [supply] + keepers[6:] + [supply] + nand_p + [supply]),
-              well=0.62),
-         dict(items=pack([ground] + bit_switches + [balance, ground] + sign_switches + [ground]))]
-
-# source array: each mirror unit has its cascode in the row above, dummies ring the units, and
-# taps stand at both ends and in the middle of every unit row
-unit = mos("nmosHV", "1.35u", "1u", None, "ref", "gnd")
-cascode = mos("nmosHV", "0.9u", "0.45u", None, "ibd", None)
-dummy = mos("nmosHV", "1.35u", "1u", "gnd", "gnd", "gnd")
-spacing = device(unit)[3] + 0.6
-columns = [TAP + 0.6 + (c + 1) * spacing + (TAP + 0.6 if c >= 6 else 0) for c in range(-1, 13)]
-taps = [(0.0, ground), (columns[6] + spacing, ground), (columns[-1] + spacing, ground)]
-offset = (device(unit)[3] - device(cascode)[3]) / 2
-rows.append(dict(items=taps + [(x, dummy) for x in columns]))
-for line in ARRAY.split():
-    sources, cascodes = [(columns[0], dummy), (columns[-1], dummy)], []
-    for x, group in zip(columns[1:-1], line):
-        source = SOURCE.get(group, f"s{group}")
-        sources.append((x, dict(unit, d=source)))
-        cascodes.append((x + offset, dict(cascode, s=source, d=OUTPUT.get(group, f"b{group}"))))
-    rows += [dict(items=taps + sources), dict(items=cascodes)]
-rows.append(dict(items=taps + [(x, dummy) for x in columns]))
+    # compare centroids in unit pitches; 0 and M only as a pair
+    for name, members in [(group, units[group]) for group in UNITS if group not in "0M"] + \
+            [("0 with M", units["0"] + units["M"])]:
+        if not members:
+            continue
+        x = sum(column for column, _ in members) / len(members)
+        y = sum(row for _, row in members) / len(members)
+        if max(abs(x - centre[0]), abs(y - centre[1])) > CENTROID_TOLERANCE:
+            problems.append(f"group {name} has its centroid at column {x:.3f}, row {y:.3f}, "
+                            f"not at the centre {centre[0]:.1f}, {centre[1]:.1f}")
+    return problems
 
 
 def cut_row(centre, count):
@@ -162,93 +138,158 @@ def cut_row(centre, count):
     return [centre + (k - (count - 1) / 2) * (CUT + CUT_SPACE) for k in range(count)]
 
 
-# stack the rows, each with its gate channel below and its source and drain channel above
-tracks = defaultdict(list)
-thick = []
-y = 0.0
-for number, row in enumerate(rows):
-    gate_nets, drain_nets = [], []
-    for x, item in row["items"]:
-        for name, _ in device(item)[2]:
-            net = item.get(name, item.get("net"))
-            channel = gate_nets if name == "g" else drain_nets
-            if net not in channel:
-                channel.append(net)
-    gate_y = {net: y + PITCH * i for i, net in enumerate(reversed(gate_nets))}
-    base = y + PITCH * max(len(gate_nets) - 1, 0) + 0.95
-    height = max(device(item)[4] for _, item in row["items"])
-    drain_y = {net: base + height + 0.6 + PITCH * i for i, net in enumerate(drain_nets)}
-    # 0.2 um more between channels keeps the via pads of facing stubs apart
-    y = base + height + 0.6 + PITCH * len(drain_nets) + 0.2
+def draw(path):
+    # level shifters and nonzero flag
+    lv_n = [mos("nmos", "0.3u", "0.13u", f"wl{b}", pin, "gnd") for b, pin in BITS.items()]
+    lv_p = [mos("pmos", "0.6u", "0.13u", f"wl{b}", pin, "vddd") for b, pin in BITS.items()]
+    pulldowns, keepers = [], []
+    for b, pin in BITS.items():
+        pulldowns += [mos("nmosHV", "1.8u", "0.45u", f"xb{b}", pin, "gnd"),
+                      mos("nmosHV", "1.8u", "0.45u", f"x{b}", f"wl{b}", "gnd")]
+        keepers += [mos("pmosHV", "0.3u", "2u", f"x{b}", f"xb{b}", "vcc"),
+                    mos("pmosHV", "0.3u", "2u", f"xb{b}", f"x{b}", "vcc")]
+    chain = ["nz", "z1", "z2", "z3", "z4", "gnd"]
+    nand_n = [mos("nmosHV", "0.5u", "0.45u", chain[k], f"xb{k}", chain[k + 1]) for k in range(5)]
+    nand_p = [mos("pmosHV", "0.3u", "0.45u", "nz", f"xb{k}", "vcc") for k in range(5)]
+    cutoff = mos("nmosHV", "0.5u", "0.45u", "ibd", "benb", "gnd")
 
-    vias = defaultdict(list)
-    for x, item in row["items"]:
-        polygons, extra, terminals, _, _ = device(item)
-        for polygon in polygons:
-            top.add(polygon.copy().translate(x, base))
-        for layer, x0, y0, x1, y1 in extra:
-            box(layer, x + x0, base + y0, x + x1, base + y1)
-        for name, ((x0, y0), (x1, y1)) in terminals:
-            net = item.get(name, item.get("net"))
-            centre = x + (x0 + x1) / 2
-            if name == "g":
-                track = gate_y[net]
-                box(METAL1, centre - 0.08, track - 0.145, centre + 0.08, base + y1)
-            else:
-                track = drain_y[net]
-                half = WIDE_STUB / 2 if item.get("wide") else 0.08
-                box(METAL1, centre - half, base + y0, centre + half, track + 0.145)
-            cuts = cut_row(centre, 2 if item.get("wide") and name != "g" else 1)
-            offset = cuts[-1] - centre
-            box(METAL1, centre - offset - 0.105, track - 0.145, centre + offset + 0.105, track + 0.145)
+    # steering switches
+    bit_switches = []
+    for k, w in enumerate(["0.5u", "0.5u", "1u", "1.95u", "3.85u"]):
+        bit_switches += [mos("nmosHV", w, "0.45u", "plus", f"x{k}", f"b{k}"),
+                         mos("nmosHV", w, "0.45u", "minus", f"xb{k}", f"b{k}")]
+    balance = mos("nmosHV", "7.8u", "0.45u", "plus", "vcc", "bp")
+    sign_switches = [dict(mos("nmosHV", "15.5u", "0.45u", drain, gate, source), wide=True)
+                     for drain, gate, source in (("i1", "xbs", "plus"), ("i2", "xbs", "minus"),
+                                                 ("i2", "xs", "plus"), ("i1", "xs", "minus"))]
+
+    # rows from the bottom; only the first two are thin oxide
+    ground, supply = tap("gnd"), tap("vcc")
+    rows = [dict(items=pack([ground] + lv_n + [ground])),
+            dict(items=pack([tap("vddd")] + lv_p + [tap("vddd")]), well=0.31)]
+    trickle = [mos("nmosHV", "1u", "10u", f"i{side}", "nb", "gnd") for side in ("1", "2")]
+    rows.append(dict(items=pack([ground, trickle[0], ground, trickle[1], ground])))
+    rows += [dict(items=pack([ground] + pulldowns[:6] + [ground] + pulldowns[6:] + [ground] + nand_n
+                             + [cutoff, ground])),
+             dict(items=pack([supply] + keepers[:6] + [supply] + keepers[6:] + [supply] + nand_p + [supply]),
+                  well=0.62),
+             dict(items=pack([ground] + bit_switches + [balance, ground] + sign_switches + [ground]))]
+
+    # source array: each mirror unit has its cascode in the row above, dummies ring the units, and
+    # taps stand at both ends and in the middle of every unit row
+    unit = mos("nmosHV", "1.35u", "1u", None, "ref", "gnd")
+    cascode = mos("nmosHV", "0.9u", "0.45u", None, "ibd", None)
+    dummy = mos("nmosHV", "1.35u", "1u", "gnd", "gnd", "gnd")
+    spacing = device(unit)[3] + 0.6
+    columns = [TAP + 0.6 + (c + 1) * spacing + (TAP + 0.6 if c >= 6 else 0) for c in range(-1, 13)]
+    taps = [(0.0, ground), (columns[6] + spacing, ground), (columns[-1] + spacing, ground)]
+    offset = (device(unit)[3] - device(cascode)[3]) / 2
+    rows.append(dict(items=taps + [(x, dummy) for x in columns]))
+    for line in ARRAY.split():
+        sources, cascodes = [(columns[0], dummy), (columns[-1], dummy)], []
+        for x, group in zip(columns[1:-1], line):
+            source = SOURCE.get(group, f"s{group}")
+            sources.append((x, dict(unit, d=source)))
+            cascodes.append((x + offset, dict(cascode, s=source, d=OUTPUT.get(group, f"b{group}"))))
+        rows += [dict(items=taps + sources), dict(items=cascodes)]
+    rows.append(dict(items=taps + [(x, dummy) for x in columns]))
+
+
+    # stack the rows, each with its gate channel below and its source and drain channel above
+    tracks = defaultdict(list)
+    thick = []
+    y = 0.0
+    for number, row in enumerate(rows):
+        gate_nets, drain_nets = [], []
+        for x, item in row["items"]:
+            for name, _ in device(item)[2]:
+                net = item.get(name, item.get("net"))
+                channel = gate_nets if name == "g" else drain_nets
+                if net not in channel:
+                    channel.append(net)
+        gate_y = {net: y + PITCH * i for i, net in enumerate(reversed(gate_nets))}
+        base = y + PITCH * max(len(gate_nets) - 1, 0) + 0.95
+        height = max(device(item)[4] for _, item in row["items"])
+        drain_y = {net: base + height + 0.6 + PITCH * i for i, net in enumerate(drain_nets)}
+        # 0.2 um more between channels keeps the via pads of facing stubs apart
+        y = base + height + 0.6 + PITCH * len(drain_nets) + 0.2
+
+        vias = defaultdict(list)
+        for x, item in row["items"]:
+            polygons, extra, terminals, _, _ = device(item)
+            for polygon in polygons:
+                top.add(polygon.copy().translate(x, base))
+            for layer, x0, y0, x1, y1 in extra:
+                box(layer, x + x0, base + y0, x + x1, base + y1)
+            for name, ((x0, y0), (x1, y1)) in terminals:
+                net = item.get(name, item.get("net"))
+                centre = x + (x0 + x1) / 2
+                if name == "g":
+                    track = gate_y[net]
+                    box(METAL1, centre - 0.08, track - 0.145, centre + 0.08, base + y1)
+                else:
+                    track = drain_y[net]
+                    half = WIDE_STUB / 2 if item.get("wide") else 0.08
+                    box(METAL1, centre - half, base + y0, centre + half, track + 0.145)
+                cuts = cut_row(centre, 2 if item.get("wide") and name != "g" else 1)
+                offset = cuts[-1] - centre
+                box(METAL1, centre - offset - 0.105, track - 0.145, centre + offset + 0.105, track + 0.145)
+                for cut in cuts:
+                    box(VIA1, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
+                vias[(net, track)] += [centre - offset - 0.145, centre + offset + 0.145]
+        for (net, track), xs in vias.items():
+            tracks[net].append((track, xs))
+
+        left = min(x for x, _ in row["items"])
+        right = max(x + device(item)[3] for x, item in row["items"])
+        if row.get("well"):
+            margin = row["well"]
+            box(NWELL, left - margin, base - margin, right + margin, base + height + margin)
+        if number >= 2:
+            thick.append((left - 0.6, base - 0.8, right + 0.6))
+
+    # one thick-oxide region over every high-voltage row
+    box(THICK_OXIDE, min(b[0] for b in thick), thick[0][1], max(b[2] for b in thick), y)
+
+    # Metal3 spines right of the array join each net's tracks and carry the ports. They pass over
+    # the wider rows below, which use only Metal1 and Metal2.
+    edge = max(x + device(item)[3] for x, item in rows[-1]["items"]) + 1.0
+    spines = [net for net in tracks if net in PORTS or len(tracks[net]) > 1]
+    spines = sorted(spines, key=lambda net: -max(track for track, _ in tracks[net])) + ["ben"]
+    spine = edge
+    for index, net in enumerate(spines):
+        width = SPINE_WIDTH.get(net, 0.2)
+        if index:
+            neighbour = SPINE_WIDTH.get(spines[index - 1], 0.2)
+            spine += (neighbour + width) / 2 + (WIDE_SPACE if max(neighbour, width) > 0.2 else SPINE_SPACE)
+        levels = [track for track, _ in tracks[net]] or [y]
+        low, high = min(levels), max(max(levels), min(levels) + 1.0)
+        box(METAL3, spine - width / 2, low - 0.145, spine + width / 2, high + 0.145)
+        cuts = cut_row(spine, 2 if width > 0.2 else 1)
+        reach = cuts[-1] - spine + 0.145
+        for track, xs in tracks[net]:
+            box(METAL2, min(xs + [spine - reach]), track - 0.1, max(xs + [spine + reach]), track + 0.1)
             for cut in cuts:
-                box(VIA1, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
-            vias[(net, track)] += [centre - offset - 0.145, centre + offset + 0.145]
-    for (net, track), xs in vias.items():
-        tracks[net].append((track, xs))
+                box(VIA2, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
+        if net in PORTS:
+            box(PIN3, spine - width / 2, high - 0.855, spine + width / 2, high + 0.145)
+        if net in PORTS or net in PROBES:
+            top.add(gdstk.Label(net, (spine, high - 0.355), layer=TEXT3[0], texttype=TEXT3[1]))
+    for net, levels in tracks.items():
+        if net not in spines:
+            for track, xs in levels:
+                box(METAL2, min(xs), track - 0.1, max(xs), track + 0.1)
 
-    left = min(x for x, _ in row["items"])
-    right = max(x + device(item)[3] for x, item in row["items"])
-    if row.get("well"):
-        margin = row["well"]
-        box(NWELL, left - margin, base - margin, right + margin, base + height + margin)
-    if number >= 2:
-        thick.append((left - 0.6, base - 0.8, right + 0.6))
+    library = gdstk.Library()
+    library.add(top)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"dac: {len(rows)} rows, {len(spines)} spines, {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
-# one thick-oxide region over every high-voltage row
-box(THICK_OXIDE, min(b[0] for b in thick), thick[0][1], max(b[2] for b in thick), y)
 
-# Metal3 spines right of the array join each net's tracks and carry the ports. They pass over
-# the wider rows below, which use only Metal1 and Metal2.
-edge = max(x + device(item)[3] for x, item in rows[-1]["items"]) + 1.0
-spines = [net for net in tracks if net in PORTS or len(tracks[net]) > 1]
-spines = sorted(spines, key=lambda net: -max(track for track, _ in tracks[net])) + ["ben"]
-spine = edge
-for index, net in enumerate(spines):
-    width = SPINE_WIDTH.get(net, 0.2)
-    if index:
-        neighbour = SPINE_WIDTH.get(spines[index - 1], 0.2)
-        spine += (neighbour + width) / 2 + (WIDE_SPACE if max(neighbour, width) > 0.2 else SPINE_SPACE)
-    levels = [track for track, _ in tracks[net]] or [y]
-    low, high = min(levels), max(max(levels), min(levels) + 1.0)
-    box(METAL3, spine - width / 2, low - 0.145, spine + width / 2, high + 0.145)
-    cuts = cut_row(spine, 2 if width > 0.2 else 1)
-    reach = cuts[-1] - spine + 0.145
-    for track, xs in tracks[net]:
-        box(METAL2, min(xs + [spine - reach]), track - 0.1, max(xs + [spine + reach]), track + 0.1)
-        for cut in cuts:
-            box(VIA2, cut - CUT / 2, track - CUT / 2, cut + CUT / 2, track + CUT / 2)
-    if net in PORTS:
-        box(PIN3, spine - width / 2, high - 0.855, spine + width / 2, high + 0.145)
-    if net in PORTS or net in PROBES:
-        top.add(gdstk.Label(net, (spine, high - 0.355), layer=TEXT3[0], texttype=TEXT3[1]))
-for net, levels in tracks.items():
-    if net not in spines:
-        for track, xs in levels:
-            box(METAL2, min(xs), track - 0.1, max(xs), track + 0.1)
-
-library = gdstk.Library()
-library.add(top)
-library.write_gds(sys.argv[1])
-(x0, y0), (x1, y1) = top.bounding_box()
-print(f"dac: {len(rows)} rows, {len(spines)} spines, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+if __name__ == "__main__":
+    # refuse a map that breaks a count or a centroid, which LVS would not see
+    problems = check_map(ARRAY)
+    if problems:
+        sys.exit("dac: source map refused\n  " + "\n  ".join(problems))
+    draw(sys.argv[1])
