@@ -14,10 +14,10 @@ NWELL, THICK_OXIDE = (31, 0), (44, 0)
 PIN3, TEXT3 = (30, 2), (30, 25)
 PITCH = 0.41
 TAP = 0.78
-# Current density (process specification, Maximum Current Densities): a stub of the sign switches
-# carries the whole sum of up to 0.49 mA, over the 0.36 mA of 0.16 um Metal1 and the 0.4 mA of one
-# Via1 cut, so those terminals get 0.5 um of Metal1 and two cuts. The spines that carry the sum or
-# the ground return are 0.7 um wide with two Via2 cuts at every track.
+# A sign switch carries I1 or I2 whole, 0.485 mA at code 31 (dacwake bench, extracted dac, fast
+# corner), over the 0.36 mA of 0.16 um Metal1 and the 0.4 mA of one Via1 cut in the process
+# specification's current-density table, so its terminals get 0.5 um of Metal1 and two cuts. The
+# spines of i1, i2 and the ground return are 0.7 um wide with two Via2 cuts at every track.
 WIDE_STUB, WIDE_GAP = 0.5, 0.6
 SPINE_WIDTH = {"i1": 0.7, "i2": 0.7, "gnd": 0.7}
 CUT, CUT_SPACE = 0.19, 0.22
