@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
-.PHONY: all size tap wake filter crossed robust test pytest signoff rtl plots clean gds extracted layout model fit eye tb flow $(SIGNOFFS)
+.PHONY: all size tap wake filter crossed robust test pytest signoff rtl plots clean gds extracted layout density model fit eye tb flow $(SIGNOFFS)
 
 all: filter
 
@@ -53,6 +53,12 @@ doc/%-layout.png: build/gds/%.gds layout/png.py
 
 layout: gds $(foreach cell,$(DRAWN),doc/$(cell)-layout.png)
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml; done
+	$(MAKE) --no-print-directory density
+
+# every drawn branch's current against the kit's ratings, into doc/current-density.md; it fails
+# when a branch is over its limit or can't be traced, so it runs every time
+density: gds
+	$(PYTHON) layout/currents.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds) --out doc/current-density.md
 
 size: $(PYTHON) extracted
 	$(PYTHON) -m puctapline.sizing
