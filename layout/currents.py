@@ -190,47 +190,44 @@ class Layout:
     def _stacks(self):
         """Pads on each metal where cuts from below and above overlap in plan.
 
-        Cuts of one level closer than 1.5 spacings join one pad, so an array stacked on an array is
-        one pad; only the cuts that overlap a cut of the other level pass through it."""
+        Stacked cuts of one level closer than 1.5 spacings join one pad, so an array stacked on an
+        array is one pad; a cut that overlaps no cut of the other level never joins a pad."""
         pads = {}
         for metal in range(1, len(METALS)):
-            below, above = self.cuts[metal - 1], self.cuts[metal]
-            if not len(below) or not len(above):
+            levels = (metal - 1, metal)
+            if not all(len(self.cuts[level]) for level in levels):
                 continue
-            items = [(metal - 1, i) for i in range(len(below))] + [(metal, i) for i in range(len(above))]
-            parent = list(range(len(items)))
-
-            def find(i):
-                while parent[i] != i:
-                    parent[i] = parent[parent[i]]
-                    i = parent[i]
-                return i
-
-            stacked = set()
             grid = defaultdict(list)
-            for index, (level, i) in enumerate(items):
-                box = self.cuts[level][i]
-                for gx in range(int(box[0] // 2), int(box[2] // 2) + 1):
-                    for gy in range(int(box[1] // 2), int(box[3] // 2) + 1):
-                        grid[(gx, gy)].append(index)
-            for members in grid.values():
-                for a in members:
-                    for b in members:
-                        if a >= b:
-                            continue
-                        (la, ia), (lb, ib) = items[a], items[b]
-                        box_a, box_b = self.cuts[la][ia], self.cuts[lb][ib]
-                        if la != lb and overlap(box_a, box_b):
-                            stacked.update((a, b))
-                            parent[find(a)] = find(b)
-                        elif la == lb:
-                            reach = 1.5 * CUTS[la][4]
-                            grown = box_a + np.array([-reach, -reach, reach, reach])
-                            if overlap(grown, box_b):
-                                parent[find(a)] = find(b)
-            for index in stacked:
-                level, i = items[index]
-                pads[(level, i, metal)] = ("pad", metal, find(index))
+            for level in levels:
+                reach = 1.5 * CUTS[level][4]
+                for i, box in enumerate(self.cuts[level]):
+                    for gx in range(int((box[0] - reach) // 2), int((box[2] + reach) // 2) + 1):
+                        for gy in range(int((box[1] - reach) // 2), int((box[3] + reach) // 2) + 1):
+                            grid[(gx, gy)].append((level, i))
+            pairs = {(a, b) for members in grid.values() for a in members for b in members if a < b}
+
+            # find the stacked cuts, then join them and their stacked neighbours
+            stacked = {cut for a, b in pairs if a[0] != b[0] and overlap(self.cuts[a[0]][a[1]], self.cuts[b[0]][b[1]])
+                       for cut in (a, b)}
+            parent = {cut: cut for cut in stacked}
+
+            def find(cut):
+                while parent[cut] != cut:
+                    parent[cut] = parent[parent[cut]]
+                    cut = parent[cut]
+                return cut
+
+            for a, b in pairs:
+                if a not in stacked or b not in stacked:
+                    continue
+                box_a, box_b = self.cuts[a[0]][a[1]], self.cuts[b[0]][b[1]]
+                if a[0] == b[0]:
+                    reach = 1.5 * CUTS[a[0]][4]
+                    box_a = box_a + np.array([-reach, -reach, reach, reach])
+                if overlap(box_a, box_b):
+                    parent[find(a)] = find(b)
+            for level, i in stacked:
+                pads[(level, i, metal)] = ("pad", metal, find((level, i)))
         return pads
 
     def graph(self, current):
@@ -262,7 +259,7 @@ class Layout:
                                   & (centres[:, 1] >= y0) & (centres[:, 1] <= y1))[0]
                 for i in near[inside_any(centres[near], piece)]:
                     lower[(0, i)].append(("diffusion", number))
-        touches = defaultdict(set)
+        touches = {}
         for number, (kind, metal, pin) in enumerate(self.terminals):
             node = ("terminal", number)
             box = np.ravel(pin.bounding_box())

@@ -118,6 +118,39 @@ def test_bus_is_checked_from_every_landing(tmp_path):
     assert row["limit"] == pytest.approx(1.0, abs=0.002)
 
 
+def stacked_case(shift):
+    """A 2 x 2 Via1 array under a 2 x 2 Via2 array on a 0.7 um Metal2 landing, the upper array
+    moved along the landing by shift."""
+    cell = gdstk.Cell("case")
+    device(cell, 0, metal1=2.0, cuts=0)
+    rect(cell, METAL2, 1.25, 10.65, 1.95 + shift, 11.35)
+    for dx in (-0.205, 0.205):
+        for dy in (-0.205, 0.205):
+            rect(cell, VIA1, 1.6 + dx - 0.095, 11 + dy - 0.095, 1.6 + dx + 0.095, 11 + dy + 0.095)
+            x = 1.6 + shift + dx
+            rect(cell, VIA2, x - 0.095, 11 + dy - 0.095, x + 0.095, 11 + dy + 0.095)
+    rect(cell, METAL3, 1.6 + shift - 0.5, 10.55, 30, 11.45)
+    cell.add(gdstk.Label("out", (29.5, 11), layer=METAL3[0], texttype=25))
+    return cell
+
+
+def test_landing_between_stacked_arrays_is_no_wire(tmp_path):
+    row = trace(tmp_path, stacked_case(0.0), current=1.5)
+    print("stacked:", row)
+    assert row["passed"]
+    assert row["cuts"] == {0: 10, 1: 4, 2: 4}
+    assert row["limit"] == pytest.approx(1.6, abs=0.002)
+    assert currents.describe(row)[0] == "Metal3 0.90 um"
+
+
+def test_landing_between_offset_arrays_is_a_wire(tmp_path):
+    row = trace(tmp_path, stacked_case(2.0), current=1.5)
+    print("offset:", row)
+    assert not row["passed"]
+    assert row["limit"] == pytest.approx(1.4, abs=0.002)
+    assert currents.describe(row)[0] == "Metal2 0.70 um"
+
+
 def npn_case(drop):
     """A stand-in for the kit cell: an emitter pin on Metal2, one Via2 cut and a Metal3 drop."""
     npn = gdstk.Cell("npn13G2")
