@@ -43,7 +43,8 @@ SOURCE = {"R": "ref", "P": "sp", "M": "sm"}
 OUTPUT = {"R": "ibd", "P": "bp", "M": "minus"}
 UNITS = {"R": 8, "P": 32, "M": 1, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 # Centroids are in unit pitches of the map. 0 and M are one unit each, so only their pair is
-# held to the centre: M must sit at the point reflection of 0.
+# held to the centre, which puts M at the point reflection of 0; the two units of 1 meet the
+# centre like every other group, so they too are point reflections of each other.
 CENTROID_TOLERANCE = 0.01
 
 top = gdstk.Cell("dac")

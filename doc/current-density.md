@@ -12,8 +12,8 @@ from where the current enters to where it leaves. A landing pad between vias tha
 is not a wire, cuts that join the same two shapes count together, and a bar contact counts as the
 square cuts that fit along it. Each row gives the worst source of its branch.
 
-The ratings are the maximum DC currents of the SG13G2 Process Specification (section Maximum
-Current Densities, 11 years at 105 C). The currents are the worst DC currents at 3.465 V and 85 C.
+The ratings are the maximum DC currents of the SG13G2 Process Specification (Rev. 1.2, section
+2.15 Maximum Current Densities, 11 years at 105 C). The currents are the worst DC currents at 3.465 V and 85 C.
 The gilbert currents are the design currents of the puctapline architecture (section Drawn core).
 The dac currents come from its dacwake bench on the extracted dac at the fast corner, where
 I1 - I2 is 0.477 mA at code 31, so I1 is 0.485 mA, and the reference adds 8 units to the ground
