@@ -551,3 +551,32 @@ Mismatch samples moved by the filter's conditional probes
    out as before gives the former -36.88 dB, so ngspice draws mismatch for the elements of the
    branch that it leaves out, or in another order. The samples are still fixed by their seeds; they
    are a new draw of the same distribution, and the row reads them as such.
+
+Headroom read under a ramping supply
+   A first headroom bench ran the 400 mVppd, 1 GHz tone while vcc fell from 3.135 V, and read
+   each cycle's gain against the cycle's mean supply. At typical (schematic) the gain dipped 0.6%
+   at 10 mV a cycle and 1.1% at 20 mV a cycle, and on the way back up it read 2 to 12% high: the
+   weak diode's node, at 7.8 uA behind about 1 pF, lags the supply by a few nanoseconds, so the
+   reading grew with the ramp rate. The bench now takes the tone's gain from DC points at five
+   phases of the swing, 0 to pi, at every supply point (one nested sweep), which is exact for a
+   tap far inside its bandwidth. Four separate sweeps took 161 s at slow; the nested sweep, which
+   starts once, took 92 s. The edge at slow reads 3.017 V either way.
+
+DAC stubs next to the wide spines
+   The 0.7 um Metal3 spines that carry i1, i2 and gnd failed the kit's rule M3.e: Metal3 beside a
+   line wider than 0.195 um over more than 1 um of parallel run needs 0.24 um of space, not 0.21.
+   The tracks beside the spines are now 0.24 um away.
+
+DAC map check against the planted fault
+   layout/dac.py now refuses a source map whose group counts or centroids are off, before it
+   draws. The planted fault dac_bit4_short types one bit-4 unit as fixed, so the script stops on
+   it, and signoff counts a build that fails as no catch. The fault is now a command (the GDS
+   build) that must print the script's refusal.
+
+Current-density trace
+   The first cut of layout/currents.py read a 1.000 um wire as 1.002 um, because the margin of its
+   width test was added to the measured width instead of subtracted; the margin is now 0.2 nm and
+   subtracted. The ep tail track first took the pair emitters' own Metal2 plates as its bus; the
+   bus is now the shape that holds the pin label, or a shape one via level from it. Stacked-via
+   pads joined cuts far apart along a contact column, and arrays split across the search grid
+   went uncounted; a pad now joins only cuts that overlap in plan and their stacked neighbours.
