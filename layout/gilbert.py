@@ -109,14 +109,15 @@ def substrate_tie(x0, y0, x1, y1):
 npn = fixed_cell("npn13G2")
 SINK_FINGERS = 166
 SINK_HEIGHT = 5.45
+DEGENERATION_WIDTH = 4.0
 sinks = pcell("nmosHV", w=f"{SINK_HEIGHT * SINK_FINGERS:.2f}u", l="0.45u", ng=SINK_FINGERS)
 switch_on = pcell("nmosHV", w="2u", l="0.45u", ng=1)
 switch_off = pcell("nmosHV", w="10u", l="0.45u", ng=2)
-bleed = pcell("nmosHV", w="0.3u", l="130u", ng=1)
+bleed = pcell("nmosHV", w="1u", l="10u", ng=1)
 zero = pcell("pmosHV", w="200u", l="0.45u", ng=10)
-degeneration = pcell("rppd", w="4u", l="1.58u")
+degeneration = pcell("rppd", w=f"{DEGENERATION_WIDTH:g}u", l="1.58u")
 series = pcell("rppd", w="20u", l="0.7u")
-base_cap = pcell("cmim", w="13.2u", l="13.2u")
+base_cap = pcell("cmim", w="9.33u", l="9.33u")
 for cell in [npn, *npn.dependencies(True), sinks, switch_on, switch_off, bleed, zero, degeneration, series, base_cap]:
     library.add(cell)
 
@@ -129,17 +130,31 @@ column_x = [MARGIN + PITCH_X / 2 + c * PITCH_X for c in range(COLUMNS)]
 QUAD_COLUMNS = range(4, 20)
 DIODE_COLUMNS = [0, 1, 2, 3, 20, 21, 22, 23]
 
-BOTTOM_TIE = 1.0
-BLEED_Y = [3.0 + 2.3 * k for k in range(4)]
-SINK_Y = 14.6
-PAIR_Y = SINK_Y + SINK_HEIGHT + 5.2
-# bus band under the array: name, depth under the top bus, width. The series resistors span the
-# 1.26 um between i1 and d1, and between d2 and i2.
-BUSES = [("ea", 0.0, 1.0), ("eb", 1.5, 1.0), ("i1", 3.0, 0.6), ("d1", 4.26, 0.6), ("d2", 5.52, 0.6),
-         ("i2", 6.78, 0.6), ("vcc", 8.04, 0.6), ("vec", 9.3, 0.6)]
-BUS_TOP = PAIR_Y + 22.5
-bus_y = {name: BUS_TOP - depth for name, depth, _ in BUSES}
-ARRAY_Y = BUS_TOP + 0.5 + 3.33 + 0.5
+PLANE = (0.3, 3.9)
+INN_BAR_Y, INP_BAR_Y = 1.35, 2.85
+INPUT_SHIELDS = (0.45, 3.75)
+TIE_Y = 2.1
+BLEED_Y = 5.4
+NB_Y = BLEED_Y - 1.05
+SINK_Y = 9.9
+RAIL = (SINK_Y - 2.5, SINK_Y - 1.5)
+IBT_Y = SINK_Y - 1.1
+SINK_TOP = SINK_Y + SINK_HEIGHT
+PAIR_Y = SINK_TOP + 5.2
+DEGENERATION_Y = PAIR_Y + 5.0
+# bus band from the bottom up: name, width and gap under it, mirrored about the shield between ea
+# and eb. The series resistors span the 1.26 um between d2 and i2, and between d1 and i1.
+BUSES = [("vec", 1.2, 0.0), ("vcc", 0.8, 0.5), ("shield_low", 0.5, 0.5), ("i2", 0.6, 0.5), ("d2", 0.6, 0.66),
+         ("eb", 1.2, 0.5), ("shield", 0.6, 0.5), ("ea", 1.2, 0.5), ("d1", 0.6, 0.5), ("i1", 0.6, 0.66),
+         ("shield_high", 0.5, 0.5)]
+SHIELDS = ("shield_low", "shield", "shield_high")
+bus_y = {}
+edge = PAIR_Y + 15.0
+for name, width, gap in BUSES:
+    bus_y[name] = edge + gap + width / 2
+    edge = bus_y[name] + width / 2
+BAND_TOP = edge
+ARRAY_Y = BAND_TOP + 0.5 + 3.33
 row_y = [ARRAY_Y + r * PITCH_Y for r in range(ROWS)]
 ARRAY_TOP = row_y[-1] + 3.78
 OUTP_Y = ARRAY_TOP + 2.2
@@ -161,8 +176,8 @@ def unit(x, y, sign=1, collector_side=1, reach=2.5):
 # about the array centre, so the 32 units of every device share one centroid and no outp track
 # runs beside an outn track.
 QUAD = {"A1": ("outp", "i1", "ea"), "A2": ("outn", "i2", "ea"), "B1": ("outn", "i1", "eb"), "B2": ("outp", "i2", "eb")}
-ROW_EMITTER = "ABBAABBA"
-COLUMN_OUTPUT = "PPNNPPNNNNPPNNPP"
+ROW_EMITTER = "ABBABAAB"
+COLUMN_OUTPUT = "PPNNNNPPNNPPPPNN"
 for index, column in enumerate(QUAD_COLUMNS):
     x = column_x[column]
     output = "outp" if COLUMN_OUTPUT[index] == "P" else "outn"
@@ -173,14 +188,15 @@ for index, column in enumerate(QUAD_COLUMNS):
         via(1, x + track(BASE_TRACK, base == "i2", index), y + BASE_Y)
         via(2, x + track(EMITTER_TRACK, emitter == "eb", index), y)
         stack(x + COLLECTOR_TRACK, y + COLLECTOR_Y, 1, 5)
+    # Both tracks of a pair run down to the lower bus of the two, so each crosses the other's bus.
     for second, net in enumerate(("i1", "i2")):
         offset = track(BASE_TRACK, second, index)
-        wire(2, x + offset, bus_y[net], x + offset, row_y[-1] + BASE_Y, 0.3)
+        wire(2, x + offset, bus_y["i2"], x + offset, row_y[-1] + BASE_Y, 0.3)
         stack(x + offset, bus_y[net], 2, 4)
     for second, net in enumerate(("ea", "eb")):
         offset = track(EMITTER_TRACK, second, index)
-        wire(3, x + offset, bus_y[net], x + offset, row_y[-1], 0.3)
-        via(3, x + offset, bus_y[net])
+        wire(3, x + offset, bus_y["eb"] - 0.3, x + offset, row_y[-1], 0.3)
+        via(3, x + offset, bus_y[net], rows=2)
     # Every output track runs on to the outer bus, so outp and outn see the same length and crossings.
     bus = OUTP_Y if output == "outp" else OUTN_Y
     wire(5, x + COLLECTOR_TRACK, row_y[0] + COLLECTOR_Y, x + COLLECTOR_TRACK, OUTN_Y + 0.6, 0.42)
@@ -227,9 +243,12 @@ for net, x, bus in (("outp", AXIS - 12, OUTP_Y), ("outn", AXIS + 12, OUTN_Y)):
 spans = {"ea": (quad_left, quad_right), "eb": (quad_left, quad_right), "i1": (quad_left, WIDTH),
          "d1": (MARGIN + 1, WIDTH - MARGIN - 1), "d2": (MARGIN + 1, WIDTH - MARGIN - 1), "i2": (quad_left, WIDTH),
          "vcc": (0, WIDTH - MARGIN - 1), "vec": (0, AXIS + 32)}
-for net, depth, width in BUSES:
-    x0, x1 = spans[net]
+for net, width, _ in BUSES:
+    x0, x1 = spans.get(net, (0.4, WIDTH - 0.4))
     box(METAL[4], x0, bus_y[net] - width / 2, x1, bus_y[net] + width / 2)
+for net in SHIELDS:
+    for x in (0.9, WIDTH - 0.9):
+        stack(x, bus_y[net], 1, 4)
 for net in ("vcc", "vec"):
     label(net, 4, 0.3, bus_y[net])
 for net in ("i1", "i2"):
@@ -248,17 +267,23 @@ for upper, lower in (("i1", "d1"), ("d2", "i2")):
             for strip in (bus_y[upper], bus_y[lower]):
                 stack(column_x[column] + offset, strip, 1, 4)
 
-# strap ground at both sides
+# strap ground at both sides and under the input bars
 for x in (0.4, WIDTH - 1.4):
-    box(METAL[1], x, BOTTOM_TIE, x + 1.0, ARRAY_TOP)
-label("gnd", 1, 0.9, BOTTOM_TIE + 0.5)
+    box(METAL[1], x, PLANE[0], x + 1.0, ARRAY_TOP)
+box(METAL[1], 0.4, PLANE[0], WIDTH - 0.4, PLANE[1])
+box(METAL[2], 0.4, TIE_Y - 0.25, WIDTH - 0.4, TIE_Y + 0.25)
+substrate_tie(2.0, TIE_Y - 0.25, WIDTH - 2.0, TIE_Y + 0.25)
+for x in [1.5 + 2.0 * k for k in range(int((WIDTH - 3.0) / 2.0) + 1)]:
+    via(1, x, TIE_Y)
 
 # lay out the sink row, ng = 2 units with the reference diode at the centre
 SINK_X = AXIS - (SINK_FINGERS * 0.83 + 0.3) / 2
 SINK_RIGHT = SINK_X + SINK_FINGERS * 0.83 + 0.3
-SINK_TOP = SINK_Y + SINK_HEIGHT
-# drain tracks over the row: height above its foot and width
-SINK_TRACKS = {"ibt": (0.55, 0.5), "fp": (1.55, 0.6), "ep": (2.6, 0.8), "en": (3.75, 0.8), "fn": (4.85, 0.6)}
+# Metal2 over the row: net, height above its foot and width. The order is mirrored about the middle
+# and ends in ground on both sides, so fp and fn, and ep and en, see the same neighbours.
+SINK_TRACKS = [("gnd", 0.25, 0.4), ("fp", 1.04, 0.6), ("ep", 2.13, 1.0), ("en", 3.42, 1.0), ("fn", 4.51, 0.6),
+               ("gnd", 5.3, 0.4)]
+track_y = {net: SINK_Y + offset for net, offset, _ in SINK_TRACKS if net != "gnd"}
 SINK_PATTERN = ["ep", "en", "fp", "ep", "en", "fn", "ep", "en"]
 SINK_UNITS = SINK_FINGERS // 2
 
@@ -295,41 +320,43 @@ def lower_gate(origin, first, last, contact_x, bottom):
 place(sinks, SINK_X, SINK_Y)
 # widen the thick-oxide marker over the lower gate bars
 box(TGO, SINK_X - 0.27, SINK_Y - 0.8, SINK_RIGHT + 0.27, SINK_TOP + 0.8)
-substrate_tie(SINK_X, SINK_Y - 2.1, SINK_RIGHT, SINK_Y - 1.4)
-# run ground under the row and join it to the bottom tie
+substrate_tie(SINK_X, SINK_Y - 2.4, SINK_RIGHT, SINK_Y - 1.6)
+# run ground under the row and join it to the plane under the input bars
 for level in (1, 2):
-    box(METAL[level], 0.4, SINK_Y - 2.2, WIDTH - 0.4, SINK_Y - 1.3)
-    box(METAL[level], 0.4, BOTTOM_TIE, WIDTH - 0.4, BOTTOM_TIE + 0.5)
-for x in [1.5 + 2.0 * k for k in range(int((WIDTH - 3.0) / 2.0) + 1)]:
-    via(1, x, SINK_Y - 1.75)
-    via(1, x, BOTTOM_TIE + 0.25)
-for x in [AXIS + 20 * k + 10 for k in range(-3, 3)]:
-    wire(2, x, BOTTOM_TIE + 0.25, x, SINK_Y - 1.75, 0.6)
+    box(METAL[level], 0.4, RAIL[0], WIDTH - 0.4, RAIL[1])
+for x in [AXIS + side * offset for offset in (10, 20, 60, 70) for side in (-1, 1)]:
+    wire(2, x, TIE_Y, x, RAIL[0] + 0.3, 0.6)
 # drop sources to ground and drains to their tracks
 for k in range(0, SINK_FINGERS + 1, 2):
-    box(METAL[1], strip_x(SINK_X, k) - 0.08, SINK_Y - 1.3, strip_x(SINK_X, k) + 0.08, SINK_Y)
+    box(METAL[1], strip_x(SINK_X, k) - 0.08, RAIL[1], strip_x(SINK_X, k) + 0.08, SINK_Y)
+    if k % 10 == 0:
+        for net, offset, _ in SINK_TRACKS:
+            if net == "gnd":
+                drain_via(strip_x(SINK_X, k), SINK_Y + offset)
 for number in range(SINK_UNITS):
     net, x = sink_drain(number), strip_x(SINK_X, 2 * number + 1)
     if net == "gnd":
         lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
-        box(METAL[1], x - 0.08, SINK_Y - 1.3, x + 0.08, SINK_Y)
-    else:
-        drain_via(x, SINK_Y + SINK_TRACKS[net][0])
-    if net == "ibt":
+        box(METAL[1], x - 0.08, RAIL[1], x + 0.08, SINK_Y)
+    elif net == "ibt":
         lower_gate(SINK_X, 2 * number, 2 * number + 1, x, SINK_Y)
-        box(METAL[1], x - 0.08, SINK_Y - 0.5, x + 0.08, SINK_Y)
+        box(METAL[1], x - 0.08, IBT_Y, x + 0.08, SINK_Y)
+        drain_via(x, IBT_Y)
+        ibt_end = x
+    else:
+        drain_via(x, track_y[net])
 # join the sink gates on both sides of the reference
 for first, last in ((2, SINK_UNITS - 2), (SINK_UNITS + 1, SINK_FINGERS - 3)):
     box(POLY, finger_x(SINK_X, first) - 0.225, SINK_TOP + 0.15, finger_x(SINK_X, last) + 0.225, SINK_TOP + 0.48)
     for g in range(first, last + 1):
         square(CONT, finger_x(SINK_X, g), SINK_TOP + 0.33, 0.16)
-for net, (offset, width) in SINK_TRACKS.items():
-    x0 = 0 if net == "ibt" else SINK_X
-    x1 = strip_x(SINK_X, SINK_FINGERS // 2) + 0.3 if net == "ibt" else SINK_RIGHT
-    wire(2, x0, SINK_Y + offset, x1, SINK_Y + offset, width)
-    if net != "ibt":
+for net, offset, width in SINK_TRACKS:
+    wire(2, SINK_X, SINK_Y + offset, SINK_RIGHT, SINK_Y + offset, width)
+    if net != "gnd":
         label(net, 2, AXIS, SINK_Y + offset)
-label("ibt", 2, 0.3, SINK_Y + SINK_TRACKS["ibt"][0])
+# The reference runs under the row, between the rail and the lower shield, away from fp and fn.
+wire(2, 0, IBT_Y, ibt_end, IBT_Y, 0.3)
+label("ibt", 2, 0.3, IBT_Y)
 
 # place the tap enable switches
 ON_X, OFF_X = 6.0, 9.5
@@ -340,9 +367,11 @@ box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_Y, strip_x(ON_X, 0) + 0.08, SINK_TOP
 box(METAL[1], strip_x(OFF_X, 1) - 0.08, SINK_Y, strip_x(OFF_X, 1) + 0.08, SINK_TOP + 0.46)
 box(METAL[1], strip_x(ON_X, 0) - 0.08, SINK_TOP + 0.2, finger_x(SINK_X, SINK_FINGERS - 3) + 0.225, SINK_TOP + 0.46)
 label("gate", 1, AXIS, SINK_TOP + 0.33)
-drain_via(strip_x(ON_X, 1), SINK_Y + SINK_TRACKS["ibt"][0])
+drain_via(strip_x(ON_X, 1), SINK_Y + 0.55)
+wire(2, 5.4, SINK_Y + 0.55, strip_x(ON_X, 1), SINK_Y + 0.55, 0.3)
+wire(2, 5.4, IBT_Y, 5.4, SINK_Y + 0.55, 0.3)
 for k in (0, 2):
-    box(METAL[1], strip_x(OFF_X, k) - 0.08, SINK_Y - 1.3, strip_x(OFF_X, k) + 0.08, SINK_Y)
+    box(METAL[1], strip_x(OFF_X, k) - 0.08, RAIL[1], strip_x(OFF_X, k) + 0.08, SINK_Y)
 ten_x, tenb_x = ON_X + 1.4, OFF_X - 0.8
 lower_gate(ON_X, 0, 0, ten_x, SINK_Y)
 lower_gate(OFF_X, 0, 1, tenb_x, SINK_Y)
@@ -352,71 +381,110 @@ stack(ten_x, SINK_Y - 0.35, 1, 3)
 wire(3, 0.15, SINK_Y - 0.35, ten_x, SINK_Y - 0.35, 0.3)
 label("ten", 3, 0.3, SINK_Y - 0.35)
 stack(tenb_x, SINK_Y - 0.35, 1, 4)
+wire(4, 0.15, SINK_Y - 0.35, tenb_x, SINK_Y - 0.35, 0.4)
+label("tenb", 4, 2.0, SINK_Y - 0.35)
 
-# place the power-down bleeds, drains at alternate ends
-BLEEDS = [("ep", 1.0, 1), ("en", 1.0, -1), ("fp", 3.0, 1), ("fn", 3.0, -1)]
-GATE_TAB = AXIS - 40
-TENB_Y = BLEED_Y[-1] + 1.3
-substrate_tie(2.0, BOTTOM_TIE, WIDTH - 2.0, BOTTOM_TIE + 0.5)
-for (net, shift, sign), y in zip(BLEEDS, BLEED_Y):
-    origin = AXIS - sign * (65.34 + shift)
-    place(bleed, origin, y, mirror=sign < 0)
-    drain, source = origin + sign * 0.15, origin + sign * 130.53
-    for x in (drain, source):
-        box(METAL[1], x - 0.15, y - 0.02, x + 0.15, y + 0.32)
-    stack(drain, y + 0.15, 1, 3)
-    wire(3, drain, y + 0.15, drain, SINK_Y + SINK_TRACKS[net][0] + 0.1, 0.3)
-    via(2, drain, SINK_Y + SINK_TRACKS[net][0])
-    via(1, source, y + 0.15)
-    wire(2, source, BOTTOM_TIE + 0.25, source, y + 0.15, 0.3)
-    via(1, source, BOTTOM_TIE + 0.25)
-    box(POLY, GATE_TAB - 0.15, y - 0.75, GATE_TAB + 0.15, y - 0.15)
-    square(CONT, GATE_TAB, y - 0.56, 0.16)
-box(TGO, AXIS - 68.9, BLEED_Y[0] - 0.85, AXIS + 68.9, BLEED_Y[-1] + 0.82)
-box(METAL[1], GATE_TAB - 0.13, BLEED_Y[0] - 0.69, GATE_TAB + 0.13, TENB_Y + 0.2)
-stack(GATE_TAB, TENB_Y, 1, 4)
-wire(4, 0.15, TENB_Y, GATE_TAB, TENB_Y, 0.4)
-wire(4, 2.6, TENB_Y, 2.6, SINK_Y - 0.35, 0.4)
-wire(4, 2.6, SINK_Y - 0.35, tenb_x, SINK_Y - 0.35, 0.4)
-label("tenb", 4, 0.3, TENB_Y)
+# place the bleeds, mirrored about the axis with their drains inwards
+# Each drain riser runs up to the top shield, so the risers of fp and fn cross the same tracks.
+BLEEDS = [("ep", "en", 31.5), ("fp", "fn", 44.0)]
+gate_tabs = []
+for pair in BLEEDS:
+    for side, net in zip((-1, 1), pair[:2]):
+        drain = AXIS + side * pair[2]
+        origin = drain - side * 0.15
+        place(bleed, origin, BLEED_Y, mirror=side < 0)
+        box(TGO, min(origin, origin + side * 10.68) - 0.27, BLEED_Y - 0.85, max(origin, origin + side * 10.68) + 0.27,
+            BLEED_Y + 1.52)
+        box(METAL[1], drain - 0.15, BLEED_Y + 0.3, drain + 0.15, BLEED_Y + 0.7)
+        stack(drain, BLEED_Y + 0.5, 1, 3)
+        wire(3, drain, BLEED_Y + 0.5, drain, SINK_Y + 5.3, 0.3)
+        via(2, drain, track_y[net])
+        source = origin + side * 10.53
+        box(METAL[1], source - 0.08, PLANE[1] - 0.1, source + 0.08, BLEED_Y + 0.1)
+        tab = origin + side * 5.34
+        box(POLY, tab - 0.15, BLEED_Y - 0.75, tab + 0.15, BLEED_Y - 0.15)
+        square(CONT, tab, BLEED_Y - 0.56, 0.16)
+        box(METAL[1], tab - 0.13, NB_Y - 0.145, tab + 0.13, BLEED_Y - 0.43)
+        stack(tab, NB_Y, 1, 3)
+        gate_tabs.append(tab)
+wire(3, 0.15, NB_Y, max(gate_tabs), NB_Y, 0.3)
+label("nb", 3, 0.3, NB_Y)
 
-# place the pair and followers, mirrored about the axis
+# place the pair and followers in common centroid, A B B A
+# Outwards from the axis on each side: follower N, pair N, pair P, follower P. The two units of
+# every device sit at the same distance either side of the axis.
 PAIR_GAP = 8.0
-PAIR_UNITS = [("ea", "fp", "ep"), ("ea", "fp", "ep"), ("vec", "inp", "fp"), ("vec", "inp", "fp")]
-OTHER_SIDE = {"ea": "eb", "fp": "fn", "ep": "en", "vec": "vec", "inp": "inn"}
-drops = []
+PAIR_UNITS = [("vec", "inn", "fn"), ("eb", "fn", "en"), ("ea", "fp", "ep"), ("vec", "inp", "fp")]
+RISER_TOP = {"vec": bus_y["vec"], "ea": bus_y["ea"], "eb": bus_y["ea"]}
+input_x = {"inp": [], "inn": []}
 for side in (-1, 1):
-    for k, nets in enumerate(PAIR_UNITS):
-        collector, base, emitter = nets if side < 0 else [OTHER_SIDE[net] for net in nets]
+    for k, (collector, base, emitter) in enumerate(PAIR_UNITS):
         x, sign = AXIS + side * (PAIR_GAP / 2 + PITCH_X / 2 + k * PITCH_X), -side
-        unit(x, PAIR_Y, sign)
-        base_x, emitter_x, collector_x = x - sign * 1.5, x - sign * 0.45, x + sign * 1.5
-        if base in ("inp", "inn"):
+        place(npn, x, PAIR_Y, mirror=sign < 0)
+        base_x = x - sign * 1.5
+
+        # base reach to a stack on its outer side
+        box(METAL[1], x - sign * 1.75, PAIR_Y - 1.26, x + sign * 0.975, PAIR_Y - 1.02)
+        if base in input_x:
             stack(base_x, PAIR_Y + BASE_Y, 1, 5)
-            wire(5, base_x, 0.3, base_x, PAIR_Y + BASE_Y, 0.6)
-            if k == len(PAIR_UNITS) - 1:
-                wire(5, base_x, 0.6, base_x + sign * PITCH_X, 0.6, 0.6)
-                label(base, 5, base_x + sign * PITCH_X / 2, 0.6)
+            wire(5, base_x, PAIR_Y + BASE_Y, base_x, 0.3, 0.6)
+            input_x[base].append(base_x)
         else:
             stack(base_x, PAIR_Y + BASE_Y, 1, 3)
-            drops.append((base_x, PAIR_Y + BASE_Y, base))
-        via(2, emitter_x, PAIR_Y)
-        drops.append((emitter_x, PAIR_Y, emitter))
-        stack(collector_x, PAIR_Y + COLLECTOR_Y, 1, 5, columns=2)
-        wire(5, collector_x, PAIR_Y + COLLECTOR_Y, collector_x, bus_y[collector], 0.8)
-        via(4, collector_x, bus_y[collector], columns=2)
+            wire(3, base_x, PAIR_Y + BASE_Y, base_x, SINK_Y + 0.3, 0.3)
+            via(2, base_x, track_y[base])
 
-# turn the degeneration resistor to face both emitters
-place(degeneration, AXIS + 0.79, PAIR_Y - 2.0, rotation=math.pi / 2)
-for side, net in ((-1, "ep"), (1, "en")):
-    stack(AXIS + side * 1.07, PAIR_Y - 1.0, 1, 3)
-    drops.append((AXIS + side * 1.07, PAIR_Y - 1.0, net))
-for x, y, net in drops:
-    wire(3, x, y, x, SINK_Y + SINK_TRACKS[net][0] - 0.1, 0.3)
-    via(2, x, SINK_Y + SINK_TRACKS[net][0])
+        # emitter plate, via array and a drop to the foot of the sink row
+        box(METAL[1], x - 0.925, PAIR_Y - 0.785, x + 0.925, PAIR_Y + 0.77)
+        via(2, x, PAIR_Y, rows=3, columns=4)
+        box(METAL[3], x - 0.925, PAIR_Y - 0.785, x + 0.925, PAIR_Y + 0.77)
+        wire(3, x, PAIR_Y, x, SINK_Y + 0.6, 1.2)
+        via(2, x, track_y[emitter], rows=2 if emitter in ("ep", "en") else 1, columns=3)
+
+        # collector pad over the strip and a Metal5 riser to its bus
+        box(METAL[1], x - 0.925, PAIR_Y + 1.01, x + 0.925, PAIR_Y + 2.7)
+        stack(x, PAIR_Y + 1.855, 1, 5, rows=3, columns=4)
+        square(METAL[5], x, PAIR_Y + 1.855, 1.52)
+        wire(5, x, PAIR_Y + 1.855, x, RISER_TOP[collector], 1.2)
+        via(4, x, bus_y[collector], rows=2, columns=3)
+
+# join each input's two units on a bar under the sink row
+# Both bars span the same length, and every input riser runs past both bars.
+span = max(abs(x - AXIS) for xs in input_x.values() for x in xs)
+for net, y in (("inp", INP_BAR_Y), ("inn", INN_BAR_Y)):
+    wire(4, AXIS - span, y, AXIS + span, y, 0.3)
+    for x in input_x[net]:
+        via(4, x, y)
+    label(net, 4, AXIS, y)
+# ground the shields beside the bars from the plane under them
+for y in INPUT_SHIELDS:
+    wire(4, AXIS - span - 2.0, y, AXIS + span + 2.0, y, 0.3)
+    for x in (AXIS - span - 1.6, AXIS + span + 1.6):
+        stack(x, y, 1, 4)
+
+# place the degeneration resistor above the pair, centred on the axis
+place(degeneration, AXIS - DEGENERATION_WIDTH / 2, DEGENERATION_Y)
+for net, side, head in (("ep", -1, DEGENERATION_Y - 0.28), ("en", 1, DEGENERATION_Y + 1.86)):
+    x = AXIS + side * 1.2
+    via(1, x, head, columns=2)
+    box(METAL[2], x - 0.4, head - 0.25, x + 0.4, head + 0.25)
+    via(2, x, head, columns=2)
+    wire(3, x, head, x, SINK_Y + 0.6, 0.8)
+    via(2, x, track_y[net], rows=2)
+
+# strap ground over the sink row on TopMetal1
+# Stacks stand every 3 um along the rail, clear of the input risers and the bleed risers.
+box(METAL[6], 0.4, RAIL[0] - 0.5, WIDTH - 0.4, SINK_TOP + 0.5)
+crossings = [x for xs in input_x.values() for x in xs] + [AXIS + side * offset for *_, offset in BLEEDS for side in (-1, 1)]
+for x in [3.0 + 3.0 * k for k in range(int((WIDTH - 6.0) / 3.0) + 1)]:
+    if min(abs(x - crossing) for crossing in crossings) > 1.6:
+        stack(x, (RAIL[0] + RAIL[1]) / 2, 1, 5, columns=2)
+        square(METAL[5], x, (RAIL[0] + RAIL[1]) / 2, 1.46)
+        via(5, x, (RAIL[0] + RAIL[1]) / 2, columns=2)
+label("gnd", 6, 2.0, SINK_Y + 2.0)
 
 # turn the zero switch, well tie towards the buses
-ZERO_X, ZERO_Y = AXIS + 52.2, 24.0
+ZERO_X, ZERO_Y = AXIS + 52.2, PAIR_Y - 1.25
 
 
 def turned(x, y):
@@ -439,6 +507,7 @@ turned_box(METAL[1], 9.55, 0, 10.05, 20)
 a, b = turned(9.55, 0.1)
 c, d = turned(10.05, 19.9)
 contacts(min(a, c), min(b, d), max(a, c), max(b, d))
+# The base risers go up on Metal5, clear of the quad's emitter tracks, and both run to the i1 bus.
 for net, bars in (("i2", (2.5, 6.5)), ("i1", (12.0, 16.0))):
     for bar in bars:
         for k in range(1 if net == "i1" else 0, 11, 2):
@@ -447,9 +516,9 @@ for net, bars in (("i2", (2.5, 6.5)), ("i1", (12.0, 16.0))):
             via(1, x, y)
         turned_box(METAL[2], 0, bar - 0.25, 11.0, bar + 0.25)
         x, y = turned(10.8, bar)
-        stack(x, y, 2, 3)
-        wire(3, x, y, x, bus_y[net], 0.3)
-        via(3, x, bus_y[net])
+        stack(x, y, 2, 5)
+        wire(5, x, y, x, bus_y["i1"], 0.6)
+        via(4, x, bus_y[net])
 for bar in (10.0, 19.0):
     x, y = turned(9.8, bar)
     stack(x, y, 1, 3)
@@ -461,16 +530,20 @@ wire(4, gate_x, ZERO_Y - 1.6, gate_x, gate_y, 0.4)
 wire(4, gate_x, ZERO_Y - 1.6, WIDTH - 0.15, ZERO_Y - 1.6, 0.4)
 label("nz", 4, WIDTH - 0.3, ZERO_Y - 1.6)
 
-# place the base capacitor, top plate on i1
-CAP_X, CAP_Y = 138.6, 23.5
-place(base_cap, CAP_X, CAP_Y)
-wire(5, CAP_X + 1.5, CAP_Y + 13.0, CAP_X + 1.5, bus_y["i2"], 0.8)
-via(4, CAP_X + 1.5, bus_y["i2"], columns=2)
-box(METAL[6], CAP_X + 9.0, CAP_Y + 12.0, CAP_X + 11.0, CAP_Y + 16.7)
-square(METAL[5], CAP_X + 10.0, CAP_Y + 16.0, 0.8)
-via(5, CAP_X + 10.0, CAP_Y + 16.0)
-wire(5, CAP_X + 10.0, CAP_Y + 16.0, CAP_X + 10.0, bus_y["i1"], 0.8)
-via(4, CAP_X + 10.0, bus_y["i1"], columns=2)
+# place the base capacitor as two halves with their plates swapped, mirrored about their gap
+CAP_SIDE, CAP_GAP = 9.33, 2.0
+CAP_Y = PAIR_Y - 1.75
+for origin, top_net, bottom_net, sign in ((138.6, "i1", "i2", 1), (138.6 + CAP_SIDE + CAP_GAP, "i2", "i1", -1)):
+    place(base_cap, origin, CAP_Y)
+    edge = origin if sign > 0 else origin + CAP_SIDE
+    bottom_x, top_x = edge + sign * 1.5, edge + sign * 7.5
+    wire(5, bottom_x, CAP_Y + CAP_SIDE - 0.2, bottom_x, bus_y["i1"], 0.8)
+    via(4, bottom_x, bus_y[bottom_net], columns=2)
+    box(METAL[6], top_x - 1.0, CAP_Y + CAP_SIDE - 1.0, top_x + 1.0, CAP_Y + CAP_SIDE + 3.4)
+    square(METAL[5], top_x, CAP_Y + CAP_SIDE + 2.7, 0.8)
+    via(5, top_x, CAP_Y + CAP_SIDE + 2.7)
+    wire(5, top_x, CAP_Y + CAP_SIDE + 2.7, top_x, bus_y["i1"], 0.8)
+    via(4, top_x, bus_y[top_net], columns=2)
 
 library.add(top)
 if __name__ == "__main__":

@@ -94,8 +94,10 @@ XRD2 d2 i2 gnd rppd w=20u l=0.7u sw_et=1 $ 12.6 ohm
 * zero switch and base capacitor
 * PMOS because the bases sit 0.75 V under vcc; 200 um gives about 38 ohm against 228 ohm of diodes
 XMZ i1 nz i2 vcc sg13_hv_pmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
-* 258 fF across the bases settles the weight to 1% in 4 ns at code 31
-XCB i1 i2 cap_cmim w=13.2u l=13.2u
+* 258 fF across the bases settles the weight to 1% in 4 ns at code 31; two halves with their
+* plates swapped load i1 and i2 alike
+XCB1 i1 i2 cap_cmim w=9.33u l=9.33u
+XCB2 i2 i1 cap_cmim w=9.33u l=9.33u
 
 * tap enable
 * The reference diode keeps its 100 uA whatever ten is, so the bias block never sees the switch.
