@@ -1,6 +1,7 @@
 tapcell bench
 * One gilbert with its DAC on node 0 of each ladder: tap node voltage to tap output current at
-* codes +-31 and +-8, as the macro's tap bench reads each tap alone.
+* codes +-31 and +-8, as the macro's tap bench reads each tap alone, and the port-to-port transfer
+* at those codes and at code 0.
 .include $ROOT/spice/ladder.sp
 .include $ROOT/spice/ladder_sizes.sp
 .include $ROOT/spice/dac.sp
@@ -94,7 +95,7 @@ Cloadn out_n 0 50f
 + v(i1)={vdd - vbase1(code)} v(i2)={vdd - vbase2(code)}
 
 .option klu gmin=1e-11
-.save v(a0p) v(a0n) i(vtapp) i(vtapn)
+.save v(a0p) v(a0n) i(vtapp) i(vtapn) v(in_p) v(in_n) v(out_p) v(out_n)
 .control
 * Each point's plot name is checked against the last one, because a failed operating point leaves
 * the previous plot current; the transient fallback is off, and set again after each reset.
@@ -102,7 +103,7 @@ optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-compose codes values 31 (-31) 8 (-8)
+compose codes values 31 (-31) 8 (-8) 0
 let point = 0
 set previous = "$curplot"
 while point < length(codes)
@@ -120,7 +121,8 @@ while point < length(codes)
   set previous = "$curplot"
   let weight = 0 * frequency + value
   let tap = (i(vtapp) - i(vtapn)) / (v(a0p) - v(a0n))
-  wrdata tapcell.dat weight tap
+  let port = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
+  wrdata tapcell.dat weight tap port
   let point = point + 1
 end
 .endc

@@ -199,7 +199,7 @@ for index, column in enumerate(QUAD_COLUMNS):
         via(3, x + offset, bus_y[net], rows=2)
     # Every output track runs on to the outer bus, so outp and outn see the same length and crossings.
     bus = OUTP_Y if output == "outp" else OUTN_Y
-    wire(5, x + COLLECTOR_TRACK, row_y[0] + COLLECTOR_Y, x + COLLECTOR_TRACK, OUTN_Y + 0.6, 0.42)
+    wire(5, x + COLLECTOR_TRACK, row_y[0] + COLLECTOR_Y, x + COLLECTOR_TRACK, OUTN_Y + 0.6, 0.6)
     square(METAL[5], x + COLLECTOR_TRACK, bus, 0.62)
     via(5, x + COLLECTOR_TRACK, bus)
 
