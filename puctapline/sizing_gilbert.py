@@ -17,8 +17,9 @@ DIODE_UNITS = 32
 LENGTH = 0.45e-6
 TAIL_GM_ID = 8.0
 SETTLE_1PCT = 4e-9
-BLEED_WIDTH = 0.3e-6
-BLEED_LENGTH = 130e-6
+BLEED_WIDTH = 1e-6
+BLEED_LENGTH = 10e-6
+BLEED_CURRENT = 50e-9
 MIM_DENSITY = 1.5e-3
 RPPD_SHEET = 260.0
 RPPD_END = 35e-6
@@ -108,8 +109,8 @@ def sizes(corner="typical"):
     sizes["mim_side"] = (side, "m", f"{capacitance * 1e15:.0f} fF through {resistance / 1e3:.1f} kohm of diodes settles to 1% in {SETTLE_1PCT * 1e9:.0f} ns at code 31")
 
     # bleed
-    sizes["bleed_w"] = (BLEED_WIDTH, "m", "minimum hv width")
-    sizes["bleed_l"] = (BLEED_LENGTH, "m", "about 0.75 uA with vcc on the gate (tenb) in power-down, off in operation")
+    sizes["bleed_w"] = (BLEED_WIDTH, "m", "the bias block's bleed reference unit, copied one to one")
+    sizes["bleed_l"] = (BLEED_LENGTH, "m", f"long, so the {BLEED_CURRENT * 1e9:.0f} nA copy from nb keeps each HBT branch off zero in every state whatever the MOS corner")
     sizes["wire_outp"] = (90e-15, "F", "estimate, wiring of 64 quad collector units a side")
     sizes["wire_quad_emitter"] = (30e-15, "F", "estimate, 64 quad emitters and the pair collector")
     sizes["wire_quad_base"] = (40e-15, "F", "estimate, 64 quad bases and 32 diodes")
