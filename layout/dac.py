@@ -15,7 +15,7 @@ PIN3, TEXT3 = (30, 2), (30, 25)
 PITCH = 0.41
 TAP = 0.78
 
-PORTS = "vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz".split()
+PORTS = "vcc vddd gnd w0 w1 w2 w3 w4 s ibd ben benb i1 i2 nz nb".split()
 PROBES = ["ref", "plus", "minus"]
 BITS = {"0": "w0", "1": "w1", "2": "w2", "3": "w3", "4": "w4", "s": "s"}
 
@@ -117,10 +117,8 @@ sign_switches = [mos("nmosHV", "15.5u", "0.45u", "i1", "xbs", "plus"),
 ground, supply = tap("gnd"), tap("vcc")
 rows = [dict(items=pack([ground] + lv_n + [ground])),
         dict(items=pack([tap("vddd")] + lv_p + [tap("vddd")]), well=0.31)]
-for side in ("1", "2"):
-    # each 130 um trickle is drawn as two halves in series
-    rows.append(dict(items=pack([ground, mos("nmosHV", "0.3u", "65u", f"i{side}", "benb", f"t{side}"), ground])))
-    rows.append(dict(items=pack([ground, mos("nmosHV", "0.3u", "65u", f"t{side}", "benb", "gnd"), ground])))
+trickle = [mos("nmosHV", "1u", "10u", f"i{side}", "nb", "gnd") for side in ("1", "2")]
+rows.append(dict(items=pack([ground, trickle[0], ground, trickle[1], ground])))
 rows += [dict(items=pack([ground] + pulldowns[:6] + [ground] + pulldowns[6:] + [ground] + nand_n
                          + [cutoff, ground])),
          dict(items=pack([supply] + keepers[:6] + [supply] + keepers[6:] + [supply] + nand_p + [supply]),
