@@ -81,18 +81,12 @@ Rloadn out_n vcc 50
 Cloadp out_p 0 50f
 Cloadn out_n 0 50f
 
-* starting guesses as in the macro: quad bases one diode drop under vcc at the current that the
-* code sends to their side, quad emitters one V_BE under the higher base
-.func vside(current) {0.752 + 0.0257 * log(current / 250e-6) + 12.6 * current}
-.func iplus(code) {500e-6 * (32 + abs(code)) / 64}
-.func iminus(code) {500e-6 * (32 - abs(code)) / 64 + 8e-6}
-.func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
-.func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
+* starting guesses at the follower and pair emitters only
+* Guesses at the quad emitters or bases as well left codes +-31 at slow_hot, and code 0 at fast
+* with the degeneration slip, without an operating point.
 .nodeset v(vti)={vdd - 0.75} v(vec)={vdd - 0.6} v(in_p)={vdd - 0.8} v(in_n)={vdd - 0.8}
 + v(out_p)={vdd - 0.3} v(out_n)={vdd - 0.3} v(c0p)={vdd - 0.3} v(c0n)={vdd - 0.3}
 .nodeset v(xg.fp)={vdd - 1.65} v(xg.fn)={vdd - 1.65} v(xg.ep)={vdd - 2.5} v(xg.en)={vdd - 2.5}
-+ v(xg.ea)={vdd - min(vbase1(code), vbase2(code)) - 0.8} v(xg.eb)={vdd - min(vbase1(code), vbase2(code)) - 0.8}
-+ v(i1)={vdd - vbase1(code)} v(i2)={vdd - vbase2(code)}
 
 .option klu gmin=1e-11
 .save v(a0p) v(a0n) i(vtapp) i(vtapn) v(in_p) v(in_n) v(out_p) v(out_n)
