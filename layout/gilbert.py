@@ -195,7 +195,7 @@ for index, column in enumerate(QUAD_COLUMNS):
         stack(x + offset, bus_y[net], 2, 4)
     for second, net in enumerate(("ea", "eb")):
         offset = track(EMITTER_TRACK, second, index)
-        wire(3, x + offset, bus_y["eb"] - 0.3, x + offset, row_y[-1], 0.3)
+        wire(3, x + offset, bus_y["i2"] - 0.45, x + offset, row_y[-1], 0.3)
         via(3, x + offset, bus_y[net], rows=2)
     # Every output track runs on to the outer bus, so outp and outn see the same length and crossings.
     bus = OUTP_Y if output == "outp" else OUTN_Y
