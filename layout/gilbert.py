@@ -281,9 +281,13 @@ SINK_X = AXIS - (SINK_FINGERS * 0.83 + 0.3) / 2
 SINK_RIGHT = SINK_X + SINK_FINGERS * 0.83 + 0.3
 # Metal2 over the row: net, height above its foot and width. The order is mirrored about the middle
 # and ends in ground on both sides, so fp and fn, and ep and en, see the same neighbours.
-SINK_TRACKS = [("gnd", 0.25, 0.4), ("fp", 1.04, 0.6), ("ep", 2.13, 1.0), ("en", 3.42, 1.0), ("fn", 4.51, 0.6),
-               ("gnd", 5.3, 0.4)]
+# The lower shield takes a via on every tenth source strip. The upper one runs over the gate bar,
+# where the strips end, so it is grounded past the row's right end.
+SINK_TRACKS = [("gnd", -0.1, 0.3), ("fp", 0.59, 0.6), ("ep", 1.88, 1.5), ("en", 3.62, 1.5), ("fn", 4.91, 0.6),
+               ("gnd", 5.6, 0.3)]
 track_y = {net: SINK_Y + offset for net, offset, _ in SINK_TRACKS if net != "gnd"}
+track_rows = {net: 3 if width > 1 else 1 for net, _, width in SINK_TRACKS}
+DROP_FOOT = SINK_Y + SINK_TRACKS[0][1]
 SINK_PATTERN = ["ep", "en", "fp", "ep", "en", "fn", "ep", "en"]
 SINK_UNITS = SINK_FINGERS // 2
 
@@ -330,9 +334,7 @@ for x in [AXIS + side * offset for offset in (10, 20, 60, 70) for side in (-1, 1
 for k in range(0, SINK_FINGERS + 1, 2):
     box(METAL[1], strip_x(SINK_X, k) - 0.08, RAIL[1], strip_x(SINK_X, k) + 0.08, SINK_Y)
     if k % 10 == 0:
-        for net, offset, _ in SINK_TRACKS:
-            if net == "gnd":
-                drain_via(strip_x(SINK_X, k), SINK_Y + offset)
+        drain_via(strip_x(SINK_X, k), SINK_Y + SINK_TRACKS[0][1])
 for number in range(SINK_UNITS):
     net, x = sink_drain(number), strip_x(SINK_X, 2 * number + 1)
     if net == "gnd":
@@ -354,6 +356,10 @@ for net, offset, width in SINK_TRACKS:
     wire(2, SINK_X, SINK_Y + offset, SINK_RIGHT, SINK_Y + offset, width)
     if net != "gnd":
         label(net, 2, AXIS, SINK_Y + offset)
+shield_top = SINK_Y + SINK_TRACKS[-1][1]
+wire(2, SINK_RIGHT, shield_top, SINK_RIGHT + 0.8, shield_top, 0.3)
+box(METAL[1], SINK_RIGHT + 0.65, RAIL[1] - 0.1, SINK_RIGHT + 0.95, shield_top + 0.15)
+via(1, SINK_RIGHT + 0.8, shield_top)
 # The reference runs under the row, between the rail and the lower shield, away from fp and fn.
 wire(2, 0, IBT_Y, ibt_end, IBT_Y, 0.3)
 label("ibt", 2, 0.3, IBT_Y)
@@ -397,7 +403,7 @@ for pair in BLEEDS:
             BLEED_Y + 1.52)
         box(METAL[1], drain - 0.15, BLEED_Y + 0.3, drain + 0.15, BLEED_Y + 0.7)
         stack(drain, BLEED_Y + 0.5, 1, 3)
-        wire(3, drain, BLEED_Y + 0.5, drain, SINK_Y + 5.3, 0.3)
+        wire(3, drain, BLEED_Y + 0.5, drain, shield_top, 0.3)
         via(2, drain, track_y[net])
         source = origin + side * 10.53
         box(METAL[1], source - 0.08, PLANE[1] - 0.1, source + 0.08, BLEED_Y + 0.1)
@@ -431,15 +437,15 @@ for side in (-1, 1):
             input_x[base].append(base_x)
         else:
             stack(base_x, PAIR_Y + BASE_Y, 1, 3)
-            wire(3, base_x, PAIR_Y + BASE_Y, base_x, SINK_Y + 0.3, 0.3)
+            wire(3, base_x, PAIR_Y + BASE_Y, base_x, DROP_FOOT + 0.15, 0.3)
             via(2, base_x, track_y[base])
 
         # emitter plate, via array and a drop to the foot of the sink row
         box(METAL[1], x - 0.925, PAIR_Y - 0.785, x + 0.925, PAIR_Y + 0.77)
         via(2, x, PAIR_Y, rows=3, columns=4)
         box(METAL[3], x - 0.925, PAIR_Y - 0.785, x + 0.925, PAIR_Y + 0.77)
-        wire(3, x, PAIR_Y, x, SINK_Y + 0.6, 1.2)
-        via(2, x, track_y[emitter], rows=2 if emitter in ("ep", "en") else 1, columns=3)
+        wire(3, x, PAIR_Y, x, DROP_FOOT + 0.6, 1.2)
+        via(2, x, track_y[emitter], rows=track_rows[emitter], columns=3)
 
         # collector pad over the strip and a Metal5 riser to its bus
         box(METAL[1], x - 0.925, PAIR_Y + 1.01, x + 0.925, PAIR_Y + 2.7)
@@ -469,8 +475,8 @@ for net, side, head in (("ep", -1, DEGENERATION_Y - 0.28), ("en", 1, DEGENERATIO
     via(1, x, head, columns=2)
     box(METAL[2], x - 0.4, head - 0.25, x + 0.4, head + 0.25)
     via(2, x, head, columns=2)
-    wire(3, x, head, x, SINK_Y + 0.6, 0.8)
-    via(2, x, track_y[net], rows=2)
+    wire(3, x, head, x, DROP_FOOT + 0.4, 0.8)
+    via(2, x, track_y[net], rows=track_rows[net])
 
 # strap ground over the sink row on TopMetal1
 # Stacks stand every 3 um along the rail, clear of the input risers and the bleed risers.
