@@ -172,9 +172,10 @@ def unit(x, y, sign=1, collector_side=1, reach=2.5):
 
 
 # place the steering quad
-# Each row shares an emitter net and each column an output, in groups that are point-symmetric
-# about the array centre, so the 32 units of every device share one centroid and no outp track
-# runs beside an outn track.
+# Each row shares an emitter net and each column an output. The outp columns mirror the outn
+# columns about the axis, and the ea rows mirror the eb rows about the middle, each set centred
+# on the array, so the 32 units of every device share one centroid and the nets of each pair meet
+# the same array edges.
 QUAD = {"A1": ("outp", "i1", "ea"), "A2": ("outn", "i2", "ea"), "B1": ("outn", "i1", "eb"), "B2": ("outp", "i2", "eb")}
 ROW_EMITTER = "ABBABAAB"
 COLUMN_OUTPUT = "PPNNNNPPNNPPPPNN"
@@ -188,7 +189,7 @@ for index, column in enumerate(QUAD_COLUMNS):
         via(1, x + track(BASE_TRACK, base == "i2", index), y + BASE_Y)
         via(2, x + track(EMITTER_TRACK, emitter == "eb", index), y)
         stack(x + COLLECTOR_TRACK, y + COLLECTOR_Y, 1, 5)
-    # Both tracks of a pair run down to the lower bus of the two, so each crosses the other's bus.
+    # Base and emitter tracks all run down to the i2 bus, so each crosses its partner's bus.
     for second, net in enumerate(("i1", "i2")):
         offset = track(BASE_TRACK, second, index)
         wire(2, x + offset, bus_y["i2"], x + offset, row_y[-1] + BASE_Y, 0.3)
