@@ -105,8 +105,8 @@ def sizes(corner="typical"):
     strong = ISUM - weak
     resistance = vt / weak + vt / strong
     capacitance = SETTLE_1PCT / (math.log(100) * resistance)
-    side = math.ceil(math.sqrt(capacitance / MIM_DENSITY) * 1e6 * 10) / 10 * 1e-6
-    sizes["mim_side"] = (side, "m", f"{capacitance * 1e15:.0f} fF through {resistance / 1e3:.1f} kohm of diodes settles to 1% in {SETTLE_1PCT * 1e9:.0f} ns at code 31")
+    side = math.ceil(math.sqrt(capacitance / 2 / MIM_DENSITY) * 1e8) / 1e8
+    sizes["mim_half_side"] = (side, "m", f"two halves with their plates swapped, {capacitance * 1e15:.0f} fF in all through {resistance / 1e3:.1f} kohm of diodes, settle to 1% in {SETTLE_1PCT * 1e9:.0f} ns at code 31")
 
     # bleed
     sizes["bleed_w"] = (BLEED_WIDTH, "m", "the bias block's bleed reference unit, copied one to one")
