@@ -580,3 +580,36 @@ Current-density trace
    bus is now the shape that holds the pin label, or a shape one via level from it. Stacked-via
    pads joined cuts far apart along a contact column, and arrays split across the search grid
    went uncounted; a pad now joins only cuts that overlap in plan and their stacked neighbours.
+
+Redrawn gilbert against the rule deck
+   The first redraw for current density failed DRC in five places. Two-cut Via4 on the 0.6 um
+   input risers broke M5.c and V4.c1, so the risers keep one cut. A two-row Via3 at the end of a
+   quad emitter track broke V3.c1, so the tracks now run on past the bus. The ground rail's own
+   Via1 row overlapped the ground stacks (V1.b); the stacks now carry the rail. The emitter Via2
+   array was centred on a half grid and snapped to 0.195 um cuts (V2.a); it is centred on the
+   unit. The TopVia1 pair sat in a Metal5 pad sized for Via4, 0.29 um from the TopMetal1 edge
+   (TV1.c, TV1.d); it has its own 1.46 um pad, and the strap starts 0.5 um below the rail. The
+   1.5 um tail tracks need 0.24 um of space to their neighbours (M2.e), so the sink row's tracks
+   were spaced again and its upper shield moved over the gate bar.
+
+Differential nets of the redrawn gilbert
+   The first mirrored drawing still left outp and outn 4% apart in capacitance to ground, ea and eb
+   2.4% and i1 and i2 1.6%, because both edge columns of the quad were outp, both edge rows ea, and
+   the base capacitor's Metal5 bottom plate was on i2. The quad's columns now run PPNNNNPPNNPPPPNN
+   and its rows ABBABAAB, which keep every device's centroid and mirror both pairs (0.55% and
+   0.73%), and the base capacitor is two halves with their plates swapped (0.08%). The inp and inn
+   bars first ran 0.4 um apart with 7.5 fF between them; they are 1.2 um apart between ground
+   shields.
+
+Tap cell bench without an operating point
+   On the redrawn cell the tapcell bench found no operating point at slow_hot for codes +31 and
+   -31 (a singular matrix at a follower emitter, then NaN in the HBT's temperature limiter), and
+   with the degeneration slip none at fast for code 0. The starting guesses on the quad bases and
+   emitters, which suited the former drawing, were taken out; the guesses at the follower and pair
+   emitters alone found every point at every corner, with and without the slip.
+
+Tail tracks at the current-density limit
+   The current-density trace charges the whole 3 mA tail to the track at each of its sources, and
+   a 1.0 um Metal2 track carries 2 mA. The ep and en tracks are 1.5 um, which carries exactly
+   3 mA. Between the pair's two drops the track carries less, because the 30 sink units sit on
+   both sides of each drop.

@@ -220,8 +220,9 @@ Third round
 The landed design was read again as a design review reads it: the netlists and their
 extraction, the layout scripts and their drawn cells, the model, the sequencer and its flow, and
 the documents. The changed plan was then given, with the specification, to one reviewer who had
-no part in it. The findings below are those that the run time, the model, the sequencer and the
-main job's channels answer; each was reproduced by a short run or by recomputation.
+no part in it. The findings below are those that the drawn core, the input interface, power-down,
+the run time, the model, the sequencer and the main job's channels answer; each was reproduced by
+a short run or by recomputation.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +233,82 @@ main job's channels answer; each was reproduced by a short run or by recomputati
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The pair and follower connections broke the kit's DC current-density limits (SG13G2
+       Process Specification, section 2.15): a pair unit's 1.5 mA ran through one Via2 cut
+       (0.4 mA), a 0.3 um Metal3 drop (0.6 mA) and the kit cell's 0.24 um Metal1 collector strip
+       (0.36 mA), and the followers were 1.25 to 1.4 times over.
+     - high
+     - Via2 arrays of 9 to 12 cuts on the emitter plates with 1.2 um Metal3 drops, a 1.85 x 1.69 um
+       Metal1 pad with 12 cuts a level on each collector, and 1.2 um Metal5 risers with 2 x 3
+       Via4 cuts at the bus.
+     - make density (layout/currents.py reads the drawn GDS and writes doc/current-density.md,
+       and fails when a branch is over its limit or can't be traced): 0 of 16 branches over;
+       tests/test_currents.py
+   * - T2
+     - The shared returns were under-sized: 8 mA of tails and followers left through one Metal1
+       pin and a 0.9 um rail, vec's 2 mA ran on 0.6 um Metal4, the ep and en tracks carried 3 mA
+       on 0.8 um Metal2, and the DAC's outputs 0.49 mA on 0.16 um Metal1 stubs with one Via1.
+     - high
+     - A TopMetal1 ground strap over the sink row, fed by stacks every 3 um, with the gnd pin on
+       it; vec 1.2 um; ep and en 1.5 um; the DAC's sign switches on 0.5 um Metal1 with two Via1
+       cuts, and 0.7 um Metal3 spines for i1, i2 and gnd with two Via2 cuts at every track.
+     - make density, as T1
+   * - T3
+     - The differential nets were not drawn alike: fp and fn 11.6% apart in extracted
+       capacitance to ground, ea and eb 6.9%, i1 and i2 6.4%, outp and outn 4.0%, and 54.5 fF
+       between the ea and eb buses.
+     - medium
+     - The bus band's order is mirrored about a grounded shield between ea and eb, with shields at
+       both edges; ibt runs under the sink row between the ground rail and a shield; the sink
+       row's tracks are mirrored about its middle; the quad's rows and columns are antisymmetric
+       with every device's centroid kept; the base capacitor is two halves with swapped plates.
+       The worst pair now reads 1.00% (fp and fn), and the others 0.08 to 0.78%.
+     - tapcell bench, row net_balance (signoff/gilbert.toml, worst pair's mismatch in capacitance
+       to ground from the simulated netlist, at most 2%); tests/test_tapcell.py. The coupling to
+       third nets is not held by a row: ea to i1 reads 19.9 fF against eb to i2 18.6 fF.
+   * - T4
+     - Each device of the pair and followers had both units on one side of the axis, so their
+       centroids were 21.4 um (pair) and 48.2 um (followers) apart.
+     - medium
+     - One row in common centroid, follower P, pair P, pair N, follower N, mirrored, so every
+       device's two units sit on both sides of the axis.
+     - layout/gilbert.py, read for this review (each device's two units stand at the same
+       distance either side of the axis); the feedthrough row's 20 mismatch samples
+   * - T5
+     - A swap of two entries in the DAC's unit map kept every count and passed LVS while breaking
+       the common centroid.
+     - medium
+     - layout/dac.py refuses, before it draws, a map whose group counts (R 8, P 32, M 1, bit i
+       2^i) or centroids (at the array centre within 0.01 pitch) are off. The planted fault
+       dac_bit4_short, one bit-4 unit typed as fixed, is now caught by that refusal.
+     - tests/test_dac_layout.py (a swap that keeps every count fails); fault dac_bit4_short in
+       signoff/dac.toml
+   * - T8
+     - The headroom bench that sets the detector window's lower edge measured the gain with a
+       40 mV DC input, so the tails' headroom at the 400 mVppd trough was never tested.
+     - medium
+     - The bench takes each tap's gain for a 400 mVppd swing at every supply point from DC
+       points at five phases of the swing (the fundamental of the tap current over that of the
+       tap node voltage, exact for a tap far inside its bandwidth at 1 GHz). A transient with
+       vcc ramping under a 1 GHz tone read the weak diode's lag as a gain error that grew with
+       the ramp rate (design notes, "Headroom read under a ramping supply"). On the schematic
+       the edge reads 2.883 V at typical and 3.017 V at slow, where the 40 mV input gave 2.888
+       and 3.017 V on the extracted core, so the window's edges stand.
+     - headroom bench, rows headroom_*; tests/test_detector.py (a known describing function, the
+       tap that leaves first in both orders, a missing phase or supply point)
+   * - T9
+     - The degeneration_width patch no longer applied, and on the drawn core the slip moved the
+       compression row only to -0.9 dB, so a tenfold error in R_E passed.
+     - medium
+     - The slip is planted in layout/gilbert.py (the resistor drawn ten times wide, 12 ohm for
+       120) and rebuilt through the fault's build step. Rows on the full-weight gain at 1 GHz,
+       -18 to -9 dB at every corner: tap_gain on each of the macro's four taps from the tap
+       bench, and tap_gain on the drawn cell from its tapcell bench, which the fault reruns at
+       four corners for 1.3 CPU-minutes where the macro's tap bench takes 35. The cell reads
+       -10.62 to -12.48 dB over the corners and -2.40 to -4.97 dB with the slip.
+     - fault degeneration_width in signoff/gilbert.toml (fails spec:tap_gain); tap bench, row
+       tap_gain in signoff/puctapline.toml; tests/test_tapcell.py and tests/test_post.py
    * - T10
      - pulse_error_pct compared only tap 2's peak height, each pulse at its own peak time, and the
        fit took the magnitude alone, so a model pulse 50 ps late read 0.00003%. A slip in tap 1's

@@ -13,11 +13,11 @@ is not a wire, cuts that join the same two shapes count together, and a bar cont
 square cuts that fit along it. Each row gives the worst source of its branch.
 
 The ratings are the maximum DC currents of the SG13G2 Process Specification (Rev. 1.2, section
-2.15 Maximum Current Densities, 11 years at 105 C). The currents are the worst DC currents at 3.465 V and 85 C.
-The gilbert currents are the design currents of the puctapline architecture (section Drawn core).
-The dac currents come from its dacwake bench on the extracted dac at the fast corner, where
-I1 - I2 is 0.477 mA at code 31, so I1 is 0.485 mA, and the reference adds 8 units to the ground
-return.
+2.15 Maximum Current Densities, 11 years at 105 C). The gilbert currents are the design currents
+of the puctapline architecture (section Drawn core), which the bias block sets as copies of the
+100 uA reference at every corner. The dac's 0.5 mA bounds I1 at code 31, 0.485 mA in its dacwake
+bench on the extracted dac at the fast corner (3.465 V, 85 C), and the reference adds 8 units to
+the ground return.
 
 ## dac
 
@@ -31,16 +31,16 @@ return.
 
 | Branch | Net | Sources | Current (mA) | Narrowest wire | Via cuts | Limit (mA) | Result |
 |---|---|---|---|---|---|---|---|
-| pair emitter | ep | 2 npn13G2 E | 1.5 | Metal3 0.30 um | Via2 1 | 0.40 | fail |
-| pair emitter | en | 2 npn13G2 E | 1.5 | Metal3 0.30 um | Via2 1 | 0.40 | fail |
-| pair collector | ea | 2 npn13G2 C | 1.5 | Metal1 0.24 um | Via1 2, Via2 2, Via3 2, Via4 2 | 0.36 | fail |
-| pair collector | eb | 2 npn13G2 C | 1.5 | Metal1 0.24 um | Via1 2, Via2 2, Via3 2, Via4 2 | 0.36 | fail |
-| follower emitter | fp | 2 npn13G2 E | 0.5 | Metal3 0.30 um | Via2 1 | 0.40 | fail |
-| follower emitter | fn | 2 npn13G2 E | 0.5 | Metal3 0.30 um | Via2 1 | 0.40 | fail |
-| follower collector | vec | 4 npn13G2 C | 0.5 | Metal1 0.24 um | Via1 2, Via2 2, Via3 2, Via4 2 | 0.36 | fail |
-| tail track | ep | 34 cuts on the Metal2 bus | 3 | Metal2 0.80 um | none | 1.60 | fail |
-| tail track | en | 34 cuts on the Metal2 bus | 3 | Metal2 0.80 um | none | 1.60 | fail |
-| vec bus | vec | 8 cuts on the Metal4 bus | 2 | Metal4 0.60 um | none | 1.20 | fail |
+| pair emitter | ep | 2 npn13G2 E | 1.5 | Metal3 1.20 um | Via2 9 | 2.40 | pass |
+| pair emitter | en | 2 npn13G2 E | 1.5 | Metal3 1.20 um | Via2 9 | 2.40 | pass |
+| pair collector | ea | 2 npn13G2 C | 1.5 | Metal1 1.69 um | Via1 12, Via2 12, Via3 12, Via4 6 | 1.69 | pass |
+| pair collector | eb | 2 npn13G2 C | 1.5 | Metal1 1.69 um | Via1 12, Via2 12, Via3 12, Via4 6 | 1.69 | pass |
+| follower emitter | fp | 2 npn13G2 E | 0.5 | Metal2 0.60 um | Via2 3 | 1.20 | pass |
+| follower emitter | fn | 2 npn13G2 E | 0.5 | Metal2 0.60 um | Via2 3 | 1.20 | pass |
+| follower collector | vec | 4 npn13G2 C | 0.5 | Metal1 1.69 um | Via1 12, Via2 12, Via3 12, Via4 6 | 1.69 | pass |
+| tail track | ep | 52 cuts on the Metal2 bus | 3 | Metal2 1.50 um | none | 3.00 | pass |
+| tail track | en | 52 cuts on the Metal2 bus | 3 | Metal2 1.50 um | none | 3.00 | pass |
+| vec bus | vec | 24 cuts on the Metal4 bus | 2 | Metal4 1.20 um | none | 2.40 | pass |
 | output bus | outp | 9 cuts on the TopMetal1 bus | 6 | TopMetal1 2.00 um | TopVia2 1 | 10.00 | pass |
 | output bus | outn | 9 cuts on the TopMetal1 bus | 6 | TopMetal1 2.00 um | TopVia2 1 | 10.00 | pass |
-| ground return | gnd | 5383 cuts on the Metal1 bus | 8 | Metal1 0.40 um | none | 0.40 | fail |
+| ground return | gnd | 92 cuts on the TopMetal1 bus | 8 | TopMetal1 8.95 um | none | 134.25 | pass |
