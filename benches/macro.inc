@@ -1,7 +1,8 @@
 * puctapline under test
 * The bench defines sig and sigout (differential source voltages at the input and behind the
 * receiver load, open circuit), bias_en_src and
-* tap_en_src (1.2 V logic), and the parameters code0..code3 (signed weight codes).
+* tap_en_src (1.2 V logic), and the parameters code0..code3 (signed weight codes). A bench that
+* sets coupling=1 after this file drives the input through coupling capacitors (ports.inc).
 .include $ROOT/spice/ladder.sp
 .include $ROOT/spice/ladder_sizes.sp
 .include $ROOT/spice/filter.sp
@@ -12,10 +13,17 @@
 Vcc vcc 0 pwl(0 {vdd * supply_start} 1u {vdd})
 Vdd vddd 0 {vddd}
 
-* reference, a 100 uA Norton source of 1 Mohm, which can go away at reference_off and come
-* back at reference_on
-Iref 0 iref pwl(0 100u {reference_off} 100u {reference_off + 10n} 0 {reference_on} 0 {reference_on + 10n} 100u)
-Rref iref 0 1meg
+* reference, a kit PMOS mirror from its own copy of vcc, fed with 100 uA by the bench; the feed can
+* go away at reference_off and come back at reference_on. Viref reads what the macro draws.
+* The feed is a sink with 0.2 V of compliance, not an ideal source: an ideal one drove refgate to
+* NaN whenever gmin stepping left the mirror's diode off.
+Vrefsupply refsupply 0 pwl(0 {vdd * supply_start} 1u {vdd})
+Vfeed feed 0 pwl(0 100 {reference_off} 100 {reference_off + 10n} 0 {reference_on} 0 {reference_on + 10n} 100)
+Bfeed refgate 0 i = 1e-6 * v(feed) * (1 - exp(-max(v(refgate), 0) / 0.05))
+XMPfeed refgate refgate refsupply refsupply sg13_hv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPout refout refgate refsupply refsupply sg13_hv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Viref refout iref 0
+Cref refgate 0 200f
 
 * starting guesses for the operating point, which gmin stepping alone does not always find.
 * The quad bases sit one diode drop under vcc, at the current that the code sends to their side
@@ -34,6 +42,10 @@ Rref iref 0 1meg
 .func iminus(code) {500e-6 * (32 - abs(code)) / 64 + 8e-6}
 .func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
 .func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
+.nodeset v(refgate)={max(vdd * supply_start - 1.1, 0)} v(iref)={max(vdd * supply_start - 1.5, 0)}
+* Every bench starts with the enables high or with vcc at zero, so the tap enable's latch and
+* drivers start from their enabled levels.
+.nodeset v(xdut.xbias.lta)=0 v(xdut.xbias.ltb)={vdd * supply_start} v(xdut.ten)={vdd * supply_start} v(xdut.tenb)=0
 .nodeset v(vti)={max(vdd * supply_start - level(0.75, 0.89), 0)} v(xdut.vec)={max(vdd * supply_start - level(0.6, 0.74), 0)}
 + v(in_p)={max(vdd * supply_start - level(0.8, 0.89), 0)} v(in_n)={max(vdd * supply_start - level(0.8, 0.89), 0)}
 + v(out_p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(out_n)={max(vdd * supply_start - level(0.3, 0.28), 0)}

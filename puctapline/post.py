@@ -185,6 +185,17 @@ def largest_vce(block, pairs=None):
     return largest
 
 
+def vce_ac():
+    blocks = read_blocks(folder() / "vce.dat")
+    trials = [int(round(block["trial"][0])) for block in blocks]
+    if trials != [0]:
+        raise ValueError("vce_ac needs exactly the power-down and release run")
+    (block,) = blocks
+    taps, detector = largest_vce(block), largest_vce(block, DETECTOR_NETS)
+    print(f"* power-down and release, AC-coupled: taps {taps:.3f} V, supply detector {detector:.3f} V")
+    report("max_vce_v", max(taps, detector))
+
+
 def vce():
     runs = {}
     for block in read_blocks(folder() / "vce.dat"):
@@ -211,13 +222,16 @@ def stability():
 
 
 def check_powered_down(block, when, limit=200e-6):
-    """Fail unless the macro sat in power-down just before its release: low supply current, vti at vcc."""
+    """Fail unless the macro sat in power-down just before its release: low supply current, and vti
+    held below vcc by its replica."""
     time = block["time"]
     current = abs(value_at(time, block["i(vcc)"], when))
     headroom = value_at(time, block["v(vcc)"], when) - value_at(time, block["v(vti)"], when)
     print(f"* before release: supply current {current * 1e6:.1f} uA, vcc - vti {headroom * 1e3:.1f} mV")
-    if current > limit or headroom > 0.05:
+    if current > limit:
         raise RuntimeError("the macro was not in power-down before its release")
+    if headroom < 0.3:
+        raise RuntimeError(f"vti sat {headroom * 1e3:.0f} mV under vcc in power-down, not at its held level")
 
 
 def rising_after(time, signal, level, after):
@@ -267,6 +281,49 @@ def wake():
 
 TAPS = [f"tap{k}" for k in range(4)]
 COMMONS = [f"common{k}" for k in range(4)]
+TONE = 100e6
+FINAL_PERIODS = 2
+
+
+def tone_amplitude(time, signal, start, periods=1, frequency=TONE):
+    """Amplitude of a tone over whole periods from start, fitted with an offset and a drift."""
+    time = np.asarray(time, dtype=float)
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise ValueError(f"the tone window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the record")
+    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
+    values = np.interp(grid, time, np.real(signal))
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), grid - start, np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def wake_ac():
+    check_start(folder() / "run.log")
+    (block,) = read_blocks(folder() / "wake.dat")
+    time = block["time"]
+    level = logic_level()
+    release = first_crossing(time, block["v(en)"], level)
+    if release is None:
+        raise RuntimeError("en never rose")
+    check_powered_down(block, release - 1e-9)
+    ready = rising_after(time, block["v(ready)"], level, release)
+    if ready is None:
+        raise RuntimeError("ready never rose")
+    final = time[-1] - FINAL_PERIODS / TONE
+    if ready > final:
+        raise RuntimeError(f"ready rose at {ready * 1e9:.1f} ns, inside the final window")
+    errors = []
+    for key in TAPS:
+        settled = tone_amplitude(time, block[key], final, FINAL_PERIODS)
+        if settled == 0:
+            raise ValueError(f"{key} carries no tone at the end")
+        errors.append(100 * abs(tone_amplitude(time, block[key], ready) - settled) / settled)
+    offset = value_at(time, block["line"], ready) - value_at(time, block["v(vti)"], ready)
+    print(f"* ready {(ready - release) * 1e9:.1f} ns after en, line common mode {offset * 1e3:.1f} mV from vti then")
+    report("ready_ns", (ready - release) * 1e9)
+    report("gain_error_pct", max(errors))
 
 
 def startup():
@@ -311,8 +368,9 @@ def power():
     return
 
 
-BENCHES = {"tap": tap, "compress": compress, "feedthrough": feedthrough, "vce": vce, "stability": stability,
-           "wake": wake, "startup": startup, "reference": reference, "power": power, "powerdown": powerdown}
+BENCHES = {"tap": tap, "compress": compress, "feedthrough": feedthrough, "vce": vce, "vce_ac": vce_ac,
+           "stability": stability, "wake": wake, "wake_ac": wake_ac, "startup": startup, "reference": reference,
+           "power": power, "powerdown": powerdown}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -22,6 +22,14 @@ VTI_DROP = 0.15
 VTI_SINK = 500e-6
 VEC_DROP = 0.6
 FOLLOWERS = 8e-3
+# replica drops at typical, the operating drops moved to centre the replica between slow_hot and fast
+# (macro operating points at each corner), and the replica current from a DC run at typical, 4.5%
+# under an eighth of a reference unit
+REPLICA_VEC_DROP = 0.714
+REPLICA_VTI_DROP = 0.148
+REPLICA_CURRENT = 1.99e-6
+REPLICA_UNITS = 8
+BLEED_UNITS = 40
 
 # kit resistor geometry, from a DC run of rppd and rhigh at typical
 RPPD_SHEET, RPPD_END, RPPD_DW = 260.0, 70e-6, 0.006e-6
@@ -122,6 +130,18 @@ def sizes(corner="typical"):
     out["vec_res_w"] = (40.0, "um", "0.2 mA/um")
     out["vec_res_l"] = (micron(rppd_length(vec_resistance, 40e-6)), "um", f"rppd {vec_resistance:.0f} ohm")
     out["vec_cap_side"] = (round(np.sqrt(10e-12 / CMIM) * 1e6), "um", "10 pF to vcc")
+
+    # vti and vec replica, reference units in series
+    replica = REPLICA_CURRENT
+    out["replica_units"] = (REPLICA_UNITS, "", f"{replica * 1e6:.2f} uA from units that match the reference diode")
+    out["replica_vec_l"] = (micron(rppd_length(REPLICA_VEC_DROP / replica, 0.5e-6)), "um",
+                            f"rppd {REPLICA_VEC_DROP / replica / 1e3:.0f} kohm, vec's drop")
+    out["replica_vti_l"] = (micron(rppd_length(REPLICA_VTI_DROP / replica, 0.5e-6)), "um",
+                            f"rppd {REPLICA_VTI_DROP / replica / 1e3:.0f} kohm, vti's drop under vec")
+
+    # bleed reference, rhigh into diode units of the bleed size
+    out["bleed_units"] = (BLEED_UNITS, "", "w=1u l=10u, the bleed unit of gilbert and dac")
+    out["bleed_res_l"] = (166.7, "um", "three 0.5 um rhigh segments, 1.36 Mohm in all, each under 1 V to its well")
 
     # bandgap comparator, Vbe slope at the trip current from 0 C and 85 C runs
     cold, hot = vbe("slow", TRIP_CURRENT), vbe("slow_hot", TRIP_CURRENT)

@@ -59,19 +59,49 @@ XMNV nv nv gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMNVC nvc nvc nv gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode level
 XMNS3 ns3 nv gnd gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 500 uA into the vti resistor
 XMNC3 nc3 nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
-XMNE3 vti ten nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch
-XRVTI vec vti gnd rppd w=4u l=4.2u sw_et=1 $ 293 ohm, 0.15 V with 500 uA plus base current
+XMNE3 vti ten nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch, off with XMPVTI
+XMPVTI vtis tenb vec vcc sg13_hv_pmos w=20u l=0.45u m=20 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 20 ohm at typical; opens with the taps, so that vti does not rise to vec
+XRVTI vtis vti vcc rppd w=4u l=3.94u sw_et=1 $ 273 ohm, 293 with the switch: 0.15 V with 500 uA plus base current
 XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
-XMPTIE vti ten vec vcc sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ ties vti to vec while the taps are off
 
-* vec, vcc - 0.6 V with the follower current
-XRVEC vcc vec gnd rppd w=40u l=11.3u sw_et=1 $ 75 ohm, 8 mA
+* vec, vcc - 0.72 V with the follower current
+* The switches open with tenb, so that vec and vti stay at their operating levels instead of
+* rising to vcc; the 75 ohm is the switch and the resistor together.
+XMPVEC vecs tenb vcc vcc sg13_hv_pmos w=20u l=0.45u m=60 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 4.5 ohm at typical, 3.8 to 6.5 over the corners
+XRVEC vecs vec vcc rppd w=40u l=10.42u sw_et=1 $ 69.5 ohm, 9.5 mA
 XCVEC vcc vec cap_cmim w=82u l=82u $ follower collector decoupling
+Cvecs vecs gnd 100f $ wire load, switch to resistor
+
+* vti and vec replica, on in every state
+* A 2 uA copy of the reference through rppd scaled from XRVEC and XRVTI gives both levels; the
+* ties hold vti and vec there while the taps are off, so an AC-coupled line side sees no step at
+* release. The follower current moves 4.5% against the reference over the corners, so the
+* lengths centre the replica between slow_hot and fast, within 31 mV of vec at every corner.
+* The copy is eight reference units in series, because a single narrow device ran 50% high.
+* Every rppd here sits in a well tied to vcc, within 1 V of its body. The replica's 20 pF takes up
+* most of the charge that reaches vec at power-down entry.
+XRRVEC vcc vecr vcc rppd w=0.5u l=698u sw_et=1 $ 355 kohm at typical
+XRRVTI vecr vtir vcc rppd w=0.5u l=144.5u sw_et=1 $ 73.5 kohm at typical
+XMNRC vtir iref nrs gnd sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode at the reference diode's drain level
+XMNRS1 nrs nref nrs1 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit, 1 of 8 in series
+XMNRS2 nrs1 nref nrs2 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS3 nrs2 nref nrs3 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS4 nrs3 nref nrs4 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS5 nrs4 nref nrs5 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS6 nrs5 nref nrs6 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS7 nrs6 nref nrs7 gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XMNRS8 nrs7 nref gnd gnd sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ reference unit
+XCVECR vcc vecr cap_cmim w=115u l=115u $ 20 pF
+XCVTIR vtir vecr cap_cmim w=82u l=82u $ 10 pF, as vti to vec
+XMPTIE vti ten vtir vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds vti while the taps are off
+XMPTEC vec ten vecr vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds vec while the taps are off
 
 * bleed reference, on in every state
-* 2 uA from rhigh into 40 units sets about 50 nA in each of the 24 bleed units of the four taps
-XRNB1 vcc nbm vcc rhigh w=0.5u l=250u sw_et=1
-XRNB2 nbm nb gnd rhigh w=0.5u l=250u sw_et=1
+* 1.1 to 2.7 uA from rhigh into 40 units sets 29 to 69 nA in each of the 24 bleed units of the
+* four taps. Each rhigh segment sits in a well tied to its upper end, under a 1 V drop.
+XRNB1 vcc nb1 vcc rhigh w=0.5u l=166.7u sw_et=1
+XRNB2 nb1 nb2 nb1 rhigh w=0.5u l=166.7u sw_et=1
+XRNB3 nb2 nb nb2 rhigh w=0.5u l=166.7u sw_et=1
 XMNB nb nb gnd gnd sg13_hv_nmos w=1u l=10u m=40 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cnb nb gnd 200f $ wire load, bleed bus to four taps
 
@@ -98,9 +128,12 @@ XMLPt1 lta ltb vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMLPt2 ltb lta vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak latch
 XMDtP1 ten lta vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
 XMDtN1 ten lta gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
-XMDtP2 tenb ltb vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
-XMDtN2 tenb ltb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
 Cten ten gnd 200f $ wire load, enable bus to four taps
+* tenb and the switch gates from one edge
+* The follower current stops within half a nanosecond of tenb, so the switches share tenb's node
+* and its driver rather than trail it on their own.
+XMDtP2 tenb ltb vcc vcc sg13_hv_pmos w=48u l=0.45u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ drives 4 pF
+XMDtN2 tenb ltb gnd gnd sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ drives 4 pF
 Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 
 * supply detector divider

@@ -316,3 +316,86 @@ def test_compress_fails_on_a_short_transient(tmp_path, monkeypatch, capsys):
     compress_blocks(tmp_path, {31: 0.9, -31: 0.9}, stop=2.5e-9)
     with pytest.raises(ValueError, match="ends before"):
         compress_figure(tmp_path, monkeypatch, capsys)
+
+
+def test_tone_amplitude_of_a_drifting_tone():
+    time = np.linspace(0, 100e-9, 2001)
+    signal = 0.3 + 2e6 * time + 0.02 * np.sin(2 * np.pi * post.TONE * time + 0.7)
+    assert post.tone_amplitude(time, signal, 30e-9) == pytest.approx(0.02, rel=1e-3)
+    assert post.tone_amplitude(time, signal, 60e-9, 2) == pytest.approx(0.02, rel=1e-3)
+    assert post.tone_amplitude(time, 2 * signal, 30e-9) == pytest.approx(0.04, rel=1e-3)
+
+
+def test_tone_window_outside_the_record_fails():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(ValueError, match="outside"):
+        post.tone_amplitude(time, np.sin(2 * np.pi * post.TONE * time), 95e-9)
+
+
+def held_block(current=50e-6, headroom=0.8):
+    time = np.array([0.0, 1e-9, 2e-9])
+    return {"time": time, "i(vcc)": np.full(3, -current), "v(vcc)": np.full(3, 3.3), "v(vti)": np.full(3, 3.3 - headroom)}
+
+
+def test_powered_down_needs_low_current_and_vti_held():
+    post.check_powered_down(held_block(), 1e-9)
+    with pytest.raises(RuntimeError, match="not in power-down"):
+        post.check_powered_down(held_block(current=5e-3), 1e-9)
+    with pytest.raises(RuntimeError, match="held level"):
+        post.check_powered_down(held_block(headroom=0.02), 1e-9)
+
+
+def wake_ac_block(ready=280e-9, errors=(0.0, 0.0, 0.0, 0.0), stop=1100e-9, ready_rises=True):
+    """A release at 100 ns with each tap's tone off its final amplitude by a share that decays after ready."""
+    time = np.arange(0, stop + 1e-12, 0.25e-9)
+    block = {"time": time, "v(en)": np.where(time >= 100e-9, 1.2, 0.0),
+             "v(ready)": np.where(ready_rises & (time >= ready), 1.2, 0.0),
+             "v(vcc)": np.full_like(time, 3.3), "v(vti)": np.full_like(time, 2.45),
+             "i(vcc)": np.where(time < 100e-9, -30e-6, -35e-3), "line": np.full_like(time, 2.44)}
+    for k, error in enumerate(errors):
+        amplitude = 1e-3 * (1 + error / 100 * np.exp(-np.maximum(time - ready, 0) / 1e-6) * (time < stop - 50e-9))
+        block[f"tap{k}"] = (2e-3 + amplitude * np.sin(2 * np.pi * post.TONE * time)) * (-1) ** k
+    return block
+
+
+def wake_ac_figures(tmp_path, monkeypatch, capsys, block):
+    write_blocks(tmp_path / "wake.dat", [block])
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    return printed_figures(tmp_path, monkeypatch, capsys, post.wake_ac)
+
+
+@pytest.mark.parametrize("errors", [(0.2, 0.9, 0.1, 0.0), (0.0, 0.1, 0.9, 0.2)])
+def test_wake_ac_takes_the_worst_tap(tmp_path, monkeypatch, capsys, errors):
+    figures = wake_ac_figures(tmp_path, monkeypatch, capsys, wake_ac_block(errors=errors))
+    assert figures["ready_ns"] == pytest.approx(180, abs=0.3)
+    assert figures["gain_error_pct"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_wake_ac_fails_without_ready(tmp_path, monkeypatch, capsys):
+    with pytest.raises(RuntimeError, match="ready never rose"):
+        wake_ac_figures(tmp_path, monkeypatch, capsys, wake_ac_block(ready_rises=False))
+
+
+def test_wake_ac_fails_without_a_tap(tmp_path, monkeypatch, capsys):
+    block = wake_ac_block()
+    del block["tap3"]
+    with pytest.raises(KeyError):
+        wake_ac_figures(tmp_path, monkeypatch, capsys, block)
+
+
+def test_wake_ac_fails_when_ready_comes_in_the_final_window(tmp_path, monkeypatch, capsys):
+    with pytest.raises(RuntimeError, match="final window"):
+        wake_ac_figures(tmp_path, monkeypatch, capsys, wake_ac_block(ready=1090e-9))
+
+
+@pytest.mark.parametrize("taps, detector", [(1.43, 1.2), (1.2, 1.43)])
+def test_vce_ac_takes_the_taps_or_the_detector(tmp_path, monkeypatch, capsys, taps, detector):
+    write_blocks(tmp_path / "vce.dat", [nets_block(taps, detector, 0)])
+    figures = printed_figures(tmp_path, monkeypatch, capsys, post.vce_ac)
+    assert figures["max_vce_v"] == pytest.approx(1.43)
+
+
+def test_vce_ac_fails_on_another_run(tmp_path, monkeypatch, capsys):
+    write_blocks(tmp_path / "vce.dat", [nets_block(1.2, 1.1, 1)])
+    with pytest.raises(ValueError, match="power-down and release"):
+        printed_figures(tmp_path, monkeypatch, capsys, post.vce_ac)
