@@ -1,8 +1,9 @@
 wake bench, AC-coupled driver
 * The wake bench's release with the driver AC-coupled through 1.5 nF a side and a 100 MHz tone of
 * 40 mV at the input in place of the DC input, which the capacitors block. Taps at +31, -31, +31,
-* -31; each tap's tone amplitude over one period from ready is held against its amplitude at the
-* end of the record.
+* -31; each tap's tone amplitude over one period from ready is held against its amplitude over the
+* last two periods. The record ends 1 us after release: in a 3.1 us record at typical (schematic),
+* the amplitudes at 1.08 us were within 0.03% of those at 3.08 us.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/sequencer.inc
 .param code0=31 code1=-31 code2=31 code3=-31 coupling=1

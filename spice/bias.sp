@@ -149,10 +149,12 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 * of final near 3.02 V there) and the 3.135 V minimum supply at slow MOS and HBTs with fast
 * passives, where the trip sits 20 mV higher than at slow: 3.04 to 3.12 V over both.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
-* The divider (3 Mohm) and the comparator run at half the currents of the first cut, with the
-* same trip: the detector draws 10.7 uA at fast in power-down against 22 uA.
+* The divider (3 Mohm) and the comparator run at half the currents of the first cut, the mirrors
+* twice as long for their matching: the detector draws 11.1 uA at fast in power-down against
+* 22.0 uA (bias block alone, operating point). RDA puts the 20 mismatch samples at 3.038 to
+* 3.129 V at slow.
 XRDH vcc dh vcc rhigh w=1u l=25.2u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=808u sw_et=1 $ sets the threshold with RDM and RDB
+XRDA dh dc vcc rhigh w=1u l=757u sw_et=1 $ sets the threshold with RDM and RDB
 XRDM dc db dc rhigh w=1u l=736u sw_et=1 $ cascode gate level
 XRDB db gnd gnd rhigh w=1u l=736u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
@@ -178,17 +180,17 @@ XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 * matched to 5%, which moved the trip by 25 mV. z compares I2 / 2 with 4 I1, because near the
 * trip only the difference of these currents slews z: with 0.5 uA copies and 4 x 16 um devices
 * bias_ok came 240 to 540 ns after a 1 us supply ramp at the slow corner.
-XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ load for I1
-XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ load for I2, twice its copy
-XMKZP z d2 vcc vcc sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ I2 / 2
-XMKNP kn d1 vcc vcc sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 I1
-XMKND kn kn gnd gnd sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode for 4 I1, at 1 uA
-XMKZN z kn gnd gnd sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 I1, z high once I2 exceeds 8 I1
+XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load for I1
+XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ load for I2, twice its copy
+XMKZP z d2 vcc vcc sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ I2 / 2
+XMKNP kn d1 vcc vcc sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1
+XMKND kn kn gnd gnd sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for 4 I1, at 1 uA
+XMKZN z kn gnd gnd sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1, z high once I2 exceeds 8 I1
 * On a 1 us vcc ramp the 4 I1 copy charged kn's two 8 x 8 um gates from under a microampere, so kn
 * lagged by some 100 ns while the one-mirror I2 / 2 copy already lifted z: bias_ok rose near 2.5 V
 * at ff MOS and 85 C. A MIM from vcc carries kn up with the ramp; it passes no DC, so the trip
 * stays, and a slower ramp finds kn settled without it.
-XCKN kn vcc cap_cmim w=4.0u l=4.0u $ 25 fF, in proportion to kn's gates
+XCKN kn vcc cap_cmim w=8.1u l=8.1u $ 100 fF, in proportion to kn's gates
 * Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
 * the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
 XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=60u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 7200, 14 nA
