@@ -46,7 +46,7 @@ Cref refgate 0 200f
 * Every bench starts with the enables high or with vcc at zero, so the tap enable's latch and
 * drivers start from their enabled levels.
 .nodeset v(xdut.xbias.lta)=0 v(xdut.xbias.ltb)={vdd * supply_start} v(xdut.ten)={vdd * supply_start} v(xdut.tenb)=0
-+ v(xdut.xbias.vecg)=0 v(xdut.xbias.vecq)={vdd * supply_start}
++ v(xdut.xbias.vec_gate)=0 v(xdut.xbias.sink_gate)={vdd * supply_start}
 .nodeset v(vti)={max(vdd * supply_start - level(0.75, 0.89), 0)} v(xdut.vec)={max(vdd * supply_start - level(0.6, 0.74), 0)}
 + v(in_p)={max(vdd * supply_start - level(0.8, 0.89), 0)} v(in_n)={max(vdd * supply_start - level(0.8, 0.89), 0)}
 + v(out_p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(out_n)={max(vdd * supply_start - level(0.3, 0.28), 0)}

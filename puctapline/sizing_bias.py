@@ -6,7 +6,6 @@ from puctapline.corners import header
 from puctapline.tables import hv_nmos, run_deck, vgs_for, width_for
 
 IREF = 100e-6
-NORTON = 1e6
 UNIT = 12.5e-6
 BOLTZMANN_Q = 8.617e-5
 EMITTER_RATIO = 8
@@ -22,6 +21,10 @@ VTI_DROP = 0.15
 VTI_SINK = 500e-6
 VEC_DROP = 0.6
 FOLLOWERS = 8e-3
+# on resistance of the vti and vec switches at typical, 3.3 V (DC runs of one switch), with the
+# wire to vec's resistor for the larger one
+VTI_SWITCH = 20.0
+VEC_SWITCH = 5.5
 # replica drops at typical, the operating drops moved to centre the replica between slow_hot and fast
 # (macro operating points at each corner), and the replica current from a DC run at typical, 4.5%
 # under an eighth of a reference unit
@@ -118,18 +121,20 @@ def sizes(corner="typical"):
     out["cascode_bias_l"] = (1.0, "um", "same length as the mirror to track it")
     out["cascode_bias_w"] = (micron(bias_current / density), "um", f"V_SG {headroom:.2f} V at 50 uA")
 
-    # vti and vec, where the bench's 1 Mohm takes the pin voltage, two diode drops, from iref
-    delivered = IREF - 2 * vgs_for(nmos, 10) / NORTON
-    sink = VTI_SINK * delivered / IREF
+    # vti and vec, each resistor behind its power-down switch
+    sink = VTI_SINK
     vti_resistance = VTI_DROP / (sink + BASE_CURRENT)
     out["vti_sink_m"] = (round(VTI_SINK / (IREF / out["ref_nmos_m"][0])), "", "500 uA")
     out["vti_res_w"] = (4.0, "um", "0.13 mA/um")
-    out["vti_res_l"] = (micron(rppd_length(vti_resistance, 4e-6)), "um", f"rppd {vti_resistance:.0f} ohm from vec, {VTI_DROP} V with the cascoded sink {sink * 1e6:.0f} uA plus base current")
+    out["vti_res_l"] = (micron(rppd_length(vti_resistance - VTI_SWITCH, 4e-6)), "um",
+                        f"rppd {vti_resistance - VTI_SWITCH:.0f} ohm from the switch, {VTI_DROP} V under vec with the sink {sink * 1e6:.0f} uA plus base current")
+    out["vti_switch_m"] = (20, "", f"{VTI_SWITCH:.0f} ohm of w=20u l=0.45u units")
     out["vti_cap_side"] = (round(np.sqrt(10e-12 / CMIM) * 1e6), "um", "10 pF from vti to vec, so vti follows vec")
     vec_resistance = VEC_DROP / FOLLOWERS
     out["vec_res_w"] = (40.0, "um", "0.2 mA/um")
-    out["vec_res_l"] = (micron(rppd_length(vec_resistance, 40e-6)), "um", f"rppd {vec_resistance:.0f} ohm")
-    out["vec_cap_side"] = (round(np.sqrt(10e-12 / CMIM) * 1e6), "um", "10 pF to vcc")
+    out["vec_res_l"] = (micron(rppd_length(vec_resistance - VEC_SWITCH, 40e-6)), "um", f"rppd {vec_resistance - VEC_SWITCH:.1f} ohm behind the switch")
+    out["vec_switch_m"] = (60, "", f"{VEC_SWITCH} ohm of w=20u l=0.45u units")
+    out["vec_cap_side"] = (round(np.sqrt(60e-12 / CMIM) * 1e6), "um", "60 pF to vcc, holds vec while the switches change state")
 
     # vti and vec replica, reference units in series
     replica = REPLICA_CURRENT

@@ -59,28 +59,28 @@ XMNV nv nv gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.6
 XMNVC nvc nvc nv gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode level
 XMNS3 ns3 nv gnd gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 500 uA into the vti resistor
 XMNC3 nc3 nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
-XMNE3 vti vecq nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch, on and off with XMPVTI
-XMPVTI vtis vecg vec vcc sg13_hv_pmos w=20u l=0.45u m=20 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 20 ohm at typical; opens with the taps, so that vti does not rise to vec
-XRVTI vtis vti vcc rppd w=4u l=3.94u sw_et=1 $ 273 ohm, 293 with the switch: 0.15 V with 500 uA plus base current
+XMNE3 vti sink_gate nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch, on and off with XMPVTI
+XMPVTI vtis vec_gate vec vcc sg13_hv_pmos w=20u l=0.45u m=20 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 20 ohm at typical; opens with the taps, so that vti does not rise to vec
+XRVTI vtis vti vcc rppd w=4u l=3.9u sw_et=1 $ 270 ohm, 288 with the switch: 0.15 V with 500 uA plus base current
 XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
 
 * vec, vcc - 0.72 V with the follower current
 * The switches open with tenb, so that vec and vti stay at their operating levels instead of
 * rising to vcc; the 75 ohm is the switch and the resistor together.
-XMPVEC vecs vecg vcc vcc sg13_hv_pmos w=20u l=0.45u m=60 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 4.5 ohm at typical, 3.8 to 6.5 over the corners
-XRVEC vecs vec vcc rppd w=40u l=10.42u sw_et=1 $ 69.5 ohm, 9.5 mA
+XMPVEC vecs vec_gate vcc vcc sg13_hv_pmos w=20u l=0.45u m=60 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 4.5 ohm at typical, 3.8 to 6.5 over the corners
+XRVEC vecs vec vcc rppd w=40u l=10.4u sw_et=1 $ 69.5 ohm, 9.5 mA
 XCVEC vcc vec cap_cmim w=200u l=200u $ 60 pF, holds vec while the switches change state
 Cvecs vecs gnd 100f $ wire load, switch to resistor
 
 * switch gates from the tap enable latch, closing slowly at release
 * The followers draw their current some 5 ns after tenb falls; switches that closed with tenb took
 * vec to vcc first (1.58 V across the followers with the AC-coupled driver, slow corner). The weak
-* pull-down closes the switches over about 20 ns. The pull-up shares tenb's gate, so that the
+* pull-down closes the switches slowly. The pull-up shares tenb's gate, so that the
 * switches open with tenb at power-down entry.
-XMDsP2 vecg ltb vcc vcc sg13_hv_pmos w=48u l=0.45u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ opens the switches fast
-XMDsN2 vecg ltb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, closes them slowly
-XMDsP3 vecq vecg vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vti sink follows the switches
-XMDsN3 vecq vecg gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vti sink follows the switches
+XMDsP2 vec_gate ltb vcc vcc sg13_hv_pmos w=48u l=0.45u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ opens the switches fast
+XMDsN2 vec_gate ltb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, closes them slowly
+XMDsP3 sink_gate vec_gate vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vti sink follows the switches
+XMDsN3 sink_gate vec_gate gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vti sink follows the switches
 
 * vti and vec replica, on in every state
 * A 2 uA copy of the reference through rppd scaled from XRVEC and XRVTI gives both levels; the
@@ -140,7 +140,7 @@ XMDtP1 ten lta vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=
 XMDtN1 ten lta gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
 Cten ten gnd 200f $ wire load, enable bus to four taps
 XMDtP2 tenb ltb vcc vcc sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the enable bus
-XMDtN2 tenb ltb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the enable bus
+XMDtN2 tenb ltb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, so that the tails turn on over some nanoseconds
 Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 
 * supply detector divider
@@ -149,14 +149,10 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 * of final near 3.02 V there) and the 3.135 V minimum supply at slow MOS and HBTs with fast
 * passives, where the trip sits 20 mV higher than at slow: 3.04 to 3.12 V over both.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
-* The divider (3 Mohm) and the comparator run at half the currents of the first cut, the mirrors
-* twice as long for their matching: the detector draws 11.1 uA at fast in power-down against
-* 22.0 uA (bias block alone, operating point). RDA puts the 20 mismatch samples at 3.038 to
-* 3.129 V at slow.
-XRDH vcc dh vcc rhigh w=1u l=25.2u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=757u sw_et=1 $ sets the threshold with RDM and RDB
-XRDM dc db dc rhigh w=1u l=736u sw_et=1 $ cascode gate level
-XRDB db gnd gnd rhigh w=1u l=736u sw_et=1 $ comparator input at the trip
+XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
+XRDA dh dc vcc rhigh w=1u l=367.6u sw_et=1 $ sets the threshold with RDM and RDB
+XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
+XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
 
 * comparator, 32 and 4 separate units in a common centroid
@@ -170,8 +166,8 @@ Xcq4 k1 k2 db qe1 qe gnd bias_comparator_quarter
 * I2 runs at eight times I1 at the trip, so the 32:4 units work at a 64:1 current density and
 * give twice the PTAT voltage of an 8:1 pair: each unit's area error then reaches the trip
 * with half the gain.
-XRQ1 qe1 qe gnd rhigh w=2u l=636u sw_et=1 $ I1 = 0.25 uA at the trip, wide for matching
-XRQ2 qe gnd gnd rhigh w=2u l=216u sw_et=1 $ PTAT voltage, a little under full compensation
+XRQ1 qe1 qe gnd rhigh w=2u l=318u sw_et=1 $ I1 = 0.5 uA at the trip, wide for matching
+XRQ2 qe gnd gnd rhigh w=2u l=108u sw_et=1 $ PTAT voltage, a little under full compensation
 XMKC1 d1 dc k1 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
 XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ keeps the HBT V_CE under 1.5 V
 
@@ -180,24 +176,24 @@ XMKC2 d2 dc k2 gnd sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 * matched to 5%, which moved the trip by 25 mV. z compares I2 / 2 with 4 I1, because near the
 * trip only the difference of these currents slews z: with 0.5 uA copies and 4 x 16 um devices
 * bias_ok came 240 to 540 ns after a 1 us supply ramp at the slow corner.
-XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load for I1
-XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=16u l=16u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ load for I2, twice its copy
-XMKZP z d2 vcc vcc sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ I2 / 2
-XMKNP kn d1 vcc vcc sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1
-XMKND kn kn gnd gnd sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for 4 I1, at 1 uA
-XMKZN z kn gnd gnd sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1, z high once I2 exceeds 8 I1
+XMKP1 d1 d1 vcc vcc sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load for I1
+XMKP2 d2 d2 vcc vcc sg13_hv_pmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ load for I2, twice its copy
+XMKZP z d2 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ I2 / 2
+XMKNP kn d1 vcc vcc sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1
+XMKND kn kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode for 4 I1, at 2 uA so that it follows a fast ramp
+XMKZN z kn gnd gnd sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 I1, z high once I2 exceeds 8 I1
 * On a 1 us vcc ramp the 4 I1 copy charged kn's two 8 x 8 um gates from under a microampere, so kn
 * lagged by some 100 ns while the one-mirror I2 / 2 copy already lifted z: bias_ok rose near 2.5 V
 * at ff MOS and 85 C. A MIM from vcc carries kn up with the ramp; it passes no DC, so the trip
 * stays, and a slower ramp finds kn settled without it.
-XCKN kn vcc cap_cmim w=8.1u l=8.1u $ 100 fF, in proportion to kn's gates
+XCKN kn vcc cap_cmim w=5.7u l=5.7u $ 50 fF: no early rise at ff or fs MOS, 85 C; the true rise comes 19 ns later at slow
 * Hold z low with a small fixed sink, because during a fast vcc ramp the I2 copy wakes before
 * the two-mirror I1 path and would otherwise lift z past the inverter threshold near 2 V.
-XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=60u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 7200, 14 nA
+XMZK z nref gnd gnd sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ iref / 3600, 28 nA
 
 * reference current detector
-XMWP w d1 vcc vcc sg13_hv_pmos w=0.5u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
-XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=2.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ iref / 312
+XMWP w d1 vcc vcc sg13_hv_pmos w=0.5u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pull-up about I1 / 4
+XMWN w nref gnd gnd sg13_hv_nmos w=0.5u l=1.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ iref / 156
 XMWK z w gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ forces z low without iref
 
 * bias_ok to vddd
