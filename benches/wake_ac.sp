@@ -2,12 +2,13 @@ wake bench, AC-coupled driver
 * The wake bench's release with the driver AC-coupled through 1.5 nF a side and a 100 MHz tone of
 * 40 mV at the input in place of the DC input, which the capacitors block. Taps at +31, -31, +31,
 * -31; each tap's tone amplitude over one period from ready is held against its amplitude over the
-* last two periods. The record ends 1 us after release: in a 3.1 us record at typical (schematic),
-* the amplitudes at 1.08 us were within 0.03% of those at 3.08 us.
+* last two periods. The record ends 600 ns after release: in 1.1 us records at typical and
+* slow_hot (schematic) the amplitudes at 0.68 us were within 0.02% of those at 1.08 us, and a
+* 3.1 us record at typical with the replica's first cut moved 0.03% from 1.08 to 3.08 us.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/sequencer.inc
 .param code0=31 code1=-31 code2=31 code3=-31 coupling=1
-.csparam record=1.1e-6
+.csparam record=0.7e-6
 Ven en_src 0 pwl(0 0 100n 0 100.05n {vddd})
 Ren en_src en 50
 Vsig sig 0 sin(0 0.04 100meg)
