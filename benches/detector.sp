@@ -1,8 +1,8 @@
 detector bench
-* The bias block alone, vcc ramped slowly from 2.7 to 3.3 V with the reference present; bias_ok's
+* The bias block alone, vcc ramped slowly from 2.85 to 3.2 V with the reference present; bias_ok's
 * rise gives the supply detector's trip. bias_en is high, as during a ramp with en high: with the
 * bias off, one mismatch sample at typical found no operating point.
-.param ramp_from=2.7 ramp_to=3.3 ramp_time=60u
+.param ramp_from=2.85 ramp_to=3.2 ramp_time=35u
 Vcc vcc 0 pwl(0 {ramp_from} 2u {ramp_from} {2u + ramp_time} {ramp_to})
 Vdd vddd 0 {vddd}
 Iref 0 iref 100u
@@ -24,14 +24,16 @@ Cok bias_ok 0 20f
 Xdut vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
 + ibt0 ibt1 ibt2 ibt3 ibd0 ibd1 ibd2 ibd3 nb bias
 
-.option method=gear gmin=1e-11
+* With the default reltol, typical sample 5 stopped on a timestep too small in a comparator unit
+* 2 mV before its trip.
+.option method=gear gmin=1e-11 reltol=1e-4
 .save vcc bias_ok
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of up to 50 ns are 0.5 mV of the ramp: against 20 ns, slow sample 20 moved its trip by
-* 0.01 mV in half the time.
-tran 10n 62u 0 50n
+* Steps of up to 100 ns are 1 mV of the ramp: against 50 ns, slow sample 11 kept its trip to
+* 0.1 mV in half the time.
+tran 10n 37u 0 100n
 wrdata detector.dat v(vcc) v(bias_ok)
 .endc
 .end

@@ -1,15 +1,15 @@
 startup bench
 * One record with +20 mV at the input and the taps at +31, -31, +31, -31: vcc ramps from zero to
-* vdd over 1 us with en high, en falls at 1.6 us and rises again at 1.7 us. At the lowest supply
-* the supply detector takes up to 280 ns past the ramp's end to see vcc above its trip (bias block
-* alone at slow_hot, and at fs and ff with bcs passives, 85 C), and ready comes about 170 ns later.
+* vdd over 1 us with en high, en falls at 2.2 us and rises again at 2.3 us. At the lowest supply
+* the supply detector takes up to about 700 ns past the ramp's end to see vcc above its trip
+* (slow_hot, 64 and 8 comparator units), and ready comes about 170 ns later.
 * The co-simulated sequencer does not survive an ngspice reset, so the cases share one transient.
 * The run starts from zero (uic), as a power-up does: with vcc at zero every HBT sits at zero
 * current, where the operating point fails at the slow corner.
 .include $ROOT/benches/macro.inc
 .include $ROOT/benches/sequencer.inc
 .param code0=31 code1=-31 code2=31 code3=-31 supply_start=0
-Ven en_src 0 pwl(0 {vddd} 1.6u {vddd} 1.60005u 0 1.7u 0 1.70005u {vddd})
+Ven en_src 0 pwl(0 {vddd} 2.2u {vddd} 2.20005u 0 2.3u 0 2.30005u {vddd})
 Ren en_src en 50
 Vsig sig 0 0.04
 Vsigout sigout 0 0
@@ -21,7 +21,7 @@ Vsigout sigout 0 0
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 2050n 0 2n uic
+tran 0.5n 2650n 0 2n uic
 let common0 = i(v.xdut.vtap0p) + i(v.xdut.vtap0n)
 let common1 = i(v.xdut.vtap1p) + i(v.xdut.vtap1n)
 let common2 = i(v.xdut.vtap2p) + i(v.xdut.vtap2n)

@@ -288,7 +288,7 @@ def ready_and_errors(block, level, keys, after=0.0, final=None):
     return ready - start, errors
 
 
-RELEASE_AGAIN = 1.7e-6
+RELEASE_AGAIN = 2.3e-6
 RAMP_END = 1e-6
 
 

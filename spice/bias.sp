@@ -145,25 +145,30 @@ Ctenb tenb gnd 200f $ wire load, enable bus to four taps
 
 * supply detector divider
 * The upper resistors sit in wells tied to vcc and dc, so that no body is more than 1.5 V from its bulk.
-* RDA centres the rising trip between the taps' headroom at the slow corner (their gains reach 1%
-* of final near 3.02 V there) and the 3.135 V minimum supply at slow MOS and HBTs with fast
-* passives, where the trip sits 20 mV higher than at slow: 3.04 to 3.12 V over both.
+* RDA centres the rising trip between the taps' headroom at the slow corner (their gains at
+* 400 mVppd reach 1% of final near 3.03 V there) and the 3.135 V minimum supply: 3.046 to 3.119 V
+* over 20 samples at slow.
 * rhigh matches to 5% over the square root of its area in um2, so the divider is 1 um wide.
 XRDH vcc dh vcc rhigh w=1u l=12.6u sw_et=1 $ hysteresis step
-XRDA dh dc vcc rhigh w=1u l=367.6u sw_et=1 $ sets the threshold with RDM and RDB
+XRDA dh dc vcc rhigh w=1u l=392u sw_et=1 $ sets the threshold with RDM and RDB
 XRDM dc db dc rhigh w=1u l=368u sw_et=1 $ cascode gate level
 XRDB db gnd gnd rhigh w=1u l=368u sw_et=1 $ comparator input at the trip
 XMPHY dh zb vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts the hysteresis step once ok, on resistance well under the step
 
-* comparator, 32 and 4 separate units in a common centroid
+* comparator, 64 and 8 separate units in a common centroid
 * Each npn13G2 instance draws its own 10% area error, so only separate units average it; one
-* Nx = 8 device gave about 83 mV of trip spread at vcc. Each quarter holds eight Q1 units
-* around one Q2 unit, and the four quarters sit about the array's centre.
-Xcq1 k1 k2 db qe1 qe gnd bias_comparator_quarter
-Xcq2 k1 k2 db qe1 qe gnd bias_comparator_quarter
-Xcq3 k1 k2 db qe1 qe gnd bias_comparator_quarter
-Xcq4 k1 k2 db qe1 qe gnd bias_comparator_quarter
-* I2 runs at eight times I1 at the trip, so the 32:4 units work at a 64:1 current density and
+* Nx = 8 device gave about 83 mV of trip spread at vcc, and 32 and 4 units 26 mV (1 sigma, slow).
+* Each eighth holds eight Q1 units around one Q2 unit, and the eighths sit about the array's
+* centre.
+Xcq1 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq2 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq3 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq4 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq5 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq6 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq7 k1 k2 db qe1 qe gnd bias_comparator_group
+Xcq8 k1 k2 db qe1 qe gnd bias_comparator_group
+* I2 runs at eight times I1 at the trip, so the 64:8 units work at a 64:1 current density and
 * give twice the PTAT voltage of an 8:1 pair: each unit's area error then reaches the trip
 * with half the gain.
 XRQ1 qe1 qe gnd rhigh w=2u l=318u sw_et=1 $ I1 = 0.5 uA at the trip, wide for matching
@@ -209,7 +214,7 @@ Cbias_ok bias_ok gnd 50f $ wire load, route to the sequencer
 
 .ends bias
 
-.subckt bias_comparator_quarter k1 k2 db qe1 qe gnd
+.subckt bias_comparator_group k1 k2 db qe1 qe gnd
 XQ1a k1 db qe1 gnd npn13G2 Nx=1
 XQ1b k1 db qe1 gnd npn13G2 Nx=1
 XQ1c k1 db qe1 gnd npn13G2 Nx=1
@@ -219,4 +224,4 @@ XQ1f k1 db qe1 gnd npn13G2 Nx=1
 XQ1g k1 db qe1 gnd npn13G2 Nx=1
 XQ1h k1 db qe1 gnd npn13G2 Nx=1
 XQ2 k2 db qe gnd npn13G2 Nx=1
-.ends bias_comparator_quarter
+.ends bias_comparator_group
