@@ -179,12 +179,26 @@ The figures below are held at four corners.
 Connecting the macro
 --------------------
 
-You drive in_p and in_n from a 50 ohm per side source whose common mode is vti. vti sits about
-0.75 V under vcc in operation and rises to vcc in power-down. The input ladder ends in 45.5 ohm of
-rppd per side to vti, and the output ladder, one section past tap 3, in 50.5 ohm per side to vcc.
-These values balance the far-end echoes between slow_hot and fast, because rppd and the ladders'
-MIM move in opposite directions over the corners. You load out_p and out_n with 50 ohm per side
-to vcc. The benches add 50 fF per side and feed the input with 20 ps edges.
+The input is DC-coupled to the input ladder, and the ladder's terminations to vti set its common
+mode. vti is a reference for the driver, not a supply. It sits 0.15 V under vec, which the
+followers' current holds 0.7 to 0.8 V under vcc (0.786 V in the vce bench at slow and 3.465 V,
+extracted core), and it sources or sinks 0.14 to 0.17 mA before it moves 50 mV (a DC sweep of the
+bias block's vti at slow, typical and fast, schematic). Two drivers are supported:
+
+- A DC-coupled driver whose own common-mode loop follows vti, 50 ohm per side.
+- An AC-coupled driver, through capacitors outside the macro (1.5 nF per side in the benches),
+  whose line side is biased by the terminations to vti.
+
+Open-collector drivers are not supported, because their tail current would flow out of vti. In
+power-down vti and vec are held near their operating levels by a replica that draws 2 uA, so an
+AC-coupled line side sees no step at release. At power-down entry they move by 0.11 V (typical) to
+0.26 V (slow) and drift back over tens of microseconds; with the AC-coupled driver the line's
+capacitance holds vti. The input ladder ends in 45.5 ohm of rppd per side to vti, and the output
+ladder, one section past tap 3, in 50.5 ohm per side to vcc. These values balance the far-end
+echoes between slow_hot and fast, because rppd and the ladders' MIM move in opposite directions
+over the corners. You load out_p and out_n with 50 ohm per side to vcc. The benches add 50 fF
+per side, feed the input with 20 ps edges, and take the reference current from a PMOS mirror on
+vcc with its own compliance.
 
 Wake and power-down
 -------------------
