@@ -1,5 +1,5 @@
 headroom bench
-* Tap gains for a 400 mVppd swing against vcc from 3.135 V down to 2.495 V in 20 mV steps, taps
+* Tap gains for a 400 mVppd swing against vcc from 3.135 V down to 2.595 V in 20 mV steps, taps
 * at +31, -31, +31, -31. The lowest vcc at which every tap gain is within 1% of its value at
 * 3.135 V is the lower edge of the supply detector's window.
 .include $ROOT/benches/macro.inc
@@ -22,7 +22,7 @@ set wr_vecnames
 * The tone's gain comes from these quasi-static points, because at 1 GHz the tap is far inside
 * its bandwidth, and a transient with vcc ramping under the tone read the lag of the weak
 * diode's node as a gain error that grew with the ramp rate.
-dc vcc 3.135 2.495 -0.02 vphase 0 3.1416 0.785398163
+dc vcc 3.135 2.595 -0.02 vphase 0 3.1416 0.785398163
 let tap0 = i(v.xdut.vtap0p) - i(v.xdut.vtap0n)
 let tap1 = i(v.xdut.vtap1p) - i(v.xdut.vtap1n)
 let tap2 = i(v.xdut.vtap2p) - i(v.xdut.vtap2n)

@@ -21,7 +21,7 @@ Vsigout sigout 0 0
 optran 1 1 1 10n 300n 0
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 2650n 0 2n uic
+tran 0.5n 2650n 0 5n uic
 let common0 = i(v.xdut.vtap0p) + i(v.xdut.vtap0n)
 let common1 = i(v.xdut.vtap1p) + i(v.xdut.vtap1n)
 let common2 = i(v.xdut.vtap2p) + i(v.xdut.vtap2n)

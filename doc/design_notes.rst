@@ -613,3 +613,45 @@ Tail tracks at the current-density limit
    a 1.0 um Metal2 track carries 2 mA. The ep and en tracks are 1.5 um, which carries exactly
    3 mA. Between the pair's two drops the track carries less, because the 30 sink units sit on
    both sides of each drop.
+
+vti and vec in power-down
+   vec hung from vcc through 75 ohm and vti from vec through 293 ohm, so both rose to vcc once the
+   followers and the 0.5 mA vti sink turned off, and an AC-coupled line side would carry that
+   0.9 V step into the followers at release. A 2 uA replica (eight reference units in series,
+   through rppd scaled from the vec and vti resistors) now holds both levels through PMOS ties
+   while the taps are off, and PMOS switches in series with the vec and vti resistors open with the
+   taps. A single narrow device copied 2.99 uA for 2.08 uA and moved 10% over the corners, hence
+   the eight units. The 293 ohm from vec first tied vti to vec and shorted the replica; its own
+   switch opens it. With the switch gate on an 8 um inverter, vec reached 3.03 V at power-down
+   entry against 2.585 V; the gate's pull-up now shares the latch that drives tenb, and 60 pF on
+   vec with 20 pF on the replica leave a jump of about 0.13 V at typical. A three-stage driver on
+   the latch output broke the operating point at slow (3.465 V) and was taken out.
+
+Switches that closed with tenb at release
+   The followers draw their current 5 to 9 ns after tenb falls, so switches that closed with tenb
+   first took vec to 3.28 V, and the follower V_CE reached 1.576 V with the AC-coupled driver at
+   slow. A weak pull-down on the switch gate, the vti sink following that gate, and a weak tenb
+   pull-down close them over some nanoseconds: 1.4895 V with the AC-coupled driver, 1.479 V with the
+   DC-coupled one in the release run (schematic, slow at 3.465 V).
+
+Bench reference from a PMOS mirror
+   An ideal 100 uA into the bench's PMOS mirror drove the mirror gate to NaN during gmin stepping.
+   The mirror is fed by a sink with 0.2 V of compliance, with starting guesses on its gate.
+
+Supply detector slimmed, and its spread
+   At half its currents the detector's trip spread over 3.037 to 3.163 V in 20 samples at slow,
+   past 3.135 V. With mirrors at full width and twice the length it held every window but let
+   bias_ok rise at 2.30 V during the 1 us supply ramp at slow. It went back to its first-cut
+   currents. The new devices in the bias block then drew new mismatch samples for it, and at slow
+   one read 3.149 V (3.043 to 3.149 V, 26 mV sigma), while the taps' headroom edge at 400 mVppd
+   read 3.030 V on the extracted core. Variants at slow, 20 samples each: the divider at four
+   times the area kept 25 mV; 64 and 8 comparator units instead of 32 and 4 gave 19 to 20 mV, and
+   with RDA at 392 um the trip sits at 3.046 to 3.119 V at slow. The doubled units slow the
+   detector near its trip: after the 1 us supply ramp at slow_hot, ready comes 726 ns after the
+   ramp's end against 368 ns, so the startup bench's ramp case now runs to 2.2 us. Doubling the
+   comparator's current as well restored the speed, but its detector runs stopped on a timestep
+   too small in 2 of 80 samples, and so did a halved divider; the comparator's units at 8 to 16 nA
+   each sit near the self-heating model's zero-current trap. With self-heating off in those units
+   the trips at slow_hot moved 30 mV up. None of these was taken. With the default reltol one
+   typical sample of the chosen detector stopped on a timestep too small 2 mV before its trip,
+   which reltol=1e-4 in the detector bench cured without moving the other trips.

@@ -284,6 +284,31 @@ a short run or by recomputation.
        dac_bit4_short, one bit-4 unit typed as fixed, is now caught by that refusal.
      - tests/test_dac_layout.py (a swap that keeps every count fails); fault dac_bit4_short in
        signoff/dac.toml
+   * - T6
+     - Every bench drove the input from an ideal source referenced to the macro's own vti, and vti
+       and vec rose to vcc in power-down, so a DC-coupled driver held at the operating common
+       mode would put about 1.6 V across the followers.
+     - high
+     - The datasheet states the input interface (a DC-coupled driver that follows vti, or an
+       AC-coupled one; no open-collector driver) and what vti sources and sinks. A 2 uA replica
+       holds vti and vec near their levels in power-down behind switches that open with the taps.
+       The vce, wake and powerdown benches run with both drivers, the AC-coupled one through
+       1.5 nF per side, each AC-coupled row at the corner where the DC-coupled driver's figure is
+       worst (vce at slow with 3.465 V, gain at ready at slow_hot, power-down at fast).
+     - rows vce_ac, ready_ac, ready_gain_ac and the stretch row powerdown_ac; extracted core
+       before CI: 1.4891 V (vce_ac, slow), 173.1 ns and 0.154% (wake_ac, slow_hot);
+       tests/test_post.py
+   * - T7
+     - The power-down figure left out the reference (an ideal source to ground), and the long NMOS
+       bleeds drew 0.79 uA each at fast and 85 C.
+     - high for the stretch row
+     - The benches take the reference from a PMOS mirror on vcc with its compliance, and the
+       figure sums vcc, vddd and the reference. The bleeds are 24 copies of a 29 to 69 nA bleed
+       reference. The detector was not slimmed (two attempts failed, design notes), and the
+       reference path is not cut, so the stretch row stays missed at 129 uA, 100 uA of it the
+       reference.
+     - powerdown and powerdown_ac benches (stretch rows); signoff/pending, powerdown_stretch,
+       with three recorded attempts
    * - T8
      - The headroom bench that sets the detector window's lower edge measured the gain with a
        40 mV DC input, so the tails' headroom at the 400 mVppd trough was never tested.
@@ -292,9 +317,12 @@ a short run or by recomputation.
        points at five phases of the swing (the fundamental of the tap current over that of the
        tap node voltage, exact for a tap far inside its bandwidth at 1 GHz). A transient with
        vcc ramping under a 1 GHz tone read the weak diode's lag as a gain error that grew with
-       the ramp rate (design notes, "Headroom read under a ramping supply"). On the schematic
-       the edge reads 2.883 V at typical and 3.017 V at slow, where the 40 mV input gave 2.888
-       and 3.017 V on the extracted core, so the window's edges stand.
+       the ramp rate (design notes, "Headroom read under a ramping supply"). On the redrawn
+       extracted core the edge reads 2.899 V at typical, 3.030 V at slow, 2.983 V at slow_hot
+       and 2.695 V at fast (signoff sim before CI). The slow edge passed the window's 3.025 V,
+       so the window's edge at slow moved to 3.038 V, for both the headroom row and the
+       detector's, and the detector's trip was raised and its spread cut to fit (design notes,
+       "Supply detector slimmed, and its spread").
      - headroom bench, rows headroom_*; tests/test_detector.py (a known describing function, the
        tap that leaves first in both orders, a missing phase or supply point)
    * - T9
@@ -309,6 +337,24 @@ a short run or by recomputation.
        -10.62 to -12.48 dB over the corners and -2.40 to -4.97 dB with the slip.
      - fault degeneration_width in signoff/gilbert.toml (fails spec:tap_gain); tap bench, row
        tap_gain in signoff/puctapline.toml; tests/test_tapcell.py and tests/test_post.py
+   * - P1
+     - An open-collector driver draws its tail current out of vti, which sources about 0.17 mA
+       before it moves 50 mV; an AC-coupled driver sees vti rise to vcc in power-down and its
+       coupling capacitors recharge over about 1 us, so most of the step is still there at ready.
+     - high
+     - Open-collector drivers are not supported (datasheet, Connecting the macro). vti and vec are
+       held in power-down by the replica, and the AC-coupled driver is benched.
+     - as T6; wake_ac reads the gain at ready from a 100 MHz tone, the line's common mode 1.5 mV
+       from vti at ready (slow_hot, schematic)
+   * - P2
+     - Counting the reference puts the power-down figure over 100 uA, and a cut of the reference
+       path in power-down would have to be released by en itself and settle the reference and the
+       detector in the 27 ns that the wake window leaves.
+     - high
+     - The cut was not made: on the reference bench at slow ready came 578.5 ns after the
+       reference returned, and the vti and vec replica runs from that reference. The stretch row
+       stays missed with its figure.
+     - reference bench; signoff/pending, powerdown_stretch
    * - T10
      - pulse_error_pct compared only tap 2's peak height, each pulse at its own peak time, and the
        fit took the magnitude alone, so a model pulse 50 ps late read 0.00003%. A slip in tap 1's
