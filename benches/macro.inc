@@ -43,10 +43,6 @@ Cref refgate 0 200f
 .func vbase1(code) {ternary_fcn(code >= 0, vside(iplus(code)), vside(iminus(code)))}
 .func vbase2(code) {ternary_fcn(code >= 0, vside(iminus(code)), vside(iplus(code)))}
 .nodeset v(refgate)={max(vdd * supply_start - 1.1, 0)} v(iref)={max(vdd * supply_start - 1.5, 0)}
-* Every bench starts with the enables high or with vcc at zero, so the tap enable's latch and
-* drivers start from their enabled levels.
-.nodeset v(xdut.xbias.lta)=0 v(xdut.xbias.ltb)={vdd * supply_start} v(xdut.ten)={vdd * supply_start} v(xdut.tenb)=0
-+ v(xdut.xbias.vec_gate)=0 v(xdut.xbias.sink_gate)={vdd * supply_start}
 .nodeset v(vti)={max(vdd * supply_start - level(0.75, 0.89), 0)} v(xdut.vec)={max(vdd * supply_start - level(0.6, 0.74), 0)}
 + v(in_p)={max(vdd * supply_start - level(0.8, 0.89), 0)} v(in_n)={max(vdd * supply_start - level(0.8, 0.89), 0)}
 + v(out_p)={max(vdd * supply_start - level(0.3, 0.28), 0)} v(out_n)={max(vdd * supply_start - level(0.3, 0.28), 0)}
