@@ -655,3 +655,15 @@ Supply detector slimmed, and its spread
    the trips at slow_hot moved 30 mV up. None of these was taken. With the default reltol one
    typical sample of the chosen detector stopped on a timestep too small 2 mV before its trip,
    which reltol=1e-4 in the detector bench cured without moving the other trips.
+
+Operating points after the vti and vec replica
+   With the replica, its switches and the bench's PMOS reference mirror, a sign-off run on a clean
+   clone found no operating point in 12 of 20 feedthrough samples, at compress and vce at fast, at
+   stability at typical and 0 C, at tap at slow and slow_hot, and in the tapcell bench at typical.
+   The macro fixture's starting guesses at the tap enable's latch and at the vec and vti switch
+   gates were the cause in the macro benches: without them feedthrough samples 1 to 3, compress
+   and vce at fast, and stability at typical all solved (signoff sim). The tapcell bench, which
+   has no such guesses, still failed at typical; guesses at the latch fixed typical and broke slow
+   and fast, and neither gmin steps, source steps, a wider gmin nor a transient start held every
+   corner. A shunt of 100 Gohm from every node to ground (rshunt=1e11 in the gilbert
+   configuration) solved all four corners; it adds about 10 pA a volt to each node.

@@ -77,7 +77,8 @@ listed in signoff/pending.
 | `make test` | pytest (`make pytest` alone), then `signoff run` on each configuration in signoff/, three side by side (`make signoff-puctapline` runs one) |
 | `make tap CORNER=slow` | sweeps tap 1 over every code and both signs on the extracted core and writes doc/tap-CORNER.csv; `JOBS=2` limits the ngspice runs at once |
 | `make wake CORNER=slow` | runs the wake bench at one corner |
-| `make layout` | draws gilbert and dac (layout/*.py), signs each off in its own configuration (DRC, LVS, extraction and its row), and writes doc/gilbert-layout.png and doc/dac-layout.png |
+| `make layout` | draws gilbert and dac (layout/*.py), signs each off in its own configuration (DRC, LVS, extraction and its rows), writes doc/gilbert-layout.png and doc/dac-layout.png, then runs `make density` |
+| `make density` | traces every high-current branch of both drawn cells in their GDS against the kit's current-density ratings into doc/current-density.md, and fails on a branch over its rating or one that can't be traced |
 | `make fit CORNER=fast` | fits the Verilog-A tap model to the extracted tap at one corner, into build/model/CORNER |
 | `make eye CHANNEL=mmf5db CORNER=slow` | sends PRBS7 at 10 Gb/s through the named channel (tests/cases/CHANNEL.toml) and the model's macro, prints ISI before and after, and draws the pulses into build/eye/CORNER |
 | `make tb` | runs the sequencer's self-checking Icarus bench and reset test (tb/sequencer_tb.sv) on the RTL, then on the netlist of the flow's synthesis with the kit's cell models at slow and fast delays, into build/sequencer, and prints `failures` (short output pulses included) and `unknown_outputs` |
