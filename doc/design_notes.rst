@@ -667,3 +667,9 @@ Operating points after the vti and vec replica
    and fast, and neither gmin steps, source steps, a wider gmin nor a transient start held every
    corner. A shunt of 100 Gohm from every node to ground (rshunt=1e11 in the gilbert
    configuration) solved all four corners; it adds about 10 pA a volt to each node.
+
+   The CI run of commit 72afd55 on a clean clone still found no operating point in feedthrough
+   sample 13 (a singular matrix at the bias block's okb node) and at point 10 of the tap bench at
+   slow_hot, so the feedthrough and tap rows have no value there and that run does not sign off.
+   These are open; the starting guesses of the bias block's new nodes (the replica, its switches
+   and the level-shifter outputs) are the next thing to set, bench by bench.
