@@ -32,7 +32,10 @@ runs `make test`), in which gilbert and dac ended SIGNOFF PASS and puctapline SI
 every specification row met and the one open item a planted fault listed in signoff/pending.
 "Extracted" is the whole macro with the extracted gilbert and dac, and "model" the macro with
 Verilog-A tap cells in their place, both on the schematic ladders. "Worst" is the worst value over
-the corners, and over the mismatch samples where the row has them.
+the corners, and over the mismatch samples where the row has them. The drawn core, the bias
+block and the supply detector have changed since that run. The CI run of commit 72afd55 did not
+sign off, because three bench runs found no operating point (design notes, "Operating points
+after the vti and vec replica"), so the table is still that of commit cff8df9.
 
 | Figure | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
