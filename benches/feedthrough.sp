@@ -8,9 +8,14 @@ feedthrough bench
 .include $ROOT/benches/latches.inc
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-* gmin 1e-11 (10 pA per volt across each junction) in steps of 100: with 1e-10 the full-scale
-* point of mismatch sample 19 at typical failed every stepping
-.option klu gmin=1e-11 gminfactor=100
+* gmin steps of 100 down to 1e-12 and a 0.5 nS shunt from every node to ground (rshunt=2e9).
+* Without a shunt, operating points failed on singular matrices at changing nodes (the supply
+* detector's okb among them), by chance of the mismatch draw. Every setting tried left some of the
+* 20 samples without an operating point (gmin 1e-11 with 1 nS: samples 12 and 14; gmin 1e-12 with
+* 1 nS: sample 19; gmin 1e-11 with 2 nS: samples 1, 10 and 18); this one solved all 20 at typical
+* (each sample's deck run alone). The shunt adds 1.5 nA at 3 V to each node, under 0.2% of the
+* smallest bias current here, and is for operating points and AC only.
+.option klu gmin=1e-12 gminfactor=100 rshunt=2e9
 .save i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)
 + v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.a3p) v(xdut.a3n)

@@ -9,11 +9,17 @@ tap bench
 .include $ROOT/benches/latches.inc
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-* gmin 1e-10 (0.1 nA per volt across each junction): with the default 1e-12, tap 3 at -31 with
-* the others at +31 failed its operating point at fast, and with 1e-11 tap 1 at -16 failed at
-* slow_hot, both from the code-aware starting guesses. gminfactor 100 takes larger gmin steps,
-* which cut the bench at fast from 13 to 8.3 CPU-minutes with every point converged.
-.option klu gmin=1e-10 gminfactor=100
+* gmin 1e-11 (10 pA per volt across each junction) in steps of 100. Without the shunt below, the
+* default gmin of 1e-12 failed tap 3 at -31 with the others at +31 at fast, 1e-11 failed tap 1 at
+* -16 at slow_hot, and 1e-10 failed tap 0 at -8 at slow_hot once the bias block held vti and vec
+* from a replica. gminfactor 100 takes larger gmin steps, which cut the bench at fast from 13 to
+* 8.3 CPU-minutes with every point converged.
+* A 1 nS shunt from every node to ground (rshunt=1e9): without it, operating points failed on
+* singular matrices at changing nodes (the supply detector's okb among them), by chance of the
+* code and corner. With it every point converged at the four corners. It adds 3 nA at 3 V to each
+* node, under 0.3% of the smallest bias current here, and is for operating points and AC only:
+* the supply-current benches run without it.
+.option klu gmin=1e-11 gminfactor=100 rshunt=1e9
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)

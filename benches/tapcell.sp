@@ -88,7 +88,11 @@ Cloadn out_n 0 50f
 + v(out_p)={vdd - 0.3} v(out_n)={vdd - 0.3} v(c0p)={vdd - 0.3} v(c0n)={vdd - 0.3}
 .nodeset v(xg.fp)={vdd - 1.65} v(xg.fn)={vdd - 1.65} v(xg.ep)={vdd - 2.5} v(xg.en)={vdd - 2.5}
 
-.option klu gmin=1e-11
+* gmin 1e-11 in steps of 100 and a 10 pS shunt on every node (rshunt=1e11). With the default gmin
+* steps of 10, the slipped cell of the degeneration fault found no operating point at fast; with
+* the macro benches' 1 nS shunt the cell itself failed at slow. This setting solved both cells at
+* every corner (each corner's deck run alone).
+.option klu gmin=1e-11 gminfactor=100 rshunt=1e11
 .save v(a0p) v(a0n) i(vtapp) i(vtapn) v(in_p) v(in_n) v(out_p) v(out_n)
 .control
 * Each point's plot name is checked against the last one, because a failed operating point leaves

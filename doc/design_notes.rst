@@ -671,5 +671,34 @@ Operating points after the vti and vec replica
    The CI run of commit 72afd55 on a clean clone still found no operating point in feedthrough
    sample 13 (a singular matrix at the bias block's okb node) and at point 10 of the tap bench at
    slow_hot, so the feedthrough and tap rows have no value there and that run does not sign off.
-   These are open; the starting guesses of the bias block's new nodes (the replica, its switches
-   and the level-shifter outputs) are the next thing to set, bench by bench.
+   The eye command's tap fit also failed at slow_hot, at its zero-weight point.
+
+   Each failing deck was run alone with one setting changed at a time, on a set of fourteen hard
+   cases: feedthrough samples 1, 3, 6, 7, 8 and 13 at typical, both points of the tap fit at
+   slow_hot, and tap bench points 10 and 11 at typical, 10 and 26 at slow_hot and 11 and 34 at
+   fast (one-point decks). Guesses at the tap enable's latch, the switch gates or the replica, the
+   Sparse solver, a transient start, reltol 1e-4 and gmin from 1e-12 to 1e-10 each solved some of
+   them and broke others. The failing logs name singular matrices at changing nodes (the
+   detector's okb, DAC and tail nodes, HBT emitters) and print the HBT model's "temperature
+   limiting function received NaN"; self-heating off in any one group of the tap cell's HBTs also
+   let the tap fit converge, so no single device was the cause. A near-singular matrix fits what
+   was seen: okb, for one, is reached only by MOS gates and two devices that can both be off in a
+   Newton step. A shunt from every node to ground (ngspice's rshunt) solved the most: 1 nS with
+   gmin 1e-11 in steps of 100 solved all fourteen, and every point of the tap bench at the four
+   corners. Over all 20 feedthrough samples it still missed samples 12 and 14, gmin 1e-12 with
+   1 nS missed sample 19, gmin 1e-11 with 2 nS samples 1, 10 and 18, and gmin 1e-12 with 0.5 nS
+   solved all 20. The tapcell bench kept its 10 pS shunt with gmin steps of 100, which solved the
+   cell and the slipped cell of the degeneration fault at every corner, while 1 nS failed the cell
+   at slow. A shunt of 1 nS adds about 3 nA to a node at 3 V, under 0.3% of the smallest bias
+   current it meets (the 1.1 uA bleed reference), so it is set only in the decks that take
+   operating points and AC: tap, feedthrough, tapcell, the tap fit, the filter bench's AC and the
+   eye command's transistor responses. The supply-current benches run without it, because over
+   the macro's few thousand nodes it would add microamps to the power-down figure. Which setting
+   solves which sample is chance: a change to the circuit can leave another operating point
+   unsolved, and the setting has to be chosen again over every sample and corner.
+
+   The tap bench's points take 17 to 26 s each (638 to 1001 CPU-s a corner), against about 10 s
+   before the replica and the larger detector. Changing the codes at the weight pins' sources
+   without a reset would save the deck's reading and the solver's set-up, some 6 s a point, but
+   the starting guesses then stay at code 0, and the first point with taps at +31 found no
+   operating point at typical.

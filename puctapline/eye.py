@@ -83,7 +83,8 @@ wrdata compare.dat output
     return f""".param code0=31 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu gmin=1e-11 gminfactor=100
+* a 1 nS shunt on every node, as in the tap bench
+.option klu gmin=1e-11 gminfactor=100 rshunt=1e9
 .save out_p out_n
 .control
 * gmin stepping at once: the plain Newton pass failed at every operating point of the macro

@@ -47,7 +47,8 @@ def code_params(codes):
 AC_BODY = """.param code0=0 code1=0 code2=0 code3=0
 Vsig sig 0 dc 0 ac 1
 Vsigout sigout 0 0
-.option klu gmin=1e-11 gminfactor=100
+* a 1 nS shunt on every node, as in the tap bench
+.option klu gmin=1e-11 gminfactor=100 rshunt=1e9
 .save in_p in_n out_p out_n
 .control
 optran 1 1 1 0 1n 0

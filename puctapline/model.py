@@ -22,7 +22,9 @@ OSDI = ROOT / "build" / "model" / "tap.osdi"
 
 FIT_BODY = f"""Vsig sig 0 dc 0 ac 1 sin(0 {AMPLITUDE} {TONE:g})
 Vsigout sigout 0 dc 0 ac 0
-.option klu gmin=1e-11
+* gmin steps of 100 and a 1 nS shunt on every node, as in the macro's tap bench: without them the
+* zero-weight point at slow_hot failed every stepping
+.option klu gmin=1e-11 gminfactor=100 rshunt=1e9
 .save vti inp inn outp outn i(vinp) i(vinn) i(voutp) i(voutn)
 .control
 * gmin stepping at once: the plain Newton pass failed at every operating point of the tap
