@@ -207,8 +207,14 @@ You release power-down by raising en. With en and bias_ok high, the sequencer's 
 released through two flip-flops, bias_en rises on the third clock edge, and the sequencer counts
 12 cycles with the reference present. It then raises tap_en, counts 12 more cycles and raises
 ready, 173 ns after en at 156.25 MHz. At that time every tap's gain is within 0.1% of its final
-value. ready, tap_en and bias_en fall together, without a clock, when en or bias_ok falls. When en is low the macro draws 24 to 41.5 uA at 85 C
-(slow to fast), above the stretch goal of 10 uA.
+value. ready, tap_en and bias_en fall together, without a clock, when en or bias_ok falls.
+
+When en is low the macro draws 121.3 uA (typical) to 131.9 uA (slow and slow_hot) at 85 C, summed
+over vcc, vddd and the reference input, with the DC-coupled driver, and 129.6 uA at fast with the
+AC-coupled one (powerdown and powerdown_ac benches, the CI run of commit ddb23f9, extracted core).
+About 100 uA of it is the reference current, which the macro keeps drawing in power-down; the
+rest holds vti and vec through the replica, the bleeds and the supply detector. This is above the
+stretch goal of 10 uA, which only a reference path cut in power-down could reach.
 
 bias_ok is high when the reference current is present and vcc is above the supply detector's
 threshold. The threshold sits above the lowest supply at which every tap gain is within 1% of its
@@ -219,31 +225,36 @@ each corner.
    :header-rows: 1
 
    * - Corner
-     - Lowest vcc for 1% gain (extracted)
+     - Lowest vcc for 1% gain at 400 mVppd (extracted)
      - Window edge
      - Detector trip, 20 samples (schematic)
    * - typical
-     - 2.888 V
+     - 2.899 V
      - 2.95 V
-     - 3.017 to 3.082 V
+     - 3.017 to 3.094 V
    * - slow
-     - 3.017 V
-     - 3.025 V
-     - 3.037 to 3.105 V
+     - 3.030 V
+     - 3.038 V
+     - 3.046 to 3.119 V
    * - slow_hot
-     - 2.964 V
+     - 2.983 V
      - 2.99 V
-     - 3.032 to 3.100 V
+     - 3.018 to 3.107 V
    * - fast
-     - 2.684 V
+     - 2.695 V
      - 2.85 V
-     - 3.001 to 3.068 V
+     - 2.985 to 3.072 V
 
-Near its trip the detector's current comparison is slow. After a 1 us supply ramp to 3.135 V with
-en already high, the detector sees the supply up to about 200 ns after the ramp's end, so ready
-comes up to 368 ns after it (startup bench, slow_hot), and up to 451 ns after it at the crossed
-corner fs with 3.135 V and 85 C (make crossed). Every row is met. If the reference current is lost,
-ready falls, and when the reference returns the wake starts again.
+The lowest vcc is read with 400 mVppd at 1 GHz at the input, so the tails' headroom at the swing's
+trough counts, and every figure of the table is from the CI run of commit ddb23f9 (headroom and
+detector benches). The detector compares 64 and 8 separate HBT units, whose area errors average,
+so its trip spreads by about 20 mV (1 sigma).
+
+Near its trip the detector's current comparison is slow. After a 1 us supply ramp with en already
+high, ready comes 240 ns (fast) to 726 ns (slow_hot) after the ramp's end (startup bench, the CI
+run of commit ddb23f9); the crossed corners of make crossed were not run again with this detector.
+Every row is met. If the reference current is lost, ready falls, and when the reference returns
+the wake starts again.
 
 Equalizing a channel
 --------------------
@@ -457,14 +468,14 @@ Wake, bias and power
      - extracted
    * - Lowest vcc with every tap gain within 1% of its value at 3.135 V (project rows)
      - per corner, in Wake and power-down
-     - 3.017 V against 3.025 V
+     - 3.030 V against 3.038 V
      - slow
-     - extracted
+     - extracted, CI run of commit ddb23f9
    * - Supply detector trip inside the window, 20 samples (project rows)
      - per corner, in Wake and power-down
-     - 3.037 V against 3.025 V, 3.105 V against 3.135 V
+     - 3.046 V against 3.038 V, 3.119 V against 3.135 V
      - slow
-     - schematic
+     - schematic, CI run of commit ddb23f9
    * - Power, all taps at full weight
      - at most 150 mW
      - 116.3 mW
@@ -522,11 +533,11 @@ Stretch rows are printed by the sign-off and gate nothing.
      - fast
      - model
      - met
-   * - Supply current in power-down at 85 C
+   * - Supply current in power-down at 85 C, with the reference input
      - at most 10 uA
-     - 41.5 uA
-     - fast
-     - extracted
+     - 131.9 uA
+     - slow, slow_hot
+     - extracted, CI run of commit ddb23f9
      - missed
 
 Plots

@@ -333,8 +333,9 @@ a short run or by recomputation.
        120) and rebuilt through the fault's build step. Rows on the full-weight gain at 1 GHz,
        -18 to -9 dB at every corner: tap_gain on each of the macro's four taps from the tap
        bench, and tap_gain on the drawn cell from its tapcell bench, which the fault reruns at
-       four corners for 1.3 CPU-minutes where the macro's tap bench takes 35. The cell reads
-       -10.62 to -12.48 dB over the corners and -2.40 to -4.97 dB with the slip.
+       four corners for 1.3 CPU-minutes where the macro's tap bench takes about 58 (signoff sim
+       at each corner, commit f591492). The cell reads -10.62 to -12.48 dB over the corners and
+       -2.39 to -4.98 dB with the slip (CI run of commit ddb23f9).
      - fault degeneration_width in signoff/gilbert.toml (fails spec:tap_gain); tap bench, row
        tap_gain in signoff/puctapline.toml; tests/test_tapcell.py and tests/test_post.py
    * - P1
