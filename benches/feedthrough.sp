@@ -13,8 +13,8 @@ Vsigout sigout 0 0
 * detector's okb among them), by chance of the mismatch draw. Every setting tried left some of the
 * 20 samples without an operating point (gmin 1e-11 with 1 nS: samples 12 and 14; gmin 1e-12 with
 * 1 nS: sample 19; gmin 1e-11 with 2 nS: samples 1, 10 and 18); this one solved all 20 at typical
-* (each sample's deck run alone). The shunt adds 1.5 nA at 3 V to each node, under 0.2% of the
-* smallest bias current here, and is for operating points and AC only.
+* (each sample's deck run alone). The shunt adds 1.5 nA at 3 V to each node, as the tap bench's
+* does at twice that, and is for operating points and AC only.
 .option klu gmin=1e-12 gminfactor=100 rshunt=2e9
 .save i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)
 + i(v.xdut.vtap2p) i(v.xdut.vtap2n) i(v.xdut.vtap3p) i(v.xdut.vtap3n)

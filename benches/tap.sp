@@ -17,8 +17,10 @@ Vsigout sigout 0 0
 * A 1 nS shunt from every node to ground (rshunt=1e9): without it, operating points failed on
 * singular matrices at changing nodes (the supply detector's okb among them), by chance of the
 * code and corner. With it every point converged at the four corners. It adds 3 nA at 3 V to each
-* node, under 0.3% of the smallest bias current here, and is for operating points and AC only:
-* the supply-current benches run without it.
+* node: 0.3% of the 1.1 uA bleed reference, but a tenth of the detector's 28 nA hold-down sink on
+* z, which here sits near vcc, far above the trip (the detector's rows come from its own bench,
+* without a shunt). It is for operating points and AC only: the supply-current benches run
+* without it.
 .option klu gmin=1e-11 gminfactor=100 rshunt=1e9
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.a3p) v(xdut.a3n) i(v.xdut.vtap0p) i(v.xdut.vtap0n) i(v.xdut.vtap1p) i(v.xdut.vtap1n)

@@ -213,7 +213,7 @@ When en is low the macro draws 121.3 uA (typical) to 131.9 uA (slow and slow_hot
 over vcc, vddd and the reference input, with the DC-coupled driver, and 129.6 uA at fast with the
 AC-coupled one (powerdown and powerdown_ac benches, the CI run of commit ddb23f9, extracted core).
 About 100 uA of it is the reference current, which the macro keeps drawing in power-down; the
-rest holds vti and vec through the replica, the bleeds and the supply detector. This is above the
+rest, 21 to 32 uA, comes from vcc and vddd. This is above the
 stretch goal of 10 uA, which only a reference path cut in power-down could reach.
 
 bias_ok is high when the reference current is present and vcc is above the supply detector's
@@ -248,7 +248,8 @@ each corner.
 The lowest vcc is read with 400 mVppd at 1 GHz at the input, so the tails' headroom at the swing's
 trough counts, and every figure of the table is from the CI run of commit ddb23f9 (headroom and
 detector benches). The detector compares 64 and 8 separate HBT units, whose area errors average,
-so its trip spreads by about 20 mV (1 sigma).
+so its trip spreads by 19 to 20 mV (1 sigma, 20 samples at slow, schematic; design notes,
+"Supply detector slimmed, and its spread").
 
 Near its trip the detector's current comparison is slow. After a 1 us supply ramp with en already
 high, ready comes 240 ns (fast) to 726 ns (slow_hot) after the ramp's end (startup bench, the CI

@@ -689,8 +689,10 @@ Operating points after the vti and vec replica
    1 nS missed sample 19, gmin 1e-11 with 2 nS samples 1, 10 and 18, and gmin 1e-12 with 0.5 nS
    solved all 20. The tapcell bench kept its 10 pS shunt with gmin steps of 100, which solved the
    cell and the slipped cell of the degeneration fault at every corner, while 1 nS failed the cell
-   at slow. A shunt of 1 nS adds about 3 nA to a node at 3 V, under 0.3% of the smallest bias
-   current it meets (the 1.1 uA bleed reference), so it is set only in the decks that take
+   at slow. A shunt of 1 nS adds about 3 nA to a node at 3 V: 0.3% of the 1.1 uA bleed reference,
+   but a tenth of the detector's 28 nA hold-down sink on z, which in these benches sits near vcc,
+   far above the trip (the detector's rows come from its own bench, without a shunt). It is set
+   only in the decks that take
    operating points and AC: tap, feedthrough, tapcell, the tap fit, the filter bench's AC and the
    eye command's transistor responses. The supply-current benches run without it, because over
    the macro's few thousand nodes it would add microamps to the power-down figure. Which setting
