@@ -200,6 +200,7 @@ HBT_NETS = [
 ]
 DETECTOR_NETS = [("xdut.xbias.k1", "xdut.xbias.qe1"), ("xdut.xbias.k2", "xdut.xbias.qe")]
 VCE_RUNS = {1: "1 GHz", 5: "5 GHz", 0: "power-down and release", 2: "supply ramp"}
+VCE_AC_RUNS = {0: "100 MHz through power-down and release", 1: "1 GHz through the sequencer's release"}
 
 
 def largest_vce(block, pairs=None):
@@ -215,14 +216,16 @@ def largest_vce(block, pairs=None):
 
 
 def vce_ac():
-    blocks = read_blocks(folder() / "vce.dat")
-    trials = [int(round(block["trial"][0])) for block in blocks]
-    if trials != [0]:
-        raise ValueError("vce_ac needs exactly the power-down and release run")
-    (block,) = blocks
-    taps, detector = largest_vce(block), largest_vce(block, DETECTOR_NETS)
-    print(f"* power-down and release, AC-coupled: taps {taps:.3f} V, supply detector {detector:.3f} V")
-    report("max_vce_v", max(taps, detector))
+    runs = {}
+    for block in read_blocks(folder() / "vce.dat"):
+        runs[int(round(block["trial"][0]))] = (largest_vce(block), largest_vce(block, DETECTOR_NETS))
+    if sorted(runs) != sorted(VCE_AC_RUNS):
+        raise ValueError("vce_ac needs the 100 MHz power-down run and the 1 GHz release run")
+    for trial, name in VCE_AC_RUNS.items():
+        taps, detector = runs[trial]
+        print(f"* {name}, AC-coupled: taps {taps:.4f} V, supply detector {detector:.4f} V")
+    report("max_vce_v", max(runs[0]))
+    report("release_vce_v", max(runs[1]))
 
 
 def vce():

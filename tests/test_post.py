@@ -419,12 +419,24 @@ def test_wake_ac_fails_when_ready_comes_in_the_final_window(tmp_path, monkeypatc
 
 @pytest.mark.parametrize("taps, detector", [(1.43, 1.2), (1.2, 1.43)])
 def test_vce_ac_takes_the_taps_or_the_detector(tmp_path, monkeypatch, capsys, taps, detector):
-    write_blocks(tmp_path / "vce.dat", [nets_block(taps, detector, 0)])
+    blocks = [nets_block(taps, detector, 0), nets_block(1.3, 1.1, 1)]
+    write_blocks(tmp_path / "vce.dat", blocks)
     figures = printed_figures(tmp_path, monkeypatch, capsys, post.vce_ac)
     assert figures["max_vce_v"] == pytest.approx(1.43)
+    assert figures["release_vce_v"] == pytest.approx(1.3)
 
 
-def test_vce_ac_fails_on_another_run(tmp_path, monkeypatch, capsys):
-    write_blocks(tmp_path / "vce.dat", [nets_block(1.2, 1.1, 1)])
-    with pytest.raises(ValueError, match="power-down and release"):
+@pytest.mark.parametrize("order", [1, -1])
+def test_vce_ac_keeps_each_run_to_its_own_figure(tmp_path, monkeypatch, capsys, order):
+    blocks = [nets_block(1.46, 1.1, 0), nets_block(1.2, 1.52, 1)][::order]
+    write_blocks(tmp_path / "vce.dat", blocks)
+    figures = printed_figures(tmp_path, monkeypatch, capsys, post.vce_ac)
+    assert figures["max_vce_v"] == pytest.approx(1.46)
+    assert figures["release_vce_v"] == pytest.approx(1.52)
+
+
+@pytest.mark.parametrize("trials", [[1], [0], [0, 5]])
+def test_vce_ac_fails_without_both_runs(tmp_path, monkeypatch, capsys, trials):
+    write_blocks(tmp_path / "vce.dat", [nets_block(1.2, 1.1, trial) for trial in trials])
+    with pytest.raises(ValueError, match="release run"):
         printed_figures(tmp_path, monkeypatch, capsys, post.vce_ac)
