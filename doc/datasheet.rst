@@ -217,9 +217,10 @@ rest, 21 to 32 uA, comes from vcc and vddd. This is above the
 stretch goal of 10 uA, which only a reference path cut in power-down could reach.
 
 bias_ok is high when the reference current is present and vcc is above the supply detector's
-threshold. The threshold sits above the lowest supply at which every tap gain is within 1% of its
-value at 3.135 V, so ready never rises while the taps are short of headroom. The window is held at
-each corner.
+threshold. The nominal threshold sits above the lowest supply at which every tap gain is within 1%
+of its value at 3.135 V. With mismatch the trip spreads, and at slow it can fall under the window's
+lower edge, so below 3.135 V a rising ready does not ensure that every tap has its headroom. The
+project's rows hold the 20 mismatch samples of the table inside the window at each corner.
 
 .. list-table::
    :header-rows: 1
