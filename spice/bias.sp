@@ -58,10 +58,8 @@ XMPVC nvc pcas nvs vcc sg13_hv_pmos w=7.9u l=0.5u m=8 as=2.686p ad=2.686p ps=16.
 XMNV nv nv gnd gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own diodes keep the enable kick off nref
 XMNVC nvc nvc nv gnd sg13_hv_nmos w=10u l=1u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ cascode level
 XMNS3 ns3 nv gnd gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 500 uA into the vti resistor
-XMNC3 vti nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
-* Switch the sink at its gate, not at its drain. A drain switch charged the stack's 1.5 pF from
-* vti when it closed, a 0.16 V dip that an AC-coupled line side follows by half.
-XMNVOFF nv tenb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink off with the tails, and on with them
+XMNC3 nc3 nvc ns3 gnd sg13_hv_nmos w=10u l=1u m=30 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sets the ratio at any vti
+XMNE3 vti sink_gate nc3 gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable switch, on and off with XMPVTI
 XMPVTI vtis vec_gate vec vcc sg13_hv_pmos w=20u l=0.45u m=20 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 20 ohm at typical; opens with the taps, so that vti does not rise to vec
 XRVTI vtis vti vcc rppd w=4u l=3.9u sw_et=1 $ 270 ohm, 288 with the switch: 0.15 V with 500 uA plus base current
 XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
@@ -74,18 +72,15 @@ XRVEC vecs vec vcc rppd w=40u l=10.4u sw_et=1 $ 69.5 ohm, 9.5 mA
 XCVEC vcc vec cap_cmim w=200u l=200u $ 60 pF, holds vec while the switches change state
 Cvecs vecs gnd 100f $ wire load, switch to resistor
 
-* switch gates, closing as the followers' current comes up
-* A switch closed before the followers draw current lets vec rise toward vcc. Each tap's ibt pin
-* is its tail and follower sink gate once ten has closed XMON, so the pull-down below draws the sum
-* of four copies of the taps' sink current and closes the switches as that current rises. The
-* pull-up shares tenb's latch, so that the switches open with tenb at power-down entry.
+* switch gates from the tap enable latch, closing slowly at release
+* The followers draw their current some 5 ns after tenb falls; switches that closed with tenb took
+* vec to vcc first (1.58 V across the followers with the AC-coupled driver, slow corner). The weak
+* pull-down closes the switches slowly. The pull-up shares tenb's gate, so that the
+* switches open with tenb at power-down entry.
 XMDsP2 vec_gate ltb vcc vcc sg13_hv_pmos w=48u l=0.45u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ opens the switches fast
-XMDsN2 vec_gate ten nsense gnd sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ enable; ten empties the ibt pins within a nanosecond
-XMDsT0 nsense ibt0 gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=3 as=3.706p ad=2.071p ps=23.16u pd=11.66u $ three tail units, 300 uA once tap 0 has settled
-XMDsT1 nsense ibt1 gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=3 as=3.706p ad=2.071p ps=23.16u pd=11.66u $ three tail units, tap 1
-XMDsT2 nsense ibt2 gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=3 as=3.706p ad=2.071p ps=23.16u pd=11.66u $ three tail units, tap 2
-XMDsT3 nsense ibt3 gnd gnd sg13_hv_nmos w=10.9u l=0.45u ng=2 m=3 as=3.706p ad=2.071p ps=23.16u pd=11.66u $ three tail units, tap 3
-Cnsense nsense gnd 50f $ wire load, four pins' sense devices
+XMDsN2 vec_gate ltb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, closes them slowly
+XMDsP3 sink_gate vec_gate vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vti sink follows the switches
+XMDsN3 sink_gate vec_gate gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vti sink follows the switches
 
 * vti and vec replica, on in every state
 * A 2 uA copy of the reference through rppd scaled from XRVEC and XRVTI gives both levels; the
