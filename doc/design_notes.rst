@@ -704,3 +704,53 @@ Operating points after the vti and vec replica
    without a reset would save the deck's reading and the solver's set-up, some 6 s a point, but
    the starting guesses then stay at code 0, and the first point with taps at +31 found no
    operating point at typical.
+
+Followers over 1.5 V at release with the AC-coupled driver
+   The vce_ac bench's second run releases the macro as the sequencer does, with 400 mVppd at
+   1 GHz through the AC-coupled driver and the taps at +31, -31, +31, -31. At slow with vcc at
+   3.465 V a tap 0 follower reached 1.520 V about 27 ns after tap_en rose (signoff sim vce_ac,
+   extracted core). The switch gate falls from the tap enable's latch while the tails' common
+   gate is still charging from its 100 uA reference, so vec rose from 2.80 to 3.10 V with the
+   followers still off. When the inverter on that gate closed the vti sink's drain switch, the
+   switch charged the sink's cascode node from vti, which fell from 2.59 to 2.44 V in 2 ns, and
+   the AC-coupled line side followed by half. The first run's 100 MHz troughs straddle the 4 ns
+   excursion (1.489 V).
+
+   A pull-down on the switch gate made of three tail units per tap, each on that tap's ibt pin
+   (its sink gate once ten has closed XMON), closes the switches as the sink current comes up.
+   With the vti sink switched at its mirror's gate, the followers stayed at 1.25 to 1.27 V over
+   the 100 MHz run with tap_en moved from 184 to 191 ns (1.48 to 1.50 V before), and the release
+   run read 1.476 V, at a quad. The sign-off run of commit 5b90b95 (extracted core) met every wake,
+   start-up and V_CE row at the corners it runs them at. It is not in the circuit, because the same run found no
+   operating point at one tap bench point at typical, in 3 of 20 feedthrough samples and in one
+   fault copy's compress run. Each variant below left other points unsolved, or missed a row, and
+   none of them was taken:
+
+   - Enable on the latch output at 20 um: the tails came up about 1 ns later.
+   - Sink held until the switch gate is low: start-up bias error 0.68 to 0.87% at slow_hot.
+   - Sink on tenb with one or two sense units a tap: with the DC-coupled driver vti fell with the
+     sink before its switch closed, and a pair reached 1.489 V (two units) and 1.726 V (one unit)
+     at slow_hot.
+   - Two inverters holding the sink: no operating point in the vce and vce_ac runs at slow.
+   - vti switch on its own inverter from ten: no operating point in the wake run at slow_hot.
+   - The former pull-down kept beside the sense units at 0.45 or 2 um length, a 0.5 x 10 um
+     pull-down on ten, the sense units' enable on the latch output, and the sense units behind a
+     switch that opens once the gate is low: each left the tap bench's points at one or two
+     corners, and one to three feedthrough samples, without an operating point.
+   - Feedthrough deck with gmin 1e-11 or 1e-12, shunts of 0.5 to 2 nS, gminfactor 10 or 100, or
+     the Sparse solver: one to four of the 20 samples without an operating point each time.
+
+   A new MOS instance placed before the supply detector in spice/bias.sp also shifts the mismatch
+   draws of every device after it: with the sense units among the switch gates, slow sample 20 of
+   the detector tripped at 3.034 V, under the window's 3.038 V edge. Placed after the detector,
+   they left its draws as before. The row vce_ac_release stays in the pending list.
+
+Quad V_CE at release against the tone's phase
+   With every tap at +31 the quad's widest V_CE comes at the first crests on which the pair
+   switches fully while its tails come up: one pair side carries both tails, and the output on
+   the other side carries no current yet. It is about the weak diode's V_BE (0.70 V) plus the
+   quad's V_BE at that current (0.80 V). The 100 MHz tone samples it at one phase. The vce_ac
+   deck's first run with tap_en moved from 184 to 191 ns in 1 ns steps gave 1.480 to 1.502 V at
+   slow with vcc at 3.465 V (extracted core), and 1.489 V at the bench's own 187 ns. The sequencer's
+   release with a 1 GHz tone and every tap at +31 read 1.483 V at the quad. No row holds the
+   quad's widest V_CE over the phase, and the pending list carries it.

@@ -444,3 +444,9 @@ a short run or by recomputation.
        bench's runs at fast and slow_hot still take 11.7 and 10.5 minutes, which the pending list
        holds.
      - CI log of each landing; the per-bench table in the design notes
+   * - A1
+     - AC-coupled driver, 1 GHz, slow at 3.465 V: a follower reaches 1.520 V at release, as vec
+       rises before the followers conduct.
+     - high
+     - Open. A sensed switch-gate pull-down fixed it but broke operating points.
+     - vce_ac, row vce_ac_release

@@ -55,10 +55,17 @@ after the vti and vec replica"), so the table is still that of commit cff8df9.
 
 The datasheet lists the remaining rows (port reflection, V_CE, bias after a supply ramp, the
 supply detector's window and the project's own rows). What stays open is listed in
-signoff/pending, which `signoff run` prints: the record of the crossed corners' filter runs,
-which predates their mend, the kit's density and fill coverage rules on the bare sequencer block,
-the tap bench's runs over ten minutes, a planted fault whose row can't catch it, and two finds for
-documents outside the project.
+signoff/pending, which `signoff run` prints:
+
+- a follower at 1.520 V during the sequencer's release with the AC-coupled driver and a 1 GHz tone
+  (row vce_ac_release), and the quad's V_CE at release, which passes 1.5 V at some phases of the
+  input against tap_en
+- CI's CPU time over 200 minutes, and the tap bench's runs over ten minutes
+- the power-down stretch row
+- the record of the crossed corners' filter runs, which predates their mend
+- the drawn cell's coupling to third nets, and the kit resistor model's body-voltage warnings
+- the kit's density and fill coverage rules on the bare sequencer block
+- two finds for documents outside the project
 
 ## Getting started
 
