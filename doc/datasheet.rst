@@ -411,7 +411,7 @@ Tap cell
      - extracted
    * - Largest npn13G2 collector-emitter voltage at 3.465 V
      - at most 1.5 V
-     - 1.4885 V
+     - 1.4887 V (CI run of commit 6203e9f)
      - slow at 3.465 V
      - extracted
    * - Largest port reflection from 0.1 to 100 GHz, at 0 and 85 C

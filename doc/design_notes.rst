@@ -544,6 +544,11 @@ Sign-off run time
    steps of at most 25 iterations growing up to 300 times cut fast to 396 CPU-s but left slow_hot
    at 597 CPU-s, so they were not taken, and the pending list holds the case.
 
+   The CI run of commit 6203e9f on a clean clone took 24.8 minutes and 160.4 CPU-minutes on
+   8 cores, with its four tap runs at 390 to 585 s, against 46.0 minutes and 300.6 CPU-minutes
+   for commit ddb23f9, whose benches differ only in the vce_ac bench's 1 GHz release run. The two
+   ran on different machines; which part of the difference the machine makes was not measured.
+
 Mismatch samples moved by the filter's conditional probes
    Once spice/filter.sp chose its tap probes with .if and .else, every feedthrough sample read
    another value at the same seed (sample 1 -36.78 dB against -36.88 dB, the worst of 20 now

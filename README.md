@@ -60,7 +60,8 @@ signoff/pending, which `signoff run` prints:
 - a follower at 1.520 V during the sequencer's release with the AC-coupled driver and a 1 GHz tone
   (row vce_ac_release), and the quad's V_CE at release, which passes 1.5 V at some phases of the
   input against tap_en
-- CI's CPU time over 200 minutes, and the tap bench's runs over ten minutes
+- the tap bench's run time, which passed ten minutes on an earlier machine, and its 45-minute
+  time-out
 - the power-down stretch row
 - the record of the crossed corners' filter runs, which predates their mend
 - the drawn cell's coupling to third nets, and the kit resistor model's body-voltage warnings
