@@ -200,7 +200,7 @@ HBT_NETS = [
 ]
 DETECTOR_NETS = [("xdut.xbias.k1", "xdut.xbias.qe1"), ("xdut.xbias.k2", "xdut.xbias.qe")]
 VCE_RUNS = {1: "1 GHz", 5: "5 GHz", 0: "power-down and release", 2: "supply ramp"}
-VCE_AC_RUNS = {0: "100 MHz through power-down and release", 1: "1 GHz through the sequencer's release"}
+VCE_AC_RUNS = {0: "100 MHz through power-down and release, AC-coupled", 1: "1 GHz through the sequencer's release, AC-coupled"}
 
 
 def largest_vce(block, pairs=None):
@@ -215,28 +215,28 @@ def largest_vce(block, pairs=None):
     return largest
 
 
-def vce_ac():
+def vce_by_run(names, needed):
+    """Largest V_CE of the taps and of the supply detector in each run of vce.dat, by trial number,
+    after checking that the runs are exactly those named."""
     runs = {}
     for block in read_blocks(folder() / "vce.dat"):
         runs[int(round(block["trial"][0]))] = (largest_vce(block), largest_vce(block, DETECTOR_NETS))
-    if sorted(runs) != sorted(VCE_AC_RUNS):
-        raise ValueError("vce_ac needs the 100 MHz power-down run and the 1 GHz release run")
-    for trial, name in VCE_AC_RUNS.items():
+    if sorted(runs) != sorted(names):
+        raise ValueError(needed)
+    for trial, name in names.items():
         taps, detector = runs[trial]
-        print(f"* {name}, AC-coupled: taps {taps:.4f} V, supply detector {detector:.4f} V")
+        print(f"* {name}: taps {taps:.4f} V, supply detector {detector:.4f} V")
+    return runs
+
+
+def vce_ac():
+    runs = vce_by_run(VCE_AC_RUNS, "vce_ac needs the 100 MHz power-down run and the 1 GHz release run")
     report("max_vce_v", max(runs[0]))
     report("release_vce_v", max(runs[1]))
 
 
 def vce():
-    runs = {}
-    for block in read_blocks(folder() / "vce.dat"):
-        runs[int(round(block["trial"][0]))] = (largest_vce(block), largest_vce(block, DETECTOR_NETS))
-    if sorted(runs) != sorted(VCE_RUNS):
-        raise ValueError("vce needs the 1 GHz, 5 GHz, power-down and supply ramp runs")
-    for trial, name in VCE_RUNS.items():
-        taps, detector = runs[trial]
-        print(f"* {name}: taps {taps:.3f} V, supply detector {detector:.3f} V")
+    runs = vce_by_run(VCE_RUNS, "vce needs the 1 GHz, 5 GHz, power-down and supply ramp runs")
     report("max_vce_v", max(max(values) for values in runs.values()))
 
 
