@@ -425,10 +425,11 @@ Tap cell
      - slow_hot
      - extracted
 
-The largest V_CE with the DC-coupled driver is the quad's at release. It depends on where the
-input's crests fall against tap_en, and with the AC-coupled driver, 400 mVppd at 100 MHz and tap_en
-moved in 1 ns steps it read 1.480 to 1.502 V (slow at 3.465 V, extracted core), so the limit does
-not hold at every phase. With the AC-coupled driver and a 1 GHz tone a follower reaches 1.520 V
+With the DC-coupled driver the largest V_CE is a quad's during the 1 us supply ramp, and the
+quad's at release reads 1.4795 V (vce bench, CI run of commit f8e3025). The quad's V_CE at release
+depends on where the input's crests fall against tap_en. With the AC-coupled driver, 400 mVppd at
+100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V (slow at 3.465 V, extracted
+core), so the limit does not hold at every phase. With the AC-coupled driver and a 1 GHz tone a follower reaches 1.520 V
 about 27 ns after tap_en rises, over the limit (vce_ac bench, sequencer's release, slow at
 3.465 V, extracted core). Both are open items of the pending list.
 
