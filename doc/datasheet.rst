@@ -428,10 +428,12 @@ Tap cell
 With the DC-coupled driver the largest V_CE is a quad's during the 1 us supply ramp, and the
 quad's at release reads 1.4795 V (vce bench, CI run of commit f8e3025). The quad's V_CE at release
 depends on where the input's crests fall against tap_en. With the AC-coupled driver, 400 mVppd at
-100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V (slow at 3.465 V, extracted
-core), so the limit does not hold at every phase. With the AC-coupled driver and a 1 GHz tone a follower reaches 1.520 V
-about 27 ns after tap_en rises, over the limit (vce_ac bench, sequencer's release, slow at
-3.465 V, extracted core). Both are open items of the pending list.
+100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V at slow and 3.465 V (the vce_ac
+deck's first run, run in ngspice outside the sign-off, extracted core; design notes, "Quad V_CE at
+release against the tone's phase"), so the limit does not hold at every phase. With the
+AC-coupled driver and a 1 GHz tone a follower reaches 1.520 V about 27 ns after tap_en rises,
+over the limit (vce_ac bench, sequencer's release, slow at 3.465 V, CI run of commit f8e3025,
+extracted core). Both are open items of the pending list.
 
 Wake, bias and power
 ~~~~~~~~~~~~~~~~~~~~
