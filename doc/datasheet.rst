@@ -430,10 +430,11 @@ quad's at release reads 1.4795 V (vce bench, CI run of commit f8e3025). The quad
 depends on where the input's crests fall against tap_en. With the AC-coupled driver, 400 mVppd at
 100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V at slow and 3.465 V (the vce_ac
 deck's first run, run in ngspice outside the sign-off, extracted core; design notes, "Quad V_CE at
-release against the tone's phase"), so the limit does not hold at every phase. With the
-AC-coupled driver and a 1 GHz tone a follower reaches 1.520 V about 27 ns after tap_en rises,
-over the limit (vce_ac bench, sequencer's release, slow at 3.465 V, CI run of commit f8e3025,
-extracted core). Both are open items of the pending list.
+release against the tone's phase"), so the limit does not hold at every phase; this is an open
+item of the pending list. With the AC-coupled driver and a 1 GHz tone through the sequencer's
+release, the followers reach 1.467 V and the quad 1.476 V (vce_ac bench, slow at 3.465 V,
+signoff sim of the circuit of this datasheet, extracted core): vec's 120 pF holds its rise
+before the tails conduct.
 
 Wake, bias and power
 ~~~~~~~~~~~~~~~~~~~~

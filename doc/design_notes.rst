@@ -748,7 +748,19 @@ Followers over 1.5 V at release with the AC-coupled driver
    A new MOS instance placed before the supply detector in spice/bias.sp also shifts the mismatch
    draws of every device after it: with the sense units among the switch gates, slow sample 20 of
    the detector tripped at 3.034 V, under the window's 3.038 V edge. Placed after the detector,
-   they left its draws as before. The row vce_ac_release stays in the pending list.
+   they left its draws as before.
+
+   Taken: vec's hold capacitor XCVEC from 60 to 120 pF. It changes no operating point, since a
+   capacitor is open at DC and the vcc-to-vec entries were in the matrix already. vec charges
+   at the switch current over that capacitance, so its rise before the tails conduct fell from
+   0.31 to 0.24 V. Runs of the vce_ac deck (schematic bias, extracted core, slow at 3.465 V):
+   the followers read 1.520 V at 60 pF, 1.487 V at 100 pF, 1.467 V at 120 pF and 1.439 V at
+   150 pF at release, and the release run's largest V_CE is then the quad's, 1.476 V; with
+   tap_en held off 177 ns instead of 92 ns the followers read 1.466 V at 120 pF. The wake
+   bench's gain error at ready at slow_hot grew with the capacitance as vec settles slower:
+   0.125%, 0.210%, 0.251% and 0.300% at 60, 100, 120 and 150 pF. A 10 or 30 pF capacitor from
+   the switch gate to vec, meant to slow the switch as vec rises, raised the release run to
+   1.583 and 1.958 V, as the gate's pull-up kicked vec at power-down entry.
 
 Quad V_CE at release against the tone's phase
    With every tap at +31 the quad's widest V_CE comes at the first crests on which the pair

@@ -448,5 +448,5 @@ a short run or by recomputation.
      - AC-coupled driver, 1 GHz, slow at 3.465 V: a follower reaches 1.520 V at release, as vec
        rises before the followers conduct.
      - high
-     - Open. A sensed switch-gate pull-down fixed it but broke operating points.
+     - Fixed: vec's hold capacitor from 60 to 120 pF; followers 1.467 V, gain error at ready 0.25%.
      - vce_ac, row vce_ac_release

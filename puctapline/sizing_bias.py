@@ -134,7 +134,7 @@ def sizes(corner="typical"):
     out["vec_res_w"] = (40.0, "um", "0.2 mA/um")
     out["vec_res_l"] = (micron(rppd_length(vec_resistance - VEC_SWITCH, 40e-6)), "um", f"rppd {vec_resistance - VEC_SWITCH:.1f} ohm behind the switch")
     out["vec_switch_m"] = (60, "", f"{VEC_SWITCH} ohm of w=20u l=0.45u units")
-    out["vec_cap_side"] = (round(np.sqrt(60e-12 / CMIM) * 1e6), "um", "60 pF to vcc, holds vec while the switches change state")
+    out["vec_cap_side"] = (round(np.sqrt(120e-12 / CMIM) * 1e6), "um", "120 pF to vcc, holds vec while the switches change state and the tails come up")
 
     # vti and vec replica, reference units in series
     replica = REPLICA_CURRENT

@@ -69,7 +69,12 @@ XCVTI vti vec cap_cmim w=82u l=82u $ decoupling, vti follows vec's steps
 * rising to vcc; the 75 ohm is the switch and the resistor together.
 XMPVEC vecs vec_gate vcc vcc sg13_hv_pmos w=20u l=0.45u m=60 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 4.5 ohm at typical, 3.8 to 6.5 over the corners
 XRVEC vecs vec vcc rppd w=40u l=10.4u sw_et=1 $ 69.5 ohm, 9.5 mA
-XCVEC vcc vec cap_cmim w=200u l=200u $ 60 pF, holds vec while the switches change state
+* At release the switches close some 20 ns before the tails draw their current, and vec charges
+* towards vcc at the switch current over this capacitance while an AC-coupled line side stays
+* where vti was held, so the followers' V_CE grows with vec's rise. 120 pF holds that rise to
+* about 0.24 V and a follower to 1.47 V (400 mVppd at 1 GHz, slow, 3.465 V); more capacitance
+* slows vec's settling and raises the gain error at ready (0.25% at slow_hot).
+XCVEC vcc vec cap_cmim w=283u l=283u $ 120 pF, holds vec while the switches change state
 Cvecs vecs gnd 100f $ wire load, switch to resistor
 
 * switch gates from the tap enable latch, closing slowly at release
