@@ -758,7 +758,9 @@ Followers over 1.5 V at release with the AC-coupled driver
    150 pF at release, and the release run's largest V_CE is then the quad's, 1.476 V; with
    tap_en held off 177 ns instead of 92 ns the followers read 1.466 V at 120 pF. The wake
    bench's gain error at ready at slow_hot grew with the capacitance as vec settles slower:
-   0.125%, 0.210%, 0.251% and 0.300% at 60, 100, 120 and 150 pF. A 10 or 30 pF capacitor from
+   0.125%, 0.210%, 0.251% and 0.300% at 60, 100, 120 and 150 pF. The startup bench at slow_hot
+   read a bias error of 0.247% and a gain error of 0.234% at 60 pF, and 0.511% and 0.580% at
+   120 pF, against 1%; the reason was not looked into. A 10 or 30 pF capacitor from
    the switch gate to vec, meant to slow the switch as vec rises, raised the release run to
    1.583 and 1.958 V, as the gate's pull-up kicked vec at power-down entry.
 
