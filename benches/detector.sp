@@ -31,9 +31,10 @@ Xdut vcc vddd 0 iref bias_en tap_en bias_ok vti vec ben benb ten tenb
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of up to 100 ns are 1 mV of the ramp: against 50 ns, slow sample 11 kept its trip to
-* 0.1 mV in half the time.
-tran 10n 37u 0 100n
+* Steps of up to 50 ns are 0.5 mV of the ramp. With 100 ns, slow_hot sample 9 stopped on a
+* timestep too small in a comparator unit at 22 us; with 50 ns every sample ran, and the trips of
+* the other 79 samples moved by under 0.03 mV.
+tran 10n 37u 0 50n
 wrdata detector.dat v(vcc) v(bias_ok)
 .endc
 .end
