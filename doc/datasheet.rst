@@ -285,8 +285,9 @@ outside CI) unless the row says otherwise. The view says what was simulated:
   tap at the corner of the run.
 
 "Worst" is the worst value over the four corners, and over the mismatch samples where the row has
-them. Every row of the analog macro is met except the stretch row on power-down current. The
-sequencer's rows are under Sequencer logic.
+them. Every row of the analog macro is met except the stretch row on power-down current and the
+V_CE row, which the quad passes at release (Open items). The sequencer's rows are under Sequencer
+logic.
 
 In the run of commit 6831178, which shared the machine with other simulations, the tap bench did
 not finish within its 20 minutes at slow, slow_hot and fast, so the three rows of that bench (delay spread, bandwidth and ripple) have no figure there
@@ -411,7 +412,8 @@ Tap cell
      - extracted
    * - Largest npn13G2 collector-emitter voltage at 3.465 V
      - at most 1.5 V
-     - 1.4887 V (CI run of commit 6203e9f)
+     - 1.502 V at release, not met (the vce_ac deck with tap_en in 1 ns steps, run in ngspice
+       outside the sign-off on the circuit of commit 6203e9f)
      - slow at 3.465 V
      - extracted
    * - Largest port reflection from 0.1 to 100 GHz, at 0 and 85 C
@@ -425,16 +427,22 @@ Tap cell
      - slow_hot
      - extracted
 
-With the DC-coupled driver the largest V_CE is a quad's during the 1 us supply ramp, and the
-quad's at release reads 1.4795 V (vce bench, CI run of commit f8e3025). The quad's V_CE at release
-depends on where the input's crests fall against tap_en. With the AC-coupled driver, 400 mVppd at
-100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V at slow and 3.465 V (the vce_ac
-deck's first run, run in ngspice outside the sign-off, extracted core; design notes, "Quad V_CE at
-release against the tone's phase"), so the limit does not hold at every phase; this is an open
-item of the pending list. With the AC-coupled driver and a 1 GHz tone through the sequencer's
-release, the followers reach 1.467 V and the quad 1.476 V (vce_ac bench, slow at 3.465 V,
-signoff sim of the circuit of this datasheet, extracted core): vec's 120 pF holds its rise
-before the tails conduct.
+The quad's V_CE at release depends on the level of the input while the tails come up: one pair
+side then carries both tails before the output current flows, so the quad's V_CE is the weak
+diode's V_BE plus the quad's V_BE at that current. With the AC-coupled driver, 400 mVppd at
+100 MHz and tap_en moved in 1 ns steps it read 1.480 to 1.502 V at slow and 3.465 V, over 1.5 V
+at two of the eight phases (the vce_ac deck's first run, run in ngspice outside the sign-off on
+the circuit of commit 6203e9f, with vec's 60 pF hold capacitor, extracted core; design notes,
+"Quad V_CE at release against the tone's phase"). That sweep was not rerun with the 120 pF hold
+capacitor. With the DC-coupled driver the quad at release reads 1.4795 V at the vce bench's own
+phase of the input (vce bench, CI run of commit f8e3025), and the largest V_CE there is a quad's
+during the 1 us supply ramp, 1.4887 V (CI run of commit 6203e9f). With the DC-coupled driver too
+the quad passes 1.5 V at release when the input is held near a crest of 400 mVppd while the
+tails come up, as a line held at one level through a wake may be. The limit therefore does not
+hold at release with either driver, and this is an open item of the pending list. With the AC-coupled
+driver and a 1 GHz tone through the sequencer's release, the followers reach 1.467 V and the quad
+1.476 V (vce_ac bench, slow at 3.465 V, signoff sim of the circuit of this datasheet, extracted
+core): vec's 120 pF holds its rise before the tails conduct.
 
 Wake, bias and power
 ~~~~~~~~~~~~~~~~~~~~
@@ -666,6 +674,9 @@ Open items
 
 These items stand in signoff/pending, which the sign-off prints:
 
+- With every tap at +31 the quad's V_CE passes 1.5 V at release when the input is near a crest
+  as the tails come up, with either driver, at slow and 3.465 V (1.502 V, V_CE row). No row of
+  the sign-off holds the quad over the input's phase.
 - At the crossed corners slow_high and fast_wcs (3.465 V with wcs passives) the filter bench's
   transient stops 1 to 5 ns into the pattern with a timestep too small. The same deck with
   trapezoidal integration ran through at fast_wcs with 0.32 dB of residual ISI. The crossed

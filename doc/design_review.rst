@@ -138,9 +138,11 @@ was reproduced by recomputation or a short run.
      - The largest V_CE was 1.489 V against 1.5 V (quad at release, slow, 3.465 V), 11 mV of
        margin before crossed corners and drawn collector wiring.
      - medium
-     - None needed. On the extracted core the quad reads 1.488 V at slow and 3.465 V, and at the
-       crossed corners 1.4885 V at ss, wcs, 0 C and 1.4884 V with bcs passives (the record of
-       make crossed, "Crossed corners"). The margin stays near 12 mV and is not widened.
+     - Not met at release. At the vce bench's phase of the input the quad reads 1.488 V at slow
+       and 3.465 V on the extracted core, and at the crossed corners 1.4885 V at ss, wcs, 0 C and
+       1.4884 V with bcs passives (the record of make crossed, "Crossed corners"). With the input
+       near a crest as the tails come up it passes 1.5 V with either driver (1.502 V in the
+       vce_ac deck's phase sweep); open in the pending list as quad_release_phase.
      - vce bench at every corner on the extracted core; make crossed, run once outside CI
    * - E5
      - filter_channel read 4.947 dB at slow and 4.841 dB at slow_hot against 4.95 to 5.05 dB.

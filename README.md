@@ -57,7 +57,8 @@ The datasheet lists the remaining rows (port reflection, V_CE, bias after a supp
 supply detector's window and the project's own rows). What stays open is listed in
 signoff/pending, which `signoff run` prints:
 
-- the quad's V_CE at release, which passes 1.5 V at some phases of the input against tap_en
+- the quad's V_CE at release, which passes 1.5 V with either driver when the input is near a
+  crest as the tails come up
 - the tap bench's run time, which passed ten minutes on an earlier machine, and its 45-minute
   time-out
 - the power-down stretch row
