@@ -672,7 +672,7 @@ switch in the tap removes the code 0 error (dacmatch bench, extracted).
 Open items
 ----------
 
-These items stand in signoff/pending, which the sign-off prints:
+These items stand in signoff/pending, which CI prints before the tests:
 
 - With every tap at +31 the quad's V_CE passes 1.5 V at release when the input is near a crest
   as the tails come up, with either driver, at slow and 3.465 V (1.502 V, V_CE row). No row of

@@ -55,7 +55,7 @@ after the vti and vec replica"), so the table is still that of commit cff8df9.
 
 The datasheet lists the remaining rows (port reflection, V_CE, bias after a supply ramp, the
 supply detector's window and the project's own rows). What stays open is listed in
-signoff/pending, which `signoff run` prints:
+signoff/pending, which .ci/run prints before the tests:
 
 - the quad's V_CE at release, which passes 1.5 V with either driver when the input is near a
   crest as the tails come up
